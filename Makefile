@@ -4,11 +4,13 @@
 
 CARGO     ?= cargo
 SIGNOFF   ?= signoff
+PYTHON3   ?= python3
+VENV      := build/venv
 CRUSTCELL := target/release/crustcell
 CONFIG    := signoff/sram8t.toml
 RUST_SRC  := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all views update-views test signoff pending clean
+.PHONY: all views update-views test signoff pending clean venv
 
 all: signoff
 
@@ -25,8 +27,17 @@ update-views: views
 	mkdir -p views
 	cp -r build/spice build/lef views/
 
-test:
+# The Python side (char/: ngspice characterisation) runs in a venv from PyPI under build/.
+$(VENV)/.installed: char/requirements.txt
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r char/requirements.txt
+	@touch $@
+
+venv: $(VENV)/.installed
+
+test: venv
 	$(CARGO) test --release --locked
+	cd char && ../$(VENV)/bin/python -m pytest -q
 
 # The whole sign-off on what was just built; its last line is the verdict.
 signoff: views

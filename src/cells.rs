@@ -1,5 +1,7 @@
 //! The cells the library builds, by name: what `crustcell list` prints and `crustcell build` writes.
 
+use crate::array::Array;
+use crate::bitcell::Bit8t;
 use crate::component::Component;
 use crate::netlist::MosKind;
 use crate::prim::TapKind;
@@ -9,6 +11,10 @@ use crate::sample::{DiffRowSample, TapStrapSample};
 pub fn all() -> Vec<Box<dyn Component>> {
     use MosKind::{Nfet, Pfet};
     vec![
+        // The 8T cell at the sizes its sizing routine chooses.
+        Box::new(Bit8t::designed("cc_bit8t")),
+        // Four cells as the tiler places them: rails, taps, wells and bitlines abut.
+        Box::new(Array::new("cc_s_bit8t_2x2", 2, 2, Box::new(Bit8t::designed("cc_bit8t"))).expect("2 x 2 is a valid size")),
         // DiffRow: minimum nfet and pfet, a 4-gate shared-contact row, a 2-gate series stack, a
         // jogged pair (widths 0.84 and 0.42, as a pass gate beside a pull-down), and W = 2 um x 3.
         Box::new(DiffRowSample::new("cc_s_diffrow_nmin", Nfet, &[(420, 150)], &[true, true])),

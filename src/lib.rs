@@ -2,6 +2,8 @@
 //! typed primitives under the kit's periphery rules. Each type describes its cell once; the
 //! netlist (SPICE), layout (GDS) and abstract (LEF) are written from that one description.
 
+pub mod array;
+pub mod bitcell;
 pub mod cells;
 pub mod component;
 pub mod error;

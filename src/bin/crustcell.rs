@@ -1,5 +1,6 @@
 //! `crustcell build [--out DIR] [CELL...]` writes DIR/spice, DIR/gds and DIR/lef (DIR defaults to
 //! build); with no CELL it builds every cell. `crustcell list` prints the cell names.
+//! `crustcell sizing` prints the 8T cell's sizes and the margins the sizing routine designed to.
 
 use std::path::PathBuf;
 use std::process::ExitCode;
@@ -7,7 +8,7 @@ use std::process::ExitCode;
 use crustcell::cells;
 use crustcell::write::write_cell;
 
-const USAGE: &str = "usage: crustcell build [--out DIR] [CELL...] | crustcell list";
+const USAGE: &str = "usage: crustcell build [--out DIR] [CELL...] | crustcell list | crustcell sizing";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -19,6 +20,22 @@ fn main() -> ExitCode {
             ExitCode::SUCCESS
         }
         Some("build") => build(&args[1..]),
+        Some("sizing") if args.len() == 1 => {
+            let report = crustcell::bitcell::DeviceTable::committed()
+                .and_then(|t| crustcell::bitcell::size_cell(&t, &crustcell::bitcell::SizingInputs::design()));
+            match report {
+                Ok(r) => {
+                    for l in r.lines() {
+                        println!("{l}");
+                    }
+                    ExitCode::SUCCESS
+                }
+                Err(e) => {
+                    eprintln!("crustcell: sizing: {e}");
+                    ExitCode::FAILURE
+                }
+            }
+        }
         _ => {
             eprintln!("{USAGE}");
             ExitCode::from(2)

@@ -13,11 +13,13 @@ use crate::layout::Layout;
 use crate::netlist::{Mos, MosKind};
 use crate::tech::{self, Layer};
 
-/// Which side of the strip a gate's poly contact pad sits on.
+/// Which side of the strip a gate's poly contact pad sits on; `None` draws the bare gate line
+/// with an end cap on both sides, for a cell that joins or contacts the poly itself.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Side {
     Top,
     Bottom,
+    None,
 }
 
 /// One gate: its channel width and length and the net on its poly.
@@ -27,11 +29,17 @@ pub struct Gate {
     pub l_nm: Nm,
     pub net: String,
     pub side: Side,
+    /// The device's name; empty gives `<prefix><index>`.
+    pub device: String,
 }
 
 impl Gate {
     pub fn new(w_nm: Nm, l_nm: Nm, net: &str, side: Side) -> Self {
-        Gate { w_nm, l_nm, net: net.to_string(), side }
+        Gate { w_nm, l_nm, net: net.to_string(), side, device: String::new() }
+    }
+    /// A gate whose transistor carries its own name (PG1, PD1, ...).
+    pub fn named(device: &str, w_nm: Nm, l_nm: Nm, net: &str, side: Side) -> Self {
+        Gate { w_nm, l_nm, net: net.to_string(), side, device: device.to_string() }
     }
 }
 
@@ -40,15 +48,22 @@ impl Gate {
 pub struct Junction {
     pub net: String,
     pub contacted: bool,
+    /// A width the junction keeps at least, for a cell that places poly contacts beside it;
+    /// 0 leaves the rule minimum.
+    pub min_nm: Nm,
 }
 
 impl Junction {
     pub fn contacted(net: &str) -> Self {
-        Junction { net: net.to_string(), contacted: true }
+        Junction { net: net.to_string(), contacted: true, min_nm: 0 }
     }
     /// A series node: no licon, so the net exists only inside the diffusion.
     pub fn bare(net: &str) -> Self {
-        Junction { net: net.to_string(), contacted: false }
+        Junction { net: net.to_string(), contacted: false, min_nm: 0 }
+    }
+    /// A contacted junction at least `min_nm` wide (its licons stay licon.11 from the left gate).
+    pub fn contacted_wide(net: &str, min_nm: Nm) -> Self {
+        Junction { net: net.to_string(), contacted: true, min_nm }
     }
 }
 
@@ -128,6 +143,7 @@ impl DiffRow {
         }
         for (i, j) in junctions.iter().enumerate() {
             check_net(&format!("junction[{i}].net"), &j.net)?;
+            on_grid(&format!("junction[{i}].min_nm"), j.min_nm)?;
         }
         check_net("body", body)?;
         if prefix.is_empty() {
@@ -135,7 +151,7 @@ impl DiffRow {
         }
         // Gate pads on one side must keep poly.2 from each other.
         for i in 1..gates.len() {
-            if gates[i].side == gates[i - 1].side {
+            if gates[i].side == gates[i - 1].side && gates[i].side != Side::None {
                 return Err(ParamError::new(
                     format!("gate[{i}].side"),
                     format!("{:?}", gates[i].side),
@@ -157,6 +173,7 @@ impl DiffRow {
             } else {
                 INNER_BARE
             };
+            let w = w.max(junctions[j].min_nm);
             junction_x.push((x, x + w));
             x += w;
             if j < n {
@@ -192,7 +209,7 @@ impl DiffRow {
             .iter()
             .enumerate()
             .map(|(i, g)| Mos {
-                name: format!("{}{}", self.prefix, i),
+                name: if g.device.is_empty() { format!("{}{}", self.prefix, i) } else { g.device.clone() },
                 kind: self.kind,
                 d: self.junctions[i + 1].net.clone(),
                 g: g.net.clone(),
@@ -245,7 +262,17 @@ impl DiffRow {
         (i > 0 && !self.junctions[i].contacted) || (i + 1 < n && !self.junctions[i + 1].contacted)
     }
 
-    /// The poly licon of gate `i`.
+    /// The gate's poly line: x range and the diffusion it crosses.
+    pub fn gate_x(&self, i: usize) -> (Nm, Nm) {
+        (self.gate_x[i], self.gate_x[i] + self.gates[i].l_nm)
+    }
+
+    /// The gate's width.
+    pub fn gate_w(&self, i: usize) -> Nm {
+        self.gates[i].w_nm
+    }
+
+    /// The poly licon of gate `i` (a gate with `Side::None` has none: this panics).
     pub fn gate_licon(&self, i: usize) -> Rect {
         let mut off = if self.raised(i) { PAD_OFFSET_RAISED } else { PAD_OFFSET };
         if self.kind == MosKind::Pfet {
@@ -260,6 +287,7 @@ impl DiffRow {
                 Rect::new(cx - c / 2, y0, cx - c / 2 + c, y0 + c)
             }
             Side::Bottom => Rect::new(cx - c / 2, -off - c, cx - c / 2 + c, -off),
+            Side::None => panic!("gate {i} of this row has no poly contact"),
         }
     }
 
@@ -326,6 +354,10 @@ impl DiffRow {
         // Gates, pads, poly licons, npc and li1.
         for (i, g) in self.gates.iter().enumerate() {
             let (gx0, gx1) = (self.gate_x[i], self.gate_x[i] + g.l_nm);
+            if g.side == Side::None {
+                lay.add_net(Layer::Poly, Rect::new(gx0, -tech::POLY_8.nm, gx1, g.w_nm + tech::POLY_8.nm), &g.net);
+                continue;
+            }
             let licon = self.gate_licon(i);
             let cx = self.gate_centre_x(i);
             let pad_x0 = (cx - PAD_W / 2).min(gx0);
@@ -334,6 +366,7 @@ impl DiffRow {
             let line = match g.side {
                 Side::Top => Rect::new(gx0, -tech::POLY_8.nm, gx1, pad.y0),
                 Side::Bottom => Rect::new(gx0, pad.y1, gx1, g.w_nm + tech::POLY_8.nm),
+                Side::None => unreachable!(),
             };
             lay.add_net(Layer::Poly, line, &g.net);
             lay.add_net(Layer::Poly, pad, &g.net);

@@ -1,0 +1,5 @@
+//! Arrays of the bit cell.
+
+pub mod tiler;
+
+pub use tiler::Array;

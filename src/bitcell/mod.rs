@@ -1,0 +1,9 @@
+//! The 8T bit cell and the routine that sizes it.
+
+pub mod bit8t;
+pub mod device_table;
+pub mod sizing;
+
+pub use bit8t::Bit8t;
+pub use device_table::DeviceTable;
+pub use sizing::{size_cell, Sizes, SizingInputs, SizingReport};

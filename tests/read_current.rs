@@ -1,0 +1,70 @@
+//! The sizing routine's read-current model held once against ngspice: RD and RA in series at the
+//! routine's read corner (the weakest nfet in the device table: fs) and at ss (the corner the
+//! rbl_fall row names), both gates and RBL at 1.8 V, the kit's models. The model takes half
+//! of one device's Idsat from the committed device table; the test asks for agreement within a
+//! factor of 1.5 either way, tight enough to catch a factor of 2 or a swapped device.
+//! It needs ngspice and the kit under PDK_ROOT; without them it fails, it never passes quietly.
+
+use std::process::Command;
+
+use crustcell::bitcell::sizing::read_current_model_ua;
+use crustcell::bitcell::{size_cell, DeviceTable, SizingInputs};
+use crustcell::geom::um_text;
+
+#[test]
+fn read_current_model_agrees_with_ngspice_at_the_read_corner_and_at_ss() {
+    let table = DeviceTable::committed().unwrap();
+    let report = size_cell(&table, &SizingInputs::design()).unwrap();
+    for name in [report.read_corner.as_str(), "ss"] {
+        check_corner(&table, &report, name);
+    }
+}
+
+fn check_corner(table: &DeviceTable, report: &crustcell::bitcell::SizingReport, name: &str) {
+    let corner = table.corners.iter().find(|c| c.corner == name).unwrap();
+    let s = &report.sizes;
+    let model_ua = read_current_model_ua(corner, s.rd_w_nm);
+    assert_eq!(s.rd_w_nm, s.ra_w_nm, "the model takes a stack of equal widths");
+
+    let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT names the kit's folder");
+    let dir = std::env::temp_dir().join(format!("crustcell-read-current-{}-{name}", std::process::id()));
+    std::fs::create_dir_all(&dir).unwrap();
+    let deck = format!(
+        "* read stack current: RA over RD, gates and RBL at VDD, corner {corner}\n\
+         .lib {pdk}/sky130A/libs.tech/ngspice/sky130.lib.spice {corner}\n\
+         .temp 27\n\
+         vrwl rwl 0 1.8\n\
+         vq q 0 1.8\n\
+         vrbl rbl 0 1.8\n\
+         XRA rbl rwl m 0 sky130_fd_pr__nfet_01v8 w={w_ra} l={l}\n\
+         XRD m q 0 0 sky130_fd_pr__nfet_01v8 w={w_rd} l={l}\n\
+         .control\n\
+         set num_threads=1\n\
+         op\n\
+         let read_ua = -i(vrbl) * 1e6\n\
+         echo read_ua = $&read_ua\n\
+         .endc\n\
+         .end\n",
+        corner = name,
+        w_ra = um_text(s.ra_w_nm),
+        w_rd = um_text(s.rd_w_nm),
+        l = um_text(s.l_nm),
+    );
+    let path = dir.join("read.sp");
+    std::fs::write(&path, deck).unwrap();
+    let out = Command::new("ngspice").arg("-b").arg(&path).current_dir(&dir).output().expect("ngspice runs");
+    let text = String::from_utf8_lossy(&out.stdout);
+    assert!(out.status.success(), "ngspice failed:\n{text}\n{}", String::from_utf8_lossy(&out.stderr));
+    let sim_ua: f64 = text
+        .lines()
+        .find_map(|l| l.trim().strip_prefix("read_ua = "))
+        .unwrap_or_else(|| panic!("no read_ua line in:\n{text}"))
+        .trim()
+        .parse()
+        .expect("read_ua is a number");
+    let _ = std::fs::remove_dir_all(&dir);
+    let ratio = model_ua / sim_ua;
+    println!("read current at {name}: model {model_ua:.2} uA, ngspice {sim_ua:.2} uA, ratio {ratio:.3}");
+    assert!(sim_ua > 0.0);
+    assert!((1.0 / 1.5..=1.5).contains(&ratio), "model {model_ua} uA against ngspice {sim_ua} uA");
+}

@@ -9,9 +9,11 @@ kit rule) and whose one description writes its SPICE subcircuit, its GDS (gds21)
 the project's own studies.
 
 What is built so far: the core (geometry on the 5 nm grid, the kit's layers and rules, the SPICE,
-GDS and LEF writers, the `crustcell` command) and the first two primitives, `DiffRow` and
-`TapStrap`, each signed off through sample cells `cc_s_*`. Everything of the specification not
-built yet stands as a row in `signoff/pending`, which CI prints.
+GDS and LEF writers, the `crustcell` command); the primitives `DiffRow` and `TapStrap`, each
+signed off through sample cells `cc_s_*`; the device table (`char/`, ngspice) and the sizing
+routine; the 8T cell `cc_bit8t` and the 2 x 2 sample `cc_s_bit8t_2x2`, clean in DRC and LVS, with
+the cell_area row met. Everything of the specification not built yet stands as a row in
+`signoff/pending`, which CI prints.
 
 ## Two commands on a fresh machine
 
@@ -31,11 +33,15 @@ built yet stands as a row in `signoff/pending`, which CI prints.
 - The SKY130 kit under `PDK_ROOT` (models and rule decks, used at run time only; no kit cell is
   read or copied), Magic, netgen, KLayout and ngspice, as `signoff` calls them.
 - Rust (cargo); crates gds21, lef21 and rust_decimal from crates.io.
+- Python 3.11 or later with venv; `make test` makes `build/venv` from `char/requirements.txt`
+  (numpy, spicelib, pytest from PyPI).
 
 ## Layout of the repository
 
     src/            the crate: geom, tech (layers and rules by the kit's names), netlist (SPICE),
-                    layout (GDS, LEF), component, prim/ (DiffRow, TapStrap), sample/ (cc_s_* cells)
+                    layout (GDS, LEF), component, prim/ (DiffRow, TapStrap), sample/ (cc_s_* cells),
+                    bitcell/ (device table, sizing routine, cc_bit8t), array/ (the tiler)
+    char/           crustchar (Python): ngspice characterisation; device_table.toml and its tests
     views/          committed SPICE and LEF of every cell, written by `crustcell build` and copied by
                     `make update-views`; `signoff` fails `rebuilt` when they differ from a fresh build
     signoff/        sram8t.toml (cells, views, benches, faults), sram8t.limits.toml (the locked
@@ -47,6 +53,7 @@ built yet stands as a row in `signoff/pending`, which CI prints.
 
     crustcell list                         # the cell names
     crustcell build [--out DIR] [CELL...]  # DIR/spice, DIR/gds, DIR/lef (DIR defaults to build)
+    crustcell sizing                       # the 8T cell's sizes and the margins they were designed to
 
 Every named cell is built in memory before the first file is written, and each file is written
 under a temporary name and renamed, so an unknown cell or a refused parameter exits non-zero with a

@@ -1,7 +1,8 @@
 # crustcell datasheet
 
-Figures appear here only with the run that made them. Nothing of the 8T cell, its column or its
-arrays is built yet; the open rows are in `signoff/pending`.
+Figures appear here only with the run that made them. The 8T cell is laid out and clean in DRC
+and LVS; its benches, the column, the arrays and the periphery are not built yet, and every open
+row is in `signoff/pending`.
 
 ## Operating rules
 
@@ -13,6 +14,47 @@ arrays is built yet; the open rows are in `signoff/pending`.
   (`todo:bench:read_during_write`).
 - Every column is written on every write: each WBL/WBLB pair has its own write driver and there
   is no column select, so no cell is ever half selected.
+
+## The 8T cell, cc_bit8t
+
+Sizes chosen by the sizing routine (`src/bitcell/sizing.rs`) from the device table
+(`char/device_table.toml`, written by `python3 -m crustchar.device_table`), as
+`crustcell sizing` printed them on 2026-12-24:
+
+| device | role | W (um) | L (um) |
+|---|---|---|---|
+| PD1, PD2 | pull-down | 0.42 | 0.15 |
+| PU1, PU2 | pull-up | 0.42 | 0.15 |
+| PG1, PG2 | pass gate (WWL) | 0.42 | 0.15 |
+| RD | read stack, gate Q | 0.42 | 0.15 |
+| RA | read stack, gate RWL | 0.42 | 0.15 |
+
+What the routine designed to (`crustcell sizing`, 2026-12-24):
+
+| figure | value | note |
+|---|---|---|
+| worst write corner | fs | largest pull-up ratio, lowest modelled trip |
+| pull-up ratio at fs | 0.8147 | (Idsat_p W_pu) / (Idsat_n W_pg) |
+| modelled write trip at fs | 385.1 mV | target 1.25 x 300 mV = 375 mV; the model, (VDD - Vt)(1 - sqrt(PR/2)), read 0.39 V where a DC sweep of the schematic 6T gave 0.44 V (ngspice, 2026-12-24; not a signoff figure) |
+| worst read corner | fs | least nfet Idsat in the table (344.1 uA/um; ss 353.5) |
+| modelled read current | 72.26 uA | ngspice on the same two devices: 77.35 uA at fs, 81.52 uA at ss (`cargo test --test read_current`, 2026-12-24) |
+| modelled RBL fall, 30 fF, 200 mV | 0.083 ns | against 3 ns / 10 |
+
+Drawn cell (`signoff run signoff/sram8t.toml`, 2026-12-24, signoff 1.6c): 3.545 um x 3.245 um
+(LEF SIZE, the bounding box of every layer: taps, n-well and implant overhang included),
+**cc_bit8t.area_um2 = 11.504** against the cell_area limit of 12 um2. Ports in order
+`WWL RWL WBL WBLB RBL VDD VSS`; Q and QB labelled on met1. Extracted wiring capacitance
+cc_bit8t.wiring_fF = 5.55 (same run, parasitics "rc").
+
+Floorplan: a ptap strap under the VSS rail; the n-strip WBL|PG1|Q|PD1|VSS|PD2|QB|PG2|WBLB; a gap
+holding the pass gates' contacts (WWL on met1) and QB's contact; the n-well with the p-strip
+Q|PU1|VDD|PU2|QB on the same poly lines as the pull-downs, and beside it, outside the well, the
+read stack VSS|RD|m|RA|RBL with RA's contact below it (RWL on met1); Q's contact above the
+p-strip, whose poly turns to become RD's gate; the ntap strap under the VDD rail. Q and QB cross
+on li1 over poly. WBL, WBLB and RBL run on met2, with a VSS and a VDD met2 strap in every cell so
+that an array's rails are joined by metal. `cc_s_bit8t_2x2` (four cells, rows mirrored about
+the shared rails, columns abutting) is clean in DRC and LVS in the same run:
+cc_s_bit8t_2x2.area_um2 = 41.406.
 
 ## Primitive sample cells
 
