@@ -40,7 +40,7 @@ test: venv
 	cd char && ../$(VENV)/bin/python -m pytest -q
 
 # The whole sign-off on what was just built; its last line is the verdict.
-signoff: views
+signoff: views venv
 	$(SIGNOFF) run $(CONFIG)
 	@$(MAKE) --no-print-directory pending
 

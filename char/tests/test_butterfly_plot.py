@@ -1,0 +1,21 @@
+"""The datasheet's butterfly plot: a PNG under 200 kB from good curves, nothing from bad ones."""
+
+import pytest
+
+from crustchar import butterfly_plot
+from tests.test_snm import VDD_V, pwl_pair
+
+
+def test_good_curves_give_a_small_png(tmp_path):
+    folder = pwl_pair(tmp_path / "run", 0.7, 1.3, 0.7, 1.3)
+    out = tmp_path / "butterfly.png"
+    assert butterfly_plot.main([str(folder), "hold", str(out), "--title", "test"]) == 0
+    data = out.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    assert 1_000 < len(data) < 200_000
+
+
+def test_missing_curves_write_nothing(tmp_path):
+    out = tmp_path / "butterfly.png"
+    assert butterfly_plot.main([str(tmp_path), "hold", str(out)]) != 0
+    assert not out.exists()

@@ -12,7 +12,8 @@ What is built so far: the core (geometry on the 5 nm grid, the kit's layers and 
 GDS and LEF writers, the `crustcell` command); the primitives `DiffRow` and `TapStrap`, each
 signed off through sample cells `cc_s_*`; the device table (`char/`, ngspice) and the sizing
 routine; the 8T cell `cc_bit8t` and the 2 x 2 sample `cc_s_bit8t_2x2`, clean in DRC and LVS, with
-the cell_area row met. Everything of the specification not built yet stands as a row in
+the cell_area row met; the hold and read benches (`benches/`) with their SNM post script, meeting
+hold_snm, read_snm and mc_read_snm on the extracted cell. Everything of the specification not built yet stands as a row in
 `signoff/pending`, which CI prints.
 
 ## Two commands on a fresh machine
@@ -41,7 +42,9 @@ the cell_area row met. Everything of the specification not built yet stands as a
     src/            the crate: geom, tech (layers and rules by the kit's names), netlist (SPICE),
                     layout (GDS, LEF), component, prim/ (DiffRow, TapStrap), sample/ (cc_s_* cells),
                     bitcell/ (device table, sizing routine, cc_bit8t), array/ (the tiler)
-    char/           crustchar (Python): ngspice characterisation; device_table.toml and its tests
+    char/           crustchar (Python): ngspice characterisation (device_table.toml), the SNM post
+                    script of the hold and read benches, the datasheet's butterfly plot; tests
+    benches/        ngspice decks, one per bench, run by signoff on the extracted cells
     views/          committed SPICE and LEF of every cell, written by `crustcell build` and copied by
                     `make update-views`; `signoff` fails `rebuilt` when they differ from a fresh build
     signoff/        sram8t.toml (cells, views, benches, faults), sram8t.limits.toml (the locked

@@ -56,6 +56,38 @@ that an array's rails are joined by metal. `cc_s_bit8t_2x2` (four cells, rows mi
 the shared rails, columns abutting) is clean in DRC and LVS in the same run:
 cc_s_bit8t_2x2.area_um2 = 41.406.
 
+## Static noise margins (hold and read)
+
+Benches `benches/hold.sp` and `benches/read.sp` on the extracted cell (parasitics "rc"): Q is
+forced through a source and swept while QB is recorded, then QB is forced while Q is recorded;
+`crustchar.snm` takes the largest square in each lobe by the rotated-axis method. Figures from
+`signoff run signoff/sram8t.toml --only spec`, 2026-12-24 (signoff 1.6c), in mV:
+
+| corner | hold.snm_mv | read.snm_mv | limit |
+|---|---|---|---|
+| tt | 751.70 | 751.70 | 300 |
+| ss | 781.22 | 781.22 | 300 |
+| ff | 716.08 | 716.08 | 300 |
+| sf | 677.34 | 677.34 | 300 |
+| fs | 757.25 | 757.25 | 300 |
+
+Read SNM equals hold SNM to the printed digit: with RWL high the read stack only loads Q with
+RD's gate, which a DC sweep does not see.
+
+Mismatch (mc_read_snm, read bench, 40 fixed-seed samples at tt, same run): least 652.36 mV
+(sample 30), greatest 774.30 mV (sample 6), mean 730.8 mV, standard deviation 28.1 mV, against
+the 200 mV limit.
+
+Second method (`char/tests/test_snm_second_method.py`, pytest, 2026-12-24): on the schematic
+core at tt with the kit's `.lib` models, noise sources in series with both inverter inputs found
+by bisection give 725.95 mV where the rotated-axis method gives 725.93 mV. (The extracted-cell
+figure above, 751.70 mV, comes from signoff's model set and the extracted netlist.)
+
+![Butterfly, hold, tt](butterfly_hold_tt.png)
+
+The butterfly at tt (hold, extracted), drawn by `python3 -m crustchar.butterfly_plot` from the
+tt run folder of the same signoff run.
+
 ## Primitive sample cells
 
 Areas are the bounding box of every drawn layer, as `signoff run signoff/sram8t.toml` reports them
