@@ -9,8 +9,8 @@
 //!   drive and its source-drain voltage have fallen to about half the supply). With a square law
 //!   for PG1 through its threshold Vt (from the table's Idsat and Idhalf):
 //!   V_trip = (VDD - Vt) (1 - sqrt(PR / 2)), PR = (Idsat_p W_pu) / (Idsat_n W_pg), the pull-up
-//!   ratio. Against the schematic 6T at W = 0.42 um (ngspice, DC sweep of WBL), the model gave
-//!   0.70 V for 0.70 V at tt and 0.39 V for 0.44 V at fs.
+//!   ratio. At the design sizes and fs the model gives 385 mV where a DC sweep of WBL on the
+//!   schematic 6T gives 438 mV (tests/write_trip_model.rs).
 //! - Read: RD and RA in series, both gates at VDD, carry half the Idsat of one of them:
 //!   I_read = Idsat_n W_rs / 2; the bitline falls dV in C dV / I_read.
 
@@ -40,7 +40,7 @@ pub struct SizingInputs {
 
 impl SizingInputs {
     /// The design point: the specification's limits; a 1.25x margin on the modelled write trip
-    /// (the model reads low at the worst corner: 0.39 V for the schematic's 0.44 V at fs, so
+    /// (the model reads low at the worst corner: 385 mV for the schematic's 438 mV at fs, so
     /// the margin over the limit in simulation is larger, while every extra 0.1 um of pass gate
     /// jogs the n-strip and costs area, the tightest binding row); a 10x margin on the modelled
     /// fall; 30 fF of read bitline, about twice an estimate of 16 cells' drains and met2 plus the

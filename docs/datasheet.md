@@ -35,7 +35,7 @@ What the routine designed to (`crustcell sizing`, 2026-12-24):
 |---|---|---|
 | worst write corner | fs | largest pull-up ratio, lowest modelled trip |
 | pull-up ratio at fs | 0.8147 | (Idsat_p W_pu) / (Idsat_n W_pg) |
-| modelled write trip at fs | 385.1 mV | target 1.25 x 300 mV = 375 mV; the model, (VDD - Vt)(1 - sqrt(PR/2)), read 0.39 V where a DC sweep of the schematic 6T gave 0.44 V (ngspice, 2026-12-24; not a signoff figure) |
+| modelled write trip at fs | 385.1 mV | target 1.25 x 300 mV = 375 mV; the model, (VDD - Vt)(1 - sqrt(PR/2)), reads 385.1 mV where a DC sweep of WBL on the schematic 6T at fs gives 438.1 mV (`cargo test --test write_trip_model`, 2026-12-24); the write_trip row itself is not measured yet |
 | worst read corner | fs | least nfet Idsat in the table (344.1 uA/um; ss 353.5) |
 | modelled read current | 72.26 uA | ngspice on the same two devices: 77.35 uA at fs, 81.52 uA at ss (`cargo test --test read_current`, 2026-12-24) |
 | modelled RBL fall, 30 fF, 200 mV | 0.083 ns | against 3 ns / 10 |
