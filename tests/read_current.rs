@@ -5,7 +5,7 @@
 //! factor of 1.5 either way, tight enough to catch a factor of 2 or a swapped device.
 //! It needs ngspice and the kit under PDK_ROOT; without them it fails, it never passes quietly.
 
-use std::process::Command;
+mod common;
 
 use crustcell::bitcell::sizing::read_current_model_ua;
 use crustcell::bitcell::{size_cell, DeviceTable, SizingInputs};
@@ -26,9 +26,7 @@ fn check_corner(table: &DeviceTable, report: &crustcell::bitcell::SizingReport, 
     let model_ua = read_current_model_ua(corner, s.rd_w_nm);
     assert_eq!(s.rd_w_nm, s.ra_w_nm, "the model takes a stack of equal widths");
 
-    let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT names the kit's folder");
-    let dir = std::env::temp_dir().join(format!("crustcell-read-current-{}-{name}", std::process::id()));
-    std::fs::create_dir_all(&dir).unwrap();
+    let pdk = common::pdk_root();
     let deck = format!(
         "* read stack current: RA over RD, gates and RBL at VDD, corner {corner}\n\
          .lib {pdk}/sky130A/libs.tech/ngspice/sky130.lib.spice {corner}\n\
@@ -50,19 +48,7 @@ fn check_corner(table: &DeviceTable, report: &crustcell::bitcell::SizingReport, 
         w_rd = um_text(s.rd_w_nm),
         l = um_text(s.l_nm),
     );
-    let path = dir.join("read.sp");
-    std::fs::write(&path, deck).unwrap();
-    let out = Command::new("ngspice").arg("-b").arg(&path).current_dir(&dir).output().expect("ngspice runs");
-    let text = String::from_utf8_lossy(&out.stdout);
-    assert!(out.status.success(), "ngspice failed:\n{text}\n{}", String::from_utf8_lossy(&out.stderr));
-    let sim_ua: f64 = text
-        .lines()
-        .find_map(|l| l.trim().strip_prefix("read_ua = "))
-        .unwrap_or_else(|| panic!("no read_ua line in:\n{text}"))
-        .trim()
-        .parse()
-        .expect("read_ua is a number");
-    let _ = std::fs::remove_dir_all(&dir);
+    let sim_ua = common::figure(&common::run_ngspice(&format!("read-current-{name}"), &deck), "read_ua");
     let ratio = model_ua / sim_ua;
     println!("read current at {name}: model {model_ua:.2} uA, ngspice {sim_ua:.2} uA, ratio {ratio:.3}");
     assert!(sim_ua > 0.0);

@@ -5,7 +5,7 @@
 //! crosses (design review R2), and asks model and simulation to agree within a factor of 1.5.
 //! It needs ngspice and the kit under PDK_ROOT; without them it fails.
 
-use std::process::Command;
+mod common;
 
 use crustcell::bitcell::{size_cell, DeviceTable, SizingInputs};
 use crustcell::geom::um_text;
@@ -15,9 +15,7 @@ fn write_trip_model_agrees_with_a_dc_sweep_at_the_write_corner() {
     let table = DeviceTable::committed().unwrap();
     let report = size_cell(&table, &SizingInputs::design()).unwrap();
     let s = &report.sizes;
-    let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT names the kit's folder");
-    let dir = std::env::temp_dir().join(format!("crustcell-write-trip-{}", std::process::id()));
-    std::fs::create_dir_all(&dir).unwrap();
+    let pdk = common::pdk_root();
     let deck = format!(
         "* write trip of the 6T core: WBL swept down with WWL and WBLB high, corner {corner}\n\
          .lib {pdk}/sky130A/libs.tech/ngspice/sky130.lib.spice {corner}\n\
@@ -50,23 +48,11 @@ fn write_trip_model_agrees_with_a_dc_sweep_at_the_write_corner() {
         pu = um_text(s.pu_w_nm),
         l = um_text(s.l_nm),
     );
-    let path = dir.join("write.sp");
-    std::fs::write(&path, deck).unwrap();
-    let out = Command::new("ngspice").arg("-b").arg(&path).current_dir(&dir).output().expect("ngspice runs");
-    let text = String::from_utf8_lossy(&out.stdout);
-    assert!(out.status.success(), "ngspice failed:\n{text}\n{}", String::from_utf8_lossy(&out.stderr));
-    let figure = |name: &str| -> f64 {
-        text.lines()
-            .find_map(|l| l.trim().strip_prefix(&format!("{name} = ")))
-            .unwrap_or_else(|| panic!("no {name} line in:\n{text}"))
-            .trim()
-            .parse()
-            .unwrap_or_else(|_| panic!("{name} is not a number in:\n{text}"))
-    };
+    let text = common::run_ngspice("write-trip", &deck);
+    let figure = |name: &str| common::figure(&text, name);
     let first_d_v = figure("first_d_v");
     assert!(first_d_v > 0.9, "the sweep did not start holding Q = 1 (Q - QB = {first_d_v} V)");
     let sim_mv = figure("trip_mv") * 1000.0;
-    let _ = std::fs::remove_dir_all(&dir);
     assert!(sim_mv > 0.0 && sim_mv < 1800.0, "the crossing lies outside the sweep: {sim_mv} mV");
     let ratio = report.write_trip_model_mv / sim_mv;
     println!(

@@ -58,7 +58,7 @@ def test_nfet_idsat_tt_matches_hand_calculation(tmp_path, models):
     """Compared: the nfet's Idsat per um at tt (W = 0.42 um, L = 0.15 um, Vgs = Vds = 1.8 V)
     as the table gets it (run_bench, then per_um), against a velocity-saturated hand estimate
     divided by the drawn 0.42 um; the two must agree within +-20 % (TOLERANCE). With ngspice-45
-    and the kit under /opt/pdk the ratio is 0.995 (196.5 uA simulated, 197.5 uA by hand).
+    and the kit under /opt/pdk the ratio is 0.995 (196.5 uA simulated, 197.5 uA from the hand estimate).
 
     Hand estimate, from the bin of sky130_fd_pr__nfet_01v8__tt.pm3.spice that covers W and L
     (0.42 um <= W < 0.52 um, 0.15 um <= L < 0.18 um, the bin ngspice uses; binunit = 2, so

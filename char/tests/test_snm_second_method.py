@@ -44,6 +44,7 @@ from pathlib import Path
 
 import pytest
 
+from crustchar import device_table as dt
 from crustchar import snm
 
 CELL_NETLIST = Path(__file__).resolve().parents[2] / "views" / "spice" / "cc_bit8t.spice"
@@ -63,8 +64,9 @@ AGREEMENT = 0.10
 # a hung ngspice is a failure, never a pass; one run takes about 35 s on one core (20 s of it
 # loading the kit's tt section), so this guard only stops a run that has stopped progressing
 NGSPICE_TIMEOUT_S = 900
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-KNOWN_WARNINGS = ("Warning: m=xx on .subckt line will override multiplier m hierarchy!",)
+# the run folder's .spiceinit and the one harmless warning are the device table's
+SPICEINIT = dt.SPICEINIT
+KNOWN_WARNINGS = dt.KNOWN_WARNINGS
 ERROR_WORDS = re.compile(
     r"error|abort|fatal|singular|iteration limit|too small|not found|could not|cannot|"
     r"can't|unknown|no such|failed|undefined|interrupted|no convergence|warning",

@@ -15,6 +15,6 @@ built; its row in `signoff/pending` names it.
 | R7 | `rebuilt` cannot fail in CI if `make views` refreshes views/ | `make views` writes build/ only; `make update-views` copies and CI never calls it; the `stale_views` fault (one width in `src/cells.rs` changed, views untouched) | the fault is caught by rebuilt in `signoff run signoff/sram8t.toml` |
 | R8 | The CI budget undercounts the pattern runs | 10 pattern runs budgeted; period and step fixed from a timed extracted run | not built yet (`todo:bench:pattern`) |
 | R9 | The build steps were far over one issue each | thirteen steps, each with one bounded flow run | the issues follow that order |
-| R10 | The area estimate was optimistic | staggered poly contacts are how `DiffRow` draws every row (neighbouring gates put their pads on opposite sides; a same-side pair is refused with poly.2); the cell's own contacts are placed by hand in `src/bitcell/bit8t.rs` | cell_area met: cc_bit8t.area_um2 = 11.504 against 12 (`signoff run signoff/sram8t.toml`, 2026-12-24); about 4% under the limit, still the tightest binding row |
+| R10 | The area estimate was optimistic | staggered poly contacts are how `DiffRow` draws every row (neighbouring gates put their pads on opposite sides; a same-side pair is refused with poly.2); the cell's own poly contacts are placed one by one in its description, `src/bitcell/bit8t.rs` | cell_area met: cc_bit8t.area_um2 = 11.504 against 12 (`signoff run signoff/sram8t.toml`, 2026-12-24); about 4% under the limit, still the tightest binding row |
 | S1 | No CI step runs the guard ring check on the layouts that ship: a ring cut to let rows out passes drc, lvs and every row | the guard ring check will run in `.ci/run` and in `make` after `make views`, on every built array and block; a missing layout or an open ring fails | not built yet (`todo:check:guard_ring`): no array or block and no guard ring exist yet |
 | S2 | Reading and writing the same row in one cycle returns old OR new per bit | operating rule: WWL[i] and RWL[i] never overlap for the same row; different rows may overlap (stated in docs/datasheet.md, "Operating rules"); a bench that reads one row while writing another | rule stated; bench not built yet (`todo:bench:read_during_write`) |
