@@ -126,16 +126,17 @@ impl Layout {
                 ..Default::default()
             }));
         }
-        for p in self.pins.iter().chain(self.labels.iter()) {
-            if let Some((layer, datatype)) = p.layer.pin_gds() {
-                if self.pins.contains(p) {
-                    st.elems.push(GdsElement::GdsBoundary(GdsBoundary {
-                        layer,
-                        datatype,
-                        xy: rect_xy(&p.rect),
-                        ..Default::default()
-                    }));
-                }
+        // Pins get a pin shape and a label; inner-net labels only the label.
+        let marks = self.pins.iter().map(|p| (p, true)).chain(self.labels.iter().map(|p| (p, false)));
+        for (p, is_pin) in marks {
+            if is_pin {
+                let (layer, datatype) = p.layer.pin_gds().expect("pins are on li1 or metal");
+                st.elems.push(GdsElement::GdsBoundary(GdsBoundary {
+                    layer,
+                    datatype,
+                    xy: rect_xy(&p.rect),
+                    ..Default::default()
+                }));
             }
             let (layer, texttype) = p.layer.label_gds().expect("pins and labels are on li1 or metal");
             let c: Point = p.rect.centre();
