@@ -1,14 +1,10 @@
-# crustcell flow. `make` builds every view and signs off; `make test` runs the tests.
-# `make views` writes build/ only. `make update-views` copies the built SPICE and LEF into views/
-# and is run by a developer after a source change, never by CI (design review R7).
-
 CARGO     ?= cargo
 SIGNOFF   ?= signoff
 PYTHON3   ?= python3
 VENV      := build/venv
 CRUSTCELL := target/release/crustcell
 CONFIG    := signoff/sram8t.toml
-RUST_SRC  := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
+RUST_SRC  := Cargo.toml Cargo.lock char/device_table.toml $(shell find src -name '*.rs')
 
 .PHONY: all views update-views test signoff pending clean venv
 
@@ -22,12 +18,13 @@ views: $(CRUSTCELL)
 	rm -rf build/spice build/gds build/lef
 	$(CRUSTCELL) build --out build
 
+# CI never runs this, so that a source change committed without its views fails `rebuilt`.
 update-views: views
 	rm -rf views/spice views/lef
 	mkdir -p views
 	cp -r build/spice build/lef views/
 
-# The Python side (char/: ngspice characterisation) runs in a venv from PyPI under build/.
+# python venv from pypi
 $(VENV)/.installed: char/requirements.txt
 	$(PYTHON3) -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r char/requirements.txt
@@ -39,7 +36,6 @@ test: venv
 	$(CARGO) test --release --locked
 	cd char && ../$(VENV)/bin/python -m pytest -q
 
-# The whole sign-off on what was just built; its last line is the verdict.
 signoff: views venv
 	$(SIGNOFF) run $(CONFIG)
 	@$(MAKE) --no-print-directory pending

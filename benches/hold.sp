@@ -1,9 +1,6 @@
 * hold: butterfly curves of cc_bit8t holding its state (WWL and RWL low)
-* Forces Q through a source and sweeps it from 0 to VDD while recording QB, then forces QB and
-* sweeps it while recording Q. crustchar.snm (the bench's post script) takes the largest square
-* in each lobe of the butterfly and prints hold.snm_mv, hold.lobe0_mv and hold.lobe1_mv.
 
-* sources: supplies, word lines low, write and read bitlines held at VDD
+* hold bias
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vwwl wwl 0 0
@@ -12,8 +9,8 @@ vwbl wbl 0 {vdd}
 vwblb wblb 0 {vdd}
 vrbl rbl 0 {vdd}
 
-* forcing sources: each reaches its node through a resistor that is 1 mohm while it forces and
-* 1 Tohm while it is open, so one cell instance (one mismatch sample) gives both curves
+* force q and qb through 1e-3 ohm, or leave them through 1e12 ohm, so that one cell
+* instance (one mismatch sample) gives both curves
 vq q_force 0 0
 rq q_force xdut.q 1e-3
 vqb qb_force 0 0
@@ -23,14 +20,14 @@ rqb qb_force xdut.qb 1e12
 xdut wwl rwl wbl wblb rbl vdd vss cc_bit8t
 
 .control
-* the sweep runs to the supply of this run: read it from the VDD source's node
+* supply of this run
 op
 let vdd_v = v(vdd)
 set vdd_max = "$&vdd_v"
-* curve A: QB against a forced Q, 5 mV steps
+* curve a, forced q
 dc vq 0 $vdd_max 5m
 wrdata hold_a.txt v(xdut.q) v(xdut.qb)
-* curve B: Q against a forced QB
+* curve b, forced qb
 alter rq 1e12
 alter rqb 1e-3
 dc vqb 0 $vdd_max 5m

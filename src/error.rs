@@ -1,15 +1,12 @@
-//! The one error a constructor returns: which parameter, what value, and the rule it breaks.
-
 use std::fmt;
 
-/// A parameter refused by a constructor. Nothing is drawn or written once one is returned.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct ParamError {
-    /// The parameter's name as the constructor spells it, e.g. `gate[0].w_nm`.
+    /// as the constructor spells it, e.g. `gate[0].w_nm`
     pub param: String,
-    /// The value given, as text with its unit.
+    /// with its unit, e.g. `0.415 um`
     pub value: String,
-    /// The rule or reason, naming the kit's rule where there is one, e.g. `difftap.2: ...`.
+    /// the kit's rule where there is one, e.g. `difftap.2: ...`
     pub rule: String,
 }
 

@@ -1,5 +1,3 @@
-//! Shapes, pins and labels, and the GDS (gds21) and LEF (lef21) writers.
-
 use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinUse,
@@ -9,7 +7,6 @@ use lef21::{
 use crate::geom::{bbox, Nm, Place, Point, Rect};
 use crate::tech::Layer;
 
-/// One rectangle on one layer, with the net it belongs to where the drawing code knows it.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Shape {
     pub layer: Layer,
@@ -17,7 +14,6 @@ pub struct Shape {
     pub net: Option<String>,
 }
 
-/// A port's pin: a rectangle on metal in the top cell, written as a pin shape, a label and a LEF PIN.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Pin {
     pub net: String,
@@ -25,23 +21,22 @@ pub struct Pin {
     pub rect: Rect,
 }
 
-/// A flat layout: every shape of the cell and its pins.
 #[derive(Clone, Debug, Default, PartialEq, Eq)]
 pub struct Layout {
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
-    /// Labels on metal for inner nets that benches probe (Q, QB): written in GDS, not in LEF.
+    /// inner nets that benches probe (Q, QB), written to GDS only
     pub labels: Vec<Pin>,
 }
 
-/// The fixed library and structure date, so that a rebuild is byte-identical.
+/// fixed, so that a rebuild is byte-identical
 fn fixed_dates() -> GdsDateTimes {
-    let t = GdsDateTime { year: 100, month: 1, day: 1, hour: 0, minute: 0, second: 0 };
-    GdsDateTimes { modified: t.clone(), accessed: t }
+    let date = GdsDateTime { year: 100, month: 1, day: 1, hour: 0, minute: 0, second: 0 };
+    GdsDateTimes { modified: date.clone(), accessed: date }
 }
 
-fn lef_nm(v: Nm) -> LefDecimal {
-    LefDecimal::new(v, 3)
+fn lef_nm(value: Nm) -> LefDecimal {
+    LefDecimal::new(value, 3)
 }
 
 impl Layout {
@@ -57,7 +52,6 @@ impl Layout {
         self.shapes.push(Shape { layer, rect, net: Some(net.to_string()) });
     }
 
-    /// A pin of port `net`: the metal shape itself, and its pin and label.
     pub fn pin(&mut self, net: &str, layer: Layer, rect: Rect) {
         let shape = Shape { layer, rect, net: Some(net.to_string()) };
         if !self.shapes.contains(&shape) {
@@ -66,16 +60,14 @@ impl Layout {
         self.pins.push(Pin { net: net.to_string(), layer, rect });
     }
 
-    /// A label on an inner net's metal, so benches can probe it (for example `xdut.q`).
     pub fn label(&mut self, net: &str, layer: Layer, rect: Rect) {
         self.labels.push(Pin { net: net.to_string(), layer, rect });
     }
 
-    /// Copies another layout's shapes in, placed by `at`; its pins and labels are dropped, since
-    /// only the top cell's ports are pins. `rename` maps the child's net names to this cell's.
+    /// Leaves out the child's pins and labels, since only the top cell's ports are pins.
     pub fn place(&mut self, child: &Layout, at: Place, rename: &dyn Fn(&str) -> String) {
-        for s in &child.shapes {
-            self.shapes.push(Shape { layer: s.layer, rect: at.rect(&s.rect), net: s.net.as_deref().map(rename) });
+        for shape in &child.shapes {
+            self.shapes.push(Shape { layer: shape.layer, rect: at.rect(&shape.rect), net: shape.net.as_deref().map(rename) });
         }
     }
 
@@ -83,99 +75,99 @@ impl Layout {
         self.shapes.iter().filter(move |s| s.layer == layer).map(|s| &s.rect)
     }
 
-    /// The bounding box of every drawn layer: taps, wells and implants included.
     pub fn bbox(&self) -> Option<Rect> {
         bbox(self.shapes.iter().filter(|s| s.layer != Layer::Boundary).map(|s| &s.rect))
     }
 
-    /// The bounding box of the given layers only.
     pub fn bbox_of(&self, layers: &[Layer]) -> Option<Rect> {
         bbox(self.shapes.iter().filter(|s| layers.contains(&s.layer)).map(|s| &s.rect))
     }
 
-    /// Moves everything so that the bounding box starts at (0, 0), and draws the boundary.
+    /// Moves the bounding box to the origin and draws the boundary.
     pub fn finish(mut self) -> Layout {
-        let b = self.bbox().expect("a cell draws at least one shape");
-        let at = Place::at(-b.x0, -b.y0);
-        for s in &mut self.shapes {
-            s.rect = at.rect(&s.rect);
+        let bounds = self.bbox().expect("a cell draws at least one shape");
+        let at = Place::at(-bounds.x0, -bounds.y0);
+        for shape in &mut self.shapes {
+            shape.rect = at.rect(&shape.rect);
         }
-        for p in self.pins.iter_mut().chain(self.labels.iter_mut()) {
-            p.rect = at.rect(&p.rect);
+        for pin in self.pins.iter_mut().chain(self.labels.iter_mut()) {
+            pin.rect = at.rect(&pin.rect);
         }
         self.shapes.retain(|s| s.layer != Layer::Boundary);
-        self.add(Layer::Boundary, Rect::new(0, 0, b.width(), b.height()));
+        self.add(Layer::Boundary, Rect::new(0, 0, bounds.width(), bounds.height()));
         self
     }
 
-    /// The cell outline, drawn by [`Layout::finish`].
     pub fn boundary(&self) -> Rect {
         self.on(Layer::Boundary).next().copied().unwrap_or_else(|| self.bbox().expect("empty layout"))
     }
 
-    /// The GDS library: one structure named `name`, database unit 1 nm, fixed dates.
+    /// database unit 1 nm
     pub fn gds(&self, name: &str) -> GdsLibrary {
-        let mut st = GdsStruct::new(name);
-        st.dates = fixed_dates();
-        for s in &self.shapes {
-            let (layer, datatype) = s.layer.gds();
-            st.elems.push(GdsElement::GdsBoundary(GdsBoundary {
+        let mut cell = GdsStruct::new(name);
+        cell.dates = fixed_dates();
+        for shape in &self.shapes {
+            let (layer, datatype) = shape.layer.gds();
+            cell.elems.push(GdsElement::GdsBoundary(GdsBoundary {
                 layer,
                 datatype,
-                xy: rect_xy(&s.rect),
+                xy: rect_xy(&shape.rect),
                 ..Default::default()
             }));
         }
-        // Pins get a pin shape and a label; inner-net labels only the label.
+
+        // pin shapes and labels
         let marks = self.pins.iter().map(|p| (p, true)).chain(self.labels.iter().map(|p| (p, false)));
-        for (p, is_pin) in marks {
+        for (pin, is_pin) in marks {
             if is_pin {
-                let (layer, datatype) = p.layer.pin_gds().expect("pins are on li1 or metal");
-                st.elems.push(GdsElement::GdsBoundary(GdsBoundary {
+                let (layer, datatype) = pin.layer.pin_gds().expect("pins are on li1 or metal");
+                cell.elems.push(GdsElement::GdsBoundary(GdsBoundary {
                     layer,
                     datatype,
-                    xy: rect_xy(&p.rect),
+                    xy: rect_xy(&pin.rect),
                     ..Default::default()
                 }));
             }
-            let (layer, texttype) = p.layer.label_gds().expect("pins and labels are on li1 or metal");
-            let c: Point = p.rect.centre();
-            st.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-                string: p.net.clone(),
+            let (layer, texttype) = pin.layer.label_gds().expect("pins and labels are on li1 or metal");
+            let centre: Point = pin.rect.centre();
+            cell.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                string: pin.net.clone(),
                 layer,
                 texttype,
-                xy: GdsPoint::new(c.x as i32, c.y as i32),
+                xy: GdsPoint::new(centre.x as i32, centre.y as i32),
                 ..Default::default()
             }));
         }
-        let mut lib = GdsLibrary::new(name);
-        lib.dates = fixed_dates();
-        lib.units = GdsUnits::new(1e-3, 1e-9);
-        lib.structs.push(st);
-        lib
+
+        let mut library = GdsLibrary::new(name);
+        library.dates = fixed_dates();
+        library.units = GdsUnits::new(1e-3, 1e-9);
+        library.structs.push(cell);
+        library
     }
 
-    /// The LEF abstract: CLASS BLOCK, SIZE of the boundary, a PIN per port on its metal (every
-    /// routing-layer shape of the port's net), OBS for all other li1 and metal.
+    /// Pins carry every met1 and met2 shape of the port's net, and OBS every other li1 and metal shape.
     pub fn lef(&self, name: &str, ports: &[String]) -> LefLibrary {
-        let b = self.boundary();
-        let mut mac = LefMacro::new(name);
-        mac.class = Some(LefMacroClass::Block { tp: None });
-        mac.origin = Some(LefPoint::new(lef_nm(0), lef_nm(0)));
-        mac.size = Some((lef_nm(b.width()), lef_nm(b.height())));
+        let boundary = self.boundary();
+        let mut lef_macro = LefMacro::new(name);
+        lef_macro.class = Some(LefMacroClass::Block { tp: None });
+        lef_macro.origin = Some(LefPoint::new(lef_nm(0), lef_nm(0)));
+        lef_macro.size = Some((lef_nm(boundary.width()), lef_nm(boundary.height())));
         let routing = [Layer::Li, Layer::Met1, Layer::Met2];
         let pin_layers = [Layer::Met1, Layer::Met2];
+
+        // pins
         for port in ports {
             let mut layers = vec![];
-            for l in pin_layers {
+            for layer in pin_layers {
                 let rects: Vec<Rect> = self
                     .shapes
                     .iter()
-                    .filter(|s| s.layer == l && s.net.as_deref() == Some(port.as_str()))
+                    .filter(|s| s.layer == layer && s.net.as_deref() == Some(port.as_str()))
                     .map(|s| s.rect)
                     .collect();
                 if !rects.is_empty() {
-                    layers.push(lef_layer(l, &rects));
+                    layers.push(lef_layer(layer, &rects));
                 }
             }
             let use_ = if port.starts_with("VDD") {
@@ -185,7 +177,7 @@ impl Layout {
             } else {
                 LefPinUse::Signal
             };
-            mac.pins.push(LefPin {
+            lef_macro.pins.push(LefPin {
                 name: port.clone(),
                 direction: Some(LefPinDirection::Inout),
                 use_: Some(use_),
@@ -193,35 +185,38 @@ impl Layout {
                 ..Default::default()
             });
         }
-        for l in routing {
+
+        // obstructions
+        for layer in routing {
             let rects: Vec<Rect> = self
                 .shapes
                 .iter()
-                .filter(|s| s.layer == l)
-                .filter(|s| !(pin_layers.contains(&l) && s.net.as_ref().is_some_and(|n| ports.contains(n))))
+                .filter(|s| s.layer == layer)
+                .filter(|s| !(pin_layers.contains(&layer) && s.net.as_ref().is_some_and(|n| ports.contains(n))))
                 .map(|s| s.rect)
                 .collect();
             if !rects.is_empty() {
-                mac.obs.push(lef_layer(l, &rects));
+                lef_macro.obs.push(lef_layer(layer, &rects));
             }
         }
-        let mut lib = LefLibrary::new();
-        lib.version = Some(LefDecimal::new(58, 1));
-        lib.bus_bit_chars = Some(('[', ']'));
-        lib.divider_char = Some('/');
-        lib.macros.push(mac);
-        lib
+
+        let mut library = LefLibrary::new();
+        library.version = Some(LefDecimal::new(58, 1));
+        library.bus_bit_chars = Some(('[', ']'));
+        library.divider_char = Some('/');
+        library.macros.push(lef_macro);
+        library
     }
 }
 
-fn rect_xy(r: &Rect) -> Vec<GdsPoint> {
-    let (x0, y0, x1, y1) = (r.x0 as i32, r.y0 as i32, r.x1 as i32, r.y1 as i32);
+fn rect_xy(rect: &Rect) -> Vec<GdsPoint> {
+    let (x0, y0, x1, y1) = (rect.x0 as i32, rect.y0 as i32, rect.x1 as i32, rect.y1 as i32);
     GdsPoint::vec(&[(x0, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)])
 }
 
-fn lef_layer(l: Layer, rects: &[Rect]) -> LefLayerGeometries {
+fn lef_layer(layer: Layer, rects: &[Rect]) -> LefLayerGeometries {
     LefLayerGeometries {
-        layer_name: l.lef_name().expect("routing layer").to_string(),
+        layer_name: layer.lef_name().expect("routing layer").to_string(),
         geometries: rects
             .iter()
             .map(|r| {

@@ -1,7 +1,3 @@
-//! crustcell: a decoupled-read 8T SRAM cell, its arrays and its periphery on SKY130, drawn from
-//! typed primitives under the kit's periphery rules. Each type describes its cell once; the
-//! netlist (SPICE), layout (GDS) and abstract (LEF) are written from that one description.
-
 pub mod array;
 pub mod bitcell;
 pub mod cells;

@@ -1,10 +1,5 @@
-//! SKY130 as the library uses it: the GDS layer of each drawing layer, and every rule value the
-//! drawing code relies on, each named as in the kit's periphery rule tables so that a value can be
-//! checked against its table in one look. This is the only file holding layer numbers or rules.
-
 use crate::geom::Nm;
 
-/// A drawing layer of SKY130 (GDS layer/datatype from the kit's layer table).
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Layer {
     Nwell,
@@ -20,12 +15,11 @@ pub enum Layer {
     Met1,
     Via,
     Met2,
-    /// The cell outline (prBoundary).
+    /// prBoundary
     Boundary,
 }
 
 impl Layer {
-    /// GDS layer and datatype of the drawing purpose.
     pub fn gds(self) -> (i16, i16) {
         match self {
             Layer::Nwell => (64, 20),
@@ -44,7 +38,6 @@ impl Layer {
             Layer::Boundary => (235, 4),
         }
     }
-    /// GDS layer and datatype of the label and pin purposes, for layers that carry ports.
     pub fn label_gds(self) -> Option<(i16, i16)> {
         match self {
             Layer::Li => Some((67, 5)),
@@ -61,7 +54,7 @@ impl Layer {
             _ => None,
         }
     }
-    /// The layer's name in the kit's technology LEF, for routing layers.
+    /// as in the kit's technology LEF
     pub fn lef_name(self) -> Option<&'static str> {
         match self {
             Layer::Li => Some("li1"),
@@ -76,7 +69,6 @@ impl Layer {
     }
 }
 
-/// A rule value with the rule's name as in the kit's periphery rule tables.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Rule {
     pub name: &'static str,
@@ -85,7 +77,6 @@ pub struct Rule {
 }
 
 impl Rule {
-    /// "difftap.2: min. width of a transistor's diffusion (channel width) 0.42 um"
     pub fn text(&self) -> String {
         format!("{}: {} {} um", self.name, self.what, crate::geom::um_text(self.nm))
     }
@@ -140,7 +131,7 @@ rule!(LICON_9_PSDM_5A, "licon.9 + psdm.5a", "min. spacing of poly licon to p+ di
 rule!(LI_1, "li.1", "min. li1 width", 170);
 rule!(LI_3, "li.3", "min. li1 spacing", 170);
 rule!(LI_5, "li.5", "min. enclosure of licon by li1 on two opposite sides", 80);
-/// li.6: min. li1 area, in nm2.
+/// li.6, min. li1 area in nm2
 pub const LI_6_AREA_NM2: i128 = 56_100;
 // mcon
 rule!(CT_1, "ct.1", "mcon size", 170);
@@ -150,7 +141,7 @@ rule!(M1_1, "m1.1", "min. met1 width", 140);
 rule!(M1_2, "m1.2", "min. met1 spacing", 140);
 rule!(M1_4, "m1.4", "min. enclosure of mcon by met1", 30);
 rule!(M1_5, "m1.5", "min. enclosure of mcon by met1 on two opposite sides", 60);
-/// m1.6: min. met1 area, in nm2.
+/// m1.6, min. met1 area in nm2
 pub const M1_6_AREA_NM2: i128 = 83_000;
 // via and met2
 rule!(VIA_1A, "via.1a", "via size", 150);
@@ -177,8 +168,8 @@ mod tests {
     #[test]
     fn every_layer_has_a_distinct_gds_pair() {
         let mut seen = std::collections::HashSet::new();
-        for l in Layer::all() {
-            assert!(seen.insert(l.gds()), "{l:?} repeats a GDS pair");
+        for layer in Layer::all() {
+            assert!(seen.insert(layer.gds()), "{layer:?} repeats a GDS pair");
         }
     }
 }

@@ -1,13 +1,9 @@
-//! Writing a cell's three views into an output folder, each file under a temporary name first and
-//! renamed when whole, so that a failed build leaves no half-written file.
-
 use std::fs;
 use std::io;
 use std::path::{Path, PathBuf};
 
 use crate::component::Component;
 
-/// The paths a cell's views go to under `out`.
 pub fn view_paths(out: &Path, name: &str) -> [PathBuf; 3] {
     [
         out.join("spice").join(format!("{name}.spice")),
@@ -16,28 +12,29 @@ pub fn view_paths(out: &Path, name: &str) -> [PathBuf; 3] {
     ]
 }
 
-/// Builds the cell, then writes SPICE, GDS and LEF. Nothing is written when the build fails.
 pub fn write_cell(out: &Path, cell: &dyn Component) -> Result<[PathBuf; 3], String> {
     let name = cell.name();
     let view = cell.build().map_err(|e| format!("{name}: {e}"))?;
     let paths = view_paths(out, &name);
     let bodies: [Vec<u8>; 3] = [view.spice(cell.source()).into_bytes(), view.gds_bytes(), view.lef(cell.source()).into_bytes()];
+
+    // write to temporary names
     let mut temps = vec![];
     for (path, body) in paths.iter().zip(bodies.iter()) {
         let dir = path.parent().expect("view paths have a folder");
         fs::create_dir_all(dir).map_err(|e| format!("{}: {e}", dir.display()))?;
-        let tmp = path.with_extension("tmp-crustcell");
-        if let Err(e) = write_file(&tmp, body) {
-            for t in &temps {
-                let _ = fs::remove_file(t);
+        let temp = path.with_extension("tmp-crustcell");
+        if let Err(e) = write_file(&temp, body) {
+            for written in &temps {
+                let _ = fs::remove_file(written);
             }
-            let _ = fs::remove_file(&tmp);
-            return Err(format!("{}: {e}", tmp.display()));
+            let _ = fs::remove_file(&temp);
+            return Err(format!("{}: {e}", temp.display()));
         }
-        temps.push(tmp);
+        temps.push(temp);
     }
-    for (tmp, path) in temps.iter().zip(paths.iter()) {
-        fs::rename(tmp, path).map_err(|e| format!("{}: {e}", path.display()))?;
+    for (temp, path) in temps.iter().zip(paths.iter()) {
+        fs::rename(temp, path).map_err(|e| format!("{}: {e}", path.display()))?;
     }
     Ok(paths)
 }

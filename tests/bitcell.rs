@@ -1,6 +1,3 @@
-//! The 8T cell's views: eight devices at the sizes the routine chose, ports in the stated order,
-//! Q and QB labelled on metal, and the 2 x 2 sample's nets.
-
 use crustcell::bitcell::{bit8t::PORTS, size_cell, Bit8t, DeviceTable, Sizes, SizingInputs};
 use crustcell::component::Component;
 use crustcell::netlist::MosKind;
@@ -12,67 +9,77 @@ fn designed_sizes() -> Sizes {
 
 #[test]
 fn eight_devices_at_the_routines_sizes_and_ports_in_order() {
-    let v = Bit8t::designed("cc_bit8t").build().unwrap();
-    assert_eq!(v.netlist.ports, PORTS.iter().map(|s| s.to_string()).collect::<Vec<_>>());
+    let view = Bit8t::designed("cc_bit8t").build().unwrap();
+    assert_eq!(view.netlist.ports, PORTS.iter().map(|s| s.to_string()).collect::<Vec<_>>());
     assert_eq!(PORTS, ["WWL", "RWL", "WBL", "WBLB", "RBL", "VDD", "VSS"]);
-    let s = designed_sizes();
-    let d = &v.netlist.devices;
-    assert_eq!(d.len(), 8);
+    let sizes = designed_sizes();
+    let devices = &view.netlist.devices;
+    assert_eq!(devices.len(), 8);
     let want = [
-        ("PG1", MosKind::Nfet, s.pg_w_nm, ["WWL", "VSS"]),
-        ("PD1", MosKind::Nfet, s.pd_w_nm, ["QB", "VSS"]),
-        ("PD2", MosKind::Nfet, s.pd_w_nm, ["Q", "VSS"]),
-        ("PG2", MosKind::Nfet, s.pg_w_nm, ["WWL", "VSS"]),
-        ("PU1", MosKind::Pfet, s.pu_w_nm, ["QB", "VDD"]),
-        ("PU2", MosKind::Pfet, s.pu_w_nm, ["Q", "VDD"]),
-        ("RD", MosKind::Nfet, s.rd_w_nm, ["Q", "VSS"]),
-        ("RA", MosKind::Nfet, s.ra_w_nm, ["RWL", "VSS"]),
+        ("PG1", MosKind::Nfet, sizes.pg_w_nm, ["WWL", "VSS"]),
+        ("PD1", MosKind::Nfet, sizes.pd_w_nm, ["QB", "VSS"]),
+        ("PD2", MosKind::Nfet, sizes.pd_w_nm, ["Q", "VSS"]),
+        ("PG2", MosKind::Nfet, sizes.pg_w_nm, ["WWL", "VSS"]),
+        ("PU1", MosKind::Pfet, sizes.pu_w_nm, ["QB", "VDD"]),
+        ("PU2", MosKind::Pfet, sizes.pu_w_nm, ["Q", "VDD"]),
+        ("RD", MosKind::Nfet, sizes.rd_w_nm, ["Q", "VSS"]),
+        ("RA", MosKind::Nfet, sizes.ra_w_nm, ["RWL", "VSS"]),
     ];
-    for (name, kind, w, [g, b]) in want {
-        let m = d.iter().find(|m| m.name == name).unwrap_or_else(|| panic!("no {name}"));
-        assert_eq!((m.kind, m.w_nm, m.l_nm, m.g.as_str(), m.b.as_str()), (kind, w, s.l_nm, g, b), "{name}");
+    for (name, kind, width, [gate, body]) in want {
+        let device = devices.iter().find(|m| m.name == name).unwrap_or_else(|| panic!("no {name}"));
+        assert_eq!(
+            (device.kind, device.w_nm, device.l_nm, device.gate.as_str(), device.body.as_str()),
+            (kind, width, sizes.l_nm, gate, body),
+            "{name}"
+        );
     }
-    // The read stack: RBL falls through RA and RD when Q = 1.
-    let ra = d.iter().find(|m| m.name == "RA").unwrap();
-    let rd = d.iter().find(|m| m.name == "RD").unwrap();
-    let mut ra_sd = [ra.s.as_str(), ra.d.as_str()];
-    ra_sd.sort();
-    assert_eq!(ra_sd, ["RBL", "m"]);
-    let mut rd_sd = [rd.s.as_str(), rd.d.as_str()];
-    rd_sd.sort();
-    assert_eq!(rd_sd, ["VSS", "m"]);
+
+    // read stack from RBL through RA and RD to VSS
+    let ra = devices.iter().find(|m| m.name == "RA").unwrap();
+    let rd = devices.iter().find(|m| m.name == "RD").unwrap();
+    let mut ra_ends = [ra.source.as_str(), ra.drain.as_str()];
+    ra_ends.sort();
+    assert_eq!(ra_ends, ["RBL", "m"]);
+    let mut rd_ends = [rd.source.as_str(), rd.drain.as_str()];
+    rd_ends.sort();
+    assert_eq!(rd_ends, ["VSS", "m"]);
 }
 
 #[test]
 fn q_and_qb_are_labelled_on_met1() {
-    let v = Bit8t::designed("cc_bit8t").build().unwrap();
+    let view = Bit8t::designed("cc_bit8t").build().unwrap();
     for net in ["Q", "QB"] {
-        let l = v.layout.labels.iter().find(|l| l.net == net).unwrap_or_else(|| panic!("no {net} label"));
-        assert_eq!(l.layer, Layer::Met1);
-        assert!(v.layout.shapes.iter().any(|s| s.layer == Layer::Met1 && s.net.as_deref() == Some(net) && s.rect.contains(&l.rect)));
+        let label = view.layout.labels.iter().find(|l| l.net == net).unwrap_or_else(|| panic!("no {net} label"));
+        assert_eq!(label.layer, Layer::Met1);
+        assert!(view
+            .layout
+            .shapes
+            .iter()
+            .any(|s| s.layer == Layer::Met1 && s.net.as_deref() == Some(net) && s.rect.contains(&label.rect)));
     }
 }
 
 #[test]
 fn a_size_under_the_kit_minimum_is_refused() {
-    let s = Sizes { pg_w_nm: 415, ..designed_sizes() };
-    let e = Bit8t::new("x", s).unwrap_err();
-    assert_eq!(e.param, "pg_w_nm");
-    assert!(e.rule.starts_with("difftap.2"));
-    let s = Sizes { l_nm: 275, ..designed_sizes() };
-    assert_eq!(Bit8t::new("x", s).unwrap_err().param, "l_nm");
+    let narrow = Sizes { pg_w_nm: 415, ..designed_sizes() };
+    let error = Bit8t::new("x", narrow).unwrap_err();
+    assert_eq!(error.param, "pg_w_nm");
+    assert!(error.rule.starts_with("difftap.2"));
+    // longer than the 0.27 um poly pad
+    let long = Sizes { l_nm: 275, ..designed_sizes() };
+    assert_eq!(Bit8t::new("x", long).unwrap_err().param, "l_nm");
 }
 
 #[test]
 fn the_2x2_sample_has_32_devices_and_per_row_and_column_ports() {
-    let c = crustcell::cells::by_name("cc_s_bit8t_2x2").unwrap();
-    let v = c.build().unwrap();
-    assert_eq!(v.netlist.devices.len(), 32);
-    for p in ["WWL0", "RWL0", "WWL1", "RWL1", "WBL0", "WBLB0", "RBL0", "WBL1", "WBLB1", "RBL1", "VDD", "VSS"] {
-        assert!(v.netlist.ports.iter().any(|q| q == p), "no port {p}");
+    let cell = crustcell::cells::by_name("cc_s_bit8t_2x2").unwrap();
+    let view = cell.build().unwrap();
+    assert_eq!(view.netlist.devices.len(), 32);
+    for port in ["WWL0", "RWL0", "WWL1", "RWL1", "WBL0", "WBLB0", "RBL0", "WBL1", "WBLB1", "RBL1", "VDD", "VSS"] {
+        assert!(view.netlist.ports.iter().any(|p| p == port), "no port {port}");
     }
-    // Every cell's Q is its own net.
-    let qs: std::collections::BTreeSet<_> =
-        v.netlist.devices.iter().filter(|m| m.name.ends_with("_PD2")).map(|m| m.g.clone()).collect();
-    assert_eq!(qs.len(), 4, "{qs:?}");
+    // one Q net per cell
+    let q_nets: std::collections::BTreeSet<_> =
+        view.netlist.devices.iter().filter(|m| m.name.ends_with("_PD2")).map(|m| m.gate.clone()).collect();
+    assert_eq!(q_nets.len(), 4, "{q_nets:?}");
 }

@@ -1,10 +1,3 @@
-//! The sizing routine's read-current model held once against ngspice: RD and RA in series at the
-//! routine's read corner (the weakest nfet in the device table: fs) and at ss (the corner the
-//! rbl_fall row names), both gates and RBL at 1.8 V, the kit's models. The model takes half
-//! of one device's Idsat from the committed device table; the test asks for agreement within a
-//! factor of 1.5 either way, tight enough to catch a factor of 2 or a swapped device.
-//! It needs ngspice and the kit under PDK_ROOT; without them it fails, it never passes quietly.
-
 mod common;
 
 use crustcell::bitcell::sizing::read_current_model_ua;
@@ -15,21 +8,26 @@ use crustcell::geom::um_text;
 fn read_current_model_agrees_with_ngspice_at_the_read_corner_and_at_ss() {
     let table = DeviceTable::committed().unwrap();
     let report = size_cell(&table, &SizingInputs::design()).unwrap();
-    for name in [report.read_corner.as_str(), "ss"] {
+    // the read bitline fall limit holds at ss
+    let mut corners = vec![report.read_corner.as_str()];
+    if report.read_corner != "ss" {
+        corners.push("ss");
+    }
+    for name in corners {
         check_corner(&table, &report, name);
     }
 }
 
 fn check_corner(table: &DeviceTable, report: &crustcell::bitcell::SizingReport, name: &str) {
     let corner = table.corners.iter().find(|c| c.corner == name).unwrap();
-    let s = &report.sizes;
-    let model_ua = read_current_model_ua(corner, s.rd_w_nm);
-    assert_eq!(s.rd_w_nm, s.ra_w_nm, "the model takes a stack of equal widths");
+    let sizes = &report.sizes;
+    let model_ua = read_current_model_ua(corner, sizes.rd_w_nm);
+    assert_eq!(sizes.rd_w_nm, sizes.ra_w_nm, "the model takes a stack of equal widths");
 
     let pdk = common::pdk_root();
     let deck = format!(
         "* read stack current: RA over RD, gates and RBL at VDD, corner {corner}\n\
-         .lib {pdk}/sky130A/libs.tech/ngspice/sky130.lib.spice {corner}\n\
+         .lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {corner}\n\
          .temp 27\n\
          vrwl rwl 0 1.8\n\
          vq q 0 1.8\n\
@@ -44,13 +42,14 @@ fn check_corner(table: &DeviceTable, report: &crustcell::bitcell::SizingReport, 
          .endc\n\
          .end\n",
         corner = name,
-        w_ra = um_text(s.ra_w_nm),
-        w_rd = um_text(s.rd_w_nm),
-        l = um_text(s.l_nm),
+        w_ra = um_text(sizes.ra_w_nm),
+        w_rd = um_text(sizes.rd_w_nm),
+        l = um_text(sizes.l_nm),
     );
     let sim_ua = common::figure(&common::run_ngspice(&format!("read-current-{name}"), &deck), "read_ua");
     let ratio = model_ua / sim_ua;
     println!("read current at {name}: model {model_ua:.2} uA, ngspice {sim_ua:.2} uA, ratio {ratio:.3}");
     assert!(sim_ua > 0.0);
+    // a factor of 1.5 either way still catches a factor of 2 or a swapped device
     assert!((1.0 / 1.5..=1.5).contains(&ratio), "model {model_ua} uA against ngspice {sim_ua} uA");
 }

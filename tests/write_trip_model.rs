@@ -1,10 +1,3 @@
-//! The sizing routine's write-trip model held once against ngspice: the schematic 6T core at the
-//! routine's sizes, at the routine's worst write corner (fs), WWL and WBLB at VDD, WBL swept
-//! down from VDD in 5 mV steps with the cell holding Q = 1 at the start. The trip is where
-//! Q - QB changes sign. The test refuses a sweep that does not start in the Q = 1 state or never
-//! crosses (design review R2), and asks model and simulation to agree within a factor of 1.5.
-//! It needs ngspice and the kit under PDK_ROOT; without them it fails.
-
 mod common;
 
 use crustcell::bitcell::{size_cell, DeviceTable, SizingInputs};
@@ -14,11 +7,11 @@ use crustcell::geom::um_text;
 fn write_trip_model_agrees_with_a_dc_sweep_at_the_write_corner() {
     let table = DeviceTable::committed().unwrap();
     let report = size_cell(&table, &SizingInputs::design()).unwrap();
-    let s = &report.sizes;
+    let sizes = &report.sizes;
     let pdk = common::pdk_root();
     let deck = format!(
         "* write trip of the 6T core: WBL swept down with WWL and WBLB high, corner {corner}\n\
-         .lib {pdk}/sky130A/libs.tech/ngspice/sky130.lib.spice {corner}\n\
+         .lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {corner}\n\
          .temp 27\n\
          vdd vdd 0 1.8\n\
          vwwl wwl 0 1.8\n\
@@ -43,10 +36,10 @@ fn write_trip_model_agrees_with_a_dc_sweep_at_the_write_corner() {
          .endc\n\
          .end\n",
         corner = report.write_corner,
-        pg = um_text(s.pg_w_nm),
-        pd = um_text(s.pd_w_nm),
-        pu = um_text(s.pu_w_nm),
-        l = um_text(s.l_nm),
+        pg = um_text(sizes.pg_w_nm),
+        pd = um_text(sizes.pd_w_nm),
+        pu = um_text(sizes.pu_w_nm),
+        l = um_text(sizes.l_nm),
     );
     let text = common::run_ngspice("write-trip", &deck);
     let figure = |name: &str| common::figure(&text, name);
@@ -59,5 +52,6 @@ fn write_trip_model_agrees_with_a_dc_sweep_at_the_write_corner() {
         "write trip at {}: model {:.1} mV, ngspice {sim_mv:.1} mV, ratio {ratio:.3}",
         report.write_corner, report.write_trip_model_mv
     );
+    // within a factor of 1.5 either way
     assert!((1.0 / 1.5..=1.5).contains(&ratio), "model {} mV against ngspice {sim_mv} mV", report.write_trip_model_mv);
 }

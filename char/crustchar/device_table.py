@@ -1,24 +1,3 @@
-"""Device table for the cell's sizing routine: Idsat and Ioff of the kit's 1.8 V nfet and pfet.
-
-For each corner (tt, ss, ff, sf, fs) and device (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8)
-at W = 0.42 um, L = 0.15 um, 27 C, VDD = 1.8 V, one ngspice operating point (deck: device_op.cir)
-gives
-    Idsat: drain current at |Vgs| = |Vds| = VDD, source and body at the rail,
-    Idhalf: drain current at |Vgs| = VDD/2, |Vds| = VDD: with Idsat it fixes the threshold of
-           the sizing routine's square-law model (sqrt(Id) extrapolated to zero),
-    Ioff:  at Vgs = 0, |Vds| = VDD, the source terminal's current (the channel) plus the
-           model's gate-induced drain leakage (GIDL, drain to body); the drain terminal's
-           current would add the drain junction, which at the kit's default ad = pd = 0 is
-           the model's fixed 1e-14 A plus gmin, not a per-width figure,
-written per um of drawn width to char/device_table.toml.
-
-    cd char && python3 -m crustchar.device_table --out /tmp/char_runs
-
-Every bench runs in its own folder OUT/<corner>_<device>_01v8/ (deck, .spiceinit, log, raw file).
-Any ngspice error, a missing or unparsed figure, or a non-finite or non-positive current exits
-non-zero and writes no table; the table is written under a temporary name and renamed.
-"""
-
 from __future__ import annotations
 
 import argparse
@@ -41,28 +20,26 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 W_UM = 0.42
 L_UM = 0.15
 VDD_V = 1.8
-TEMP_C = 27
+TEMPERATURE_C = 27
 GMIN_S = 1e-15
 ABSTOL_A = 1e-15
-# count-based limit: Newton iterations for the operating point (ngspice's itl1)
+# operating-point iteration limit
 ITL1 = 200
-# a hung ngspice is an error, never a pass; one bench takes about 15 s on one core
+# a bench takes about 5 s on one core, so this only stops a hung run
 NGSPICE_TIMEOUT_S = 900
-# Idsat read at the drain and at the source must agree: they differ by the substrate current
 IDSAT_TERMINALS_TOLERANCE = 0.01
 SIGNIFICANT_DIGITS = 6
 MISMATCH_SWITCH = "mc_mm_switch"
 
-PACKAGE_DIR = Path(__file__).resolve().parent
-DECK_TEMPLATE = PACKAGE_DIR / "device_op.cir"
-DEFAULT_TABLE = PACKAGE_DIR.parent / "device_table.toml"
+PACKAGE_FOLDER = Path(__file__).resolve().parent
+DECK_TEMPLATE = PACKAGE_FOLDER / "device_op.cir"
+DEFAULT_TABLE = PACKAGE_FOLDER.parent / "device_table.toml"
 DEFAULT_OUT = Path("/tmp/char_runs")
 
-# lines of .spiceinit in each run folder: the kit's compatibility mode, one thread a run
+# kit mode, one thread
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-# the only warning the kit's models print under ngbehavior=hsa; any other warning is an error
-KNOWN_WARNINGS = ("Warning: m=xx on .subckt line will override multiplier m hierarchy!",)
+# fail on any warning too, since the combined library prints none
 ERROR_WORDS = re.compile(
     r"error|abort|fatal|singular|iteration limit|too small|not found|could not|cannot|"
     r"can't|unknown|no such|failed|undefined|interrupted|no convergence",
@@ -82,22 +59,22 @@ TABLE_KEYS = (
 
 
 class BenchError(RuntimeError):
-    """A bench that could not give a figure: the message names the bench and the reason."""
+    pass
 
 
 @dataclass(frozen=True)
 class Device:
     key: str  # prefix of the table's keys
     model: str
-    # drain current sign: the source's branch current flows into an nfet drain, out of a pfet's
+    # a source's branch current flows into an nfet's drain and out of a pfet's
     drain_sign: int
-    body_node: str  # body, and the rail the source sits at: 0 for the nfet, vdd for the pfet
+    body_node: str  # also the source's rail
     vdrain_v: float
     vgate_on_v: float
     vgate_half_v: float
 
     def vsource_nodes(self, source_node: str) -> str:
-        """Nodes of the 0 V source in series with a source: current flows from + to -."""
+        """Nodes of the 0 V source in series with a source, whose current flows from + to -."""
         return f"{source_node} 0" if self.body_node == "0" else f"{self.body_node} {source_node}"
 
 
@@ -105,7 +82,7 @@ DEVICES = (
     Device("nfet", "sky130_fd_pr__nfet_01v8", -1, "0", VDD_V, VDD_V, VDD_V / 2),
     Device("pfet", "sky130_fd_pr__pfet_01v8", +1, "vdd", 0.0, 0.0, VDD_V / 2),
 )
-DEVICE_BY_KEY = {d.key: d for d in DEVICES}
+DEVICE_BY_KEY = {device.key: device for device in DEVICES}
 
 
 @dataclass(frozen=True)
@@ -122,20 +99,19 @@ class BenchFigures:
 
     @property
     def ioff_a(self) -> float:
-        """The table's Ioff: the channel (at the source) and GIDL, without the drain junction."""
+        """The channel (at the source) and GIDL, without the drain junction."""
         return self.ioff_source_a + self.ioff_gidl_a
 
 
 def models_file(pdk_root: Path, pdk: str) -> Path:
-    """The kit's ngspice model library; a missing file is an error naming the path."""
-    path = Path(pdk_root) / pdk / "libs.tech" / "ngspice" / "sky130.lib.spice"
+    """The kit's combined model library, the one signoff simulates with."""
+    path = Path(pdk_root) / pdk / "libs.tech" / "combined" / "sky130.lib.spice"
     if not path.is_file():
         raise BenchError(f"models file {path} not found (PDK_ROOT={pdk_root}, pdk={pdk})")
     return path
 
 
 def lib_sections(models: Path) -> list[str]:
-    """Section names of a .lib file, in file order (the `.lib NAME` lines)."""
     sections = []
     for line in Path(models).read_text().splitlines():
         fields = line.split()
@@ -146,16 +122,16 @@ def lib_sections(models: Path) -> list[str]:
 
 def check_sections(models: Path, corners) -> None:
     present = set(lib_sections(models))
-    missing = [c for c in corners if c not in present]
+    missing = [corner for corner in corners if corner not in present]
     if missing:
         raise BenchError(f"{models} has no .lib section {', '.join(missing)}")
 
 
-def write_deck(run_dir: Path, corner: str, device: Device, models: Path) -> Path:
-    """Write the bench's deck and .spiceinit into run_dir; remove the outputs of an older run."""
-    run_dir.mkdir(parents=True, exist_ok=True)
+def write_deck(run_folder: Path, corner: str, device: Device, models: Path) -> Path:
+    run_folder.mkdir(parents=True, exist_ok=True)
+    # remove an older run's outputs
     for stale in ("bench.raw", "bench.log"):
-        (run_dir / stale).unlink(missing_ok=True)
+        (run_folder / stale).unlink(missing_ok=True)
     deck = string.Template(DECK_TEMPLATE.read_text()).substitute(
         model=device.model,
         corner=corner,
@@ -163,7 +139,7 @@ def write_deck(run_dir: Path, corner: str, device: Device, models: Path) -> Path
         w_um=W_UM,
         l_um=L_UM,
         vdd_v=VDD_V,
-        temp_c=TEMP_C,
+        temp_c=TEMPERATURE_C,
         gmin=GMIN_S,
         abstol=ABSTOL_A,
         itl1=ITL1,
@@ -175,71 +151,66 @@ def write_deck(run_dir: Path, corner: str, device: Device, models: Path) -> Path
         vgate_half_v=device.vgate_half_v,
         drain_sign=device.drain_sign,
     )
-    path = run_dir / "bench.cir"
+    path = run_folder / "bench.cir"
     path.write_text(deck)
-    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    (run_folder / ".spiceinit").write_text(SPICEINIT)
     return path
 
 
 def check_log(text: str, where: str = "ngspice log") -> None:
-    """Refuse a log with an error line or a warning not known to be harmless."""
     for line in text.splitlines():
         stripped = line.strip()
-        if stripped in KNOWN_WARNINGS:
-            continue
         if ERROR_WORDS.search(stripped) or "warning" in stripped.lower():
             raise BenchError(f"{where}: {stripped}")
 
 
 def ngspice_version(ngspice: str = "ngspice") -> str:
-    """The simulator's name and version (`ngspice --version`), for the table's header."""
     try:
-        proc = subprocess.run([ngspice, "--version"], capture_output=True, text=True, timeout=60)
-    except (OSError, subprocess.TimeoutExpired) as exc:
-        raise BenchError(f"{ngspice} --version failed: {exc}") from exc
-    match = re.search(r"ngspice-\S+", proc.stdout)
-    if proc.returncode != 0 or not match:
-        raise BenchError(f"{ngspice} --version gave no version (exit {proc.returncode})")
+        process = subprocess.run([ngspice, "--version"], capture_output=True, text=True,
+                                 timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"{ngspice} --version failed: {error}") from error
+    match = re.search(r"ngspice-\S+", process.stdout)
+    if process.returncode != 0 or not match:
+        raise BenchError(f"{ngspice} --version gave no version (exit {process.returncode})")
     return match.group(0)
 
 
-def run_ngspice(run_dir: Path, deck: Path, ngspice: str = "ngspice",
+def run_ngspice(run_folder: Path, deck: Path, ngspice: str = "ngspice",
                 timeout_s: float = NGSPICE_TIMEOUT_S) -> str:
-    """Run ngspice in batch in run_dir; its stdout and stderr go to bench.log. Returns the log."""
-    log_path = run_dir / "bench.log"
+    log_path = run_folder / "bench.log"
     try:
         with open(log_path, "w") as log:
-            proc = subprocess.run([ngspice, "-b", deck.name], cwd=run_dir, stdin=subprocess.DEVNULL,
-                                  stdout=log, stderr=subprocess.STDOUT, timeout=timeout_s)
-    except FileNotFoundError as exc:
-        raise BenchError(f"{ngspice} not found on PATH") from exc
-    except subprocess.TimeoutExpired as exc:
-        raise BenchError(f"{run_dir}: ngspice still running after {timeout_s} s, stopped") from exc
+            process = subprocess.run([ngspice, "-b", deck.name], cwd=run_folder,
+                                     stdin=subprocess.DEVNULL, stdout=log,
+                                     stderr=subprocess.STDOUT, timeout=timeout_s)
+    except FileNotFoundError as error:
+        raise BenchError(f"{ngspice} not found on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        message = f"{run_folder}: ngspice still running after {timeout_s} s, stopped"
+        raise BenchError(message) from error
     text = log_path.read_text(errors="replace")
-    if proc.returncode != 0:
-        lines = [l.strip() for l in text.splitlines() if l.strip()]
-        # the first error line says why; without one, the last lines of the log
-        reason = [l for l in lines if ERROR_WORDS.search(l)][:1] or lines[-3:]
-        raise BenchError(f"{run_dir}: ngspice exited {proc.returncode}: {' | '.join(reason)}")
+    if process.returncode != 0:
+        lines = [line.strip() for line in text.splitlines() if line.strip()]
+        # reason, else the log's tail
+        reason = [line for line in lines if ERROR_WORDS.search(line)][:1] or lines[-3:]
+        raise BenchError(f"{run_folder}: ngspice exited {process.returncode}: "
+                         f"{' | '.join(reason)}")
     check_log(text, str(log_path))
     return text
 
 
 def read_op_figures(raw_path: Path, names=FIGURE_NAMES) -> dict[str, float]:
-    """Read one-point figures from an ngspice raw file through spicelib.
-
-    A missing file, a file spicelib can't parse, a missing name or a name without exactly one
-    finite value raises BenchError; nothing is ever read as zero.
-    """
-    from spicelib import RawRead  # imported here: spicelib loads slowly
+    from spicelib import RawRead  # late import, spicelib loads slowly
 
     raw_path = Path(raw_path)
     if not raw_path.is_file():
         raise BenchError(f"raw file {raw_path} not found")
     try:
         raw = RawRead(str(raw_path), dialect="ngspice", verbose=False)
-    except Exception as exc:  # spicelib raises ValueError, SpiceReadException, ...
-        raise BenchError(f"raw file {raw_path} unparsed: {type(exc).__name__}: {exc}") from exc
+    except Exception as error:  # any spicelib parse failure
+        message = f"raw file {raw_path} unparsed: {type(error).__name__}: {error}"
+        raise BenchError(message) from error
     present = raw.get_trace_names()
     figures = {}
     for name in names:
@@ -256,7 +227,7 @@ def read_op_figures(raw_path: Path, names=FIGURE_NAMES) -> dict[str, float]:
 
 
 def check_current(name: str, value_a: float) -> float:
-    """A current must be finite and positive (each sign is set per device in the deck)."""
+    """A conducting device's current is positive: the deck sets each sign per device."""
     value_a = float(value_a)
     if not math.isfinite(value_a) or value_a <= 0.0:
         raise BenchError(f"{name} = {value_a!r} A: not a finite positive current")
@@ -269,57 +240,56 @@ def check_figures(figures: BenchFigures) -> BenchFigures:
     idsat_source = check_current(f"{where} idsat at the source", figures.idsat_source_a)
     check_current(f"{where} ioff at the source", figures.ioff_source_a)
     gidl = float(figures.ioff_gidl_a)
-    # GIDL is zero where the model has it switched off (the nfet), never negative
+    # zero for the nfet
     if not (math.isfinite(gidl) and gidl >= 0.0):
         raise BenchError(f"{where} ioff gidl = {gidl!r} A: not a finite current >= 0")
     ioff = check_current(f"{where} ioff", figures.ioff_a)
     ioff_drain = check_current(f"{where} ioff at the drain", figures.ioff_drain_a)
-    # drain and source of the on device carry the same current but for the substrate current:
-    # a larger gap means a terminal is wired or read wrong
+    # terminals differ by substrate current
     if not abs(idsat_source / idsat - 1) <= IDSAT_TERMINALS_TOLERANCE:
         raise BenchError(f"{where}: idsat {idsat!r} A at the drain, {idsat_source!r} A at the "
                          f"source, more than {IDSAT_TERMINALS_TOLERANCE:.0%} apart")
-    # an off current at or above the on current means the bias or the device is wrong
+    # off current below on current
     if ioff >= idsat:
         raise BenchError(f"{where}: ioff {ioff!r} A not below idsat {idsat!r} A")
-    # the off device's drain carries the channel, GIDL and its junction: never less than ioff
+    # off drain adds its junction
     if ioff_drain < ioff * (1 - 1e-9):
         raise BenchError(f"{where}: ioff {ioff!r} A above the drain's {ioff_drain!r} A")
     idhalf = check_current(f"{where} idhalf", figures.idhalf_drain_a)
-    # half the gate drive must give less current than the full drive, and more than none
+    # idhalf between ioff and idsat
     if not ioff < idhalf < idsat:
-        raise BenchError(f"{where}: idhalf {idhalf!r} A not between ioff {ioff!r} A and idsat {idsat!r} A")
+        raise BenchError(f"{where}: idhalf {idhalf!r} A not between ioff {ioff!r} A and "
+                         f"idsat {idsat!r} A")
     return figures
 
 
-def run_bench(out_dir: Path, corner: str, device_key: str, models: Path,
+def run_bench(out_folder: Path, corner: str, device_key: str, models: Path,
               ngspice: str = "ngspice") -> BenchFigures:
-    """One corner and device: deck, ngspice, raw file, checked figures."""
     device = DEVICE_BY_KEY[device_key]
-    run_dir = Path(out_dir) / f"{corner}_{device.key}_01v8"
-    deck = write_deck(run_dir, corner, device, models)
-    run_ngspice(run_dir, deck, ngspice)
-    figures = read_op_figures(run_dir / "bench.raw")
+    run_folder = Path(out_folder) / f"{corner}_{device.key}_01v8"
+    deck = write_deck(run_folder, corner, device, models)
+    run_ngspice(run_folder, deck, ngspice)
+    figures = read_op_figures(run_folder / "bench.raw")
     return check_figures(BenchFigures(corner, device.key, **figures))
 
 
-def round_sig(value: float, digits: int = SIGNIFICANT_DIGITS) -> float:
+def round_significant(value: float, digits: int = SIGNIFICANT_DIGITS) -> float:
     return float(f"{value:.{digits - 1}e}")
 
 
 def per_um(figures: BenchFigures) -> dict[str, float]:
-    """Per um of drawn width, to SIGNIFICANT_DIGITS: Idsat in uA/um, Ioff in pA/um."""
+    """Per um of drawn width: Idsat and Idhalf in uA/um, Ioff in pA/um."""
     row = {
         "idsat_ua_per_um": figures.idsat_drain_a * 1e6 / W_UM,
         "idhalf_ua_per_um": figures.idhalf_drain_a * 1e6 / W_UM,
         "ioff_pa_per_um": figures.ioff_a * 1e12 / W_UM,
     }
     where = f"{figures.corner} {figures.device}"
-    return {key: round_sig(check_current(f"{where} {key}", value)) for key, value in row.items()}
+    return {key: round_significant(check_current(f"{where} {key}", value))
+            for key, value in row.items()}
 
 
 def table_row(nfet: BenchFigures, pfet: BenchFigures) -> dict[str, float]:
-    """One corner's section: the nfet's figures, then the pfet's, each under its own keys."""
     if (nfet.device, pfet.device) != ("nfet", "pfet") or nfet.corner != pfet.corner:
         raise BenchError(f"row of {nfet.corner} {nfet.device} and {pfet.corner} {pfet.device}")
     row = {f"nfet_{key}": value for key, value in per_um(nfet).items()}
@@ -328,10 +298,10 @@ def table_row(nfet: BenchFigures, pfet: BenchFigures) -> dict[str, float]:
 
 
 def format_number(value: float) -> str:
-    """A plain decimal (no exponent) with SIGNIFICANT_DIGITS, always with a point (a TOML float)."""
+    """A plain decimal without exponent, always with a point (a TOML float)."""
     check_current("table value", value)
     text = format(Decimal(f"{value:.{SIGNIFICANT_DIGITS - 1}e}"), "f")
-    # a value with SIGNIFICANT_DIGITS or more integer digits has no point
+    # add the point toml needs
     return text if "." in text else text + ".0"
 
 
@@ -342,8 +312,9 @@ def header_lines(models: Path, corners, ngspice: str) -> list[str]:
         f"# Models {models}, .lib sections {' '.join(corners)}; each deck sets "
         f".param {MISMATCH_SWITCH}=0 (mismatch off; the sections set it to 0 as well).",
         f"# {ngspice} .op, .option gmin={GMIN_S:g} abstol={ABSTOL_A:g} itl1={ITL1}; Idsat: drain "
-        "current at |Vgs| = VDD; Idhalf: at |Vgs| = VDD/2; both at |Vds| = VDD; Ioff: source current + the model's GIDL (no drain junction, which at "
-        "ad = pd = 0 is the model's fixed 1e-14 A).",
+        "current at |Vgs| = VDD; Idhalf: at |Vgs| = VDD/2; both at |Vds| = VDD; Ioff: source "
+        "current + the model's GIDL (no drain junction, which at ad = pd = 0 is the model's "
+        "fixed 1e-14 A).",
     ]
 
 
@@ -352,7 +323,7 @@ def format_table(rows: dict[str, dict[str, float]], header: list[str]) -> str:
         raise BenchError(f"sections {tuple(rows)}, not {CORNERS}")
     lines = list(header)
     lines += ["[meta]", f"w_um = {W_UM}", f"l_um = {L_UM}", f"vdd_v = {VDD_V}",
-              f"temp_c = {TEMP_C}"]
+              f"temp_c = {TEMPERATURE_C}"]
     for corner, row in rows.items():
         lines += ["", f"[{corner}]"]
         if tuple(row) != TABLE_KEYS:
@@ -362,44 +333,52 @@ def format_table(rows: dict[str, dict[str, float]], header: list[str]) -> str:
 
 
 def write_table(path: Path, rows: dict[str, dict[str, float]], header: list[str]) -> Path:
-    """Format first, then write under a temporary name and rename: a refused value, or a
-    failed write, leaves no table."""
+    # format first and rename last, so a refused value or a failed write leaves no table
     text = format_table(rows, header)
     path = Path(path)
-    tmp = path.with_name(path.name + ".tmp")
+    temporary = path.with_name(path.name + ".tmp")
     try:
-        tmp.write_text(text)
-        os.replace(tmp, path)
+        temporary.write_text(text)
+        os.replace(temporary, path)
     finally:
-        tmp.unlink(missing_ok=True)
+        temporary.unlink(missing_ok=True)
     return path
 
 
 def read_table(path: Path) -> dict:
-    with open(path, "rb") as f:
-        return tomllib.load(f)
+    with open(path, "rb") as file:
+        return tomllib.load(file)
 
 
-def build_rows(out_dir: Path, models: Path, corners=CORNERS, jobs: int = 1,
+def build_rows(out_folder: Path, models: Path, corners=CORNERS, jobs: int = 1,
                ngspice: str = "ngspice") -> dict[str, dict[str, float]]:
-    """Run every bench (jobs at a time); any failed bench raises with every failure listed."""
-    benches = [(c, d.key) for c in corners for d in DEVICES]
+    benches = [(corner, device.key) for corner in corners for device in DEVICES]
     results, errors = {}, []
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {b: pool.submit(run_bench, out_dir, b[0], b[1], models, ngspice) for b in benches}
-        for bench, future in futures.items():
+        futures = {bench: pool.submit(run_bench, out_folder, *bench, models, ngspice)
+                   for bench in benches}
+        # list every failure
+        for (corner, device), future in futures.items():
             try:
-                results[bench] = future.result()
-            except BenchError as exc:
-                errors.append(f"{bench[0]} {bench[1]}: {exc}")
+                results[(corner, device)] = future.result()
+            except BenchError as error:
+                errors.append(f"{corner} {device}: {error}")
     if errors:
         raise BenchError("\n".join(errors))
-    return {c: table_row(results[(c, "nfet")], results[(c, "pfet")]) for c in corners}
+    return {corner: table_row(results[(corner, "nfet")], results[(corner, "pfet")])
+            for corner in corners}
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m crustchar.device_table",
-                                     description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        prog="python3 -m crustchar.device_table",
+        description="Run ngspice on the kit's 1.8 V nfet and pfet (W = 0.42 um, L = 0.15 um, "
+                    "27 C, VDD = 1.8 V) at tt, ss, ff, sf and fs, and write Idsat, Idhalf and "
+                    "Ioff per um of width to the table. Each bench runs in its own folder "
+                    "OUT/<corner>_<device>_01v8 (deck, .spiceinit, log, raw file).",
+        epilog="Exit status 0 when the table is written, 1 when a bench fails (an ngspice "
+               "error or warning, a missing or unparsed figure, a current that is not finite "
+               "and positive), with no table written.")
     parser.add_argument("--out", type=Path, default=DEFAULT_OUT,
                         help="folder for the run folders (default %(default)s)")
     parser.add_argument("--table", type=Path, default=DEFAULT_TABLE,
@@ -409,24 +388,24 @@ def main(argv=None) -> int:
     parser.add_argument("--pdk", default="sky130A", help="kit variant (default %(default)s)")
     parser.add_argument("--jobs", type=int, default=min(2 * len(CORNERS), os.cpu_count() or 1),
                         help="benches run at once, one ngspice thread each (default %(default)s)")
-    parser.add_argument("--ngspice", default="ngspice")
-    args = parser.parse_args(argv)
+    parser.add_argument("--ngspice", default="ngspice", help="simulator (default %(default)s)")
+    arguments = parser.parse_args(argv)
 
     start_s = time.monotonic()
     try:
-        if args.pdk_root is None:
+        if arguments.pdk_root is None:
             raise BenchError("PDK_ROOT is not set and --pdk-root is not given")
-        models = models_file(args.pdk_root, args.pdk)
+        models = models_file(arguments.pdk_root, arguments.pdk)
         check_sections(models, CORNERS)
-        version = ngspice_version(args.ngspice)
-        rows = build_rows(args.out, models, CORNERS, args.jobs, args.ngspice)
-        write_table(args.table, rows, header_lines(models, CORNERS, version))
-    except BenchError as exc:
-        print(f"device_table: FAILED, no table written\n{exc}", file=sys.stderr)
+        version = ngspice_version(arguments.ngspice)
+        rows = build_rows(arguments.out, models, CORNERS, arguments.jobs, arguments.ngspice)
+        write_table(arguments.table, rows, header_lines(models, CORNERS, version))
+    except BenchError as error:
+        print(f"device_table: FAILED, no table written\n{error}", file=sys.stderr)
         return 1
     elapsed_s = time.monotonic() - start_s
-    print(f"device_table: {2 * len(CORNERS)} benches, {args.jobs} at once, {elapsed_s:.1f} s; "
-          f"wrote {args.table}")
+    print(f"device_table: {2 * len(CORNERS)} benches, {arguments.jobs} at once, {elapsed_s:.1f} s; "
+          f"wrote {arguments.table}")
     return 0
 
 

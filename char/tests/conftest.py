@@ -1,5 +1,3 @@
-"""Shared fixtures: a raw file as ngspice writes it, and the kit's models file."""
-
 import os
 from pathlib import Path
 
@@ -7,10 +5,10 @@ import pytest
 
 from crustchar import device_table as dt
 
-# the ascii raw file of the tt nfet bench, as ngspice-45 wrote it (set filetype=ascii; write)
+# tt nfet raw file
 RAW_TT_NFET = """\
 Title: * crustchar device bench: sky130_fd_pr__nfet_01v8 w=0.42 l=0.15, corner tt, 27 c, vdd 1.8 v
-Date: Thu Dec 24 04:32:43  2026
+Date: Thu Dec 24 06:21:05  2026
 Command: ngspice-45, Build Thu Jan  1 00:00:01 UTC 1970
 Plotname: Operating Point
 Flags: real
@@ -27,13 +25,13 @@ Variables:
 \t7\tidhalf_drain_a\tnotype
 Values:
  0\t1.800000000000000e+00
-\t1.965195453413237e-04
-\t1.965047342689036e-04
-\t3.518417112291138e-14
+\t1.848921757106776e-04
+\t1.848843841451035e-04
+\t3.518417180669480e-14
 \t0.000000000000000e+00
-\t4.700951936725015e-14
-\t7.744342330949278e-01
-\t1.932147277305811e-05
+\t4.701100619897147e-14
+\t7.833420730304232e-01
+\t1.856911649841461e-05
 
 """
 
@@ -45,7 +43,7 @@ def raw_text():
 
 @pytest.fixture(scope="session")
 def models():
-    """The kit's sky130.lib.spice under $PDK_ROOT; without it the test fails, it is not skipped."""
+    """The kit's combined library; without it a test fails, it is not skipped."""
     pdk_root = os.environ.get("PDK_ROOT")
     assert pdk_root, "PDK_ROOT is not set: the kit's models are needed"
     return dt.models_file(Path(pdk_root), "sky130A")

@@ -1,5 +1,3 @@
-"""A bench that can't run fails loudly: a wrong kit, a missing corner, an ngspice error."""
-
 import os
 from pathlib import Path
 
@@ -9,17 +7,16 @@ from crustchar import device_table as dt
 
 
 def fake_kit(root: Path, sections) -> Path:
-    """A kit tree named nokit whose model library has the given (empty) sections."""
-    models = root / "nokit" / "libs.tech" / "ngspice" / "sky130.lib.spice"
+    models = root / "nokit" / "libs.tech" / "combined" / "sky130.lib.spice"
     models.parent.mkdir(parents=True)
-    models.write_text("* no devices\n" + "".join(f".lib {s}\n.param nokit_corner=1\n.endl {s}\n"
-                                                 for s in sections))
+    models.write_text("* no devices\n" + "".join(f".lib {name}\n.param nokit_corner=1\n"
+                                                 f".endl {name}\n" for name in sections))
     return models
 
 
 def test_kit_has_the_five_corner_sections(models):
     sections = dt.lib_sections(models)
-    assert [c for c in dt.CORNERS if c in sections] == list(dt.CORNERS)
+    assert [corner for corner in dt.CORNERS if corner in sections] == list(dt.CORNERS)
 
 
 def test_deck_switches_mismatch_off_after_the_corner_section(tmp_path, models):
@@ -32,25 +29,24 @@ def test_deck_switches_mismatch_off_after_the_corner_section(tmp_path, models):
 
 def test_missing_kit_writes_no_table(tmp_path, capsys):
     table = tmp_path / "device_table.toml"
-    rc = dt.main(["--pdk-root", os.environ["PDK_ROOT"], "--pdk", "nokit", "--out", str(tmp_path),
-                  "--table", str(table)])
-    assert rc == 1
-    assert "nokit/libs.tech/ngspice/sky130.lib.spice not found" in capsys.readouterr().err
+    status = dt.main(["--pdk-root", os.environ["PDK_ROOT"], "--pdk", "nokit", "--out",
+                      str(tmp_path), "--table", str(table)])
+    assert status == 1
+    assert "nokit/libs.tech/combined/sky130.lib.spice not found" in capsys.readouterr().err
     assert not table.exists()
 
 
 def test_missing_corner_section_writes_no_table(tmp_path, capsys):
     fake_kit(tmp_path, ["tt", "ff"])
     table = tmp_path / "device_table.toml"
-    rc = dt.main(["--pdk-root", str(tmp_path), "--pdk", "nokit", "--out", str(tmp_path / "runs"),
-                  "--table", str(table)])
-    assert rc == 1
+    status = dt.main(["--pdk-root", str(tmp_path), "--pdk", "nokit", "--out",
+                      str(tmp_path / "runs"), "--table", str(table)])
+    assert status == 1
     assert "has no .lib section ss, sf, fs" in capsys.readouterr().err
     assert not table.exists()
 
 
-def test_ngspice_error_fails_the_bench(tmp_path):
-    """ngspice itself runs here, on a library without the device: its error must surface."""
+def test_ngspice_error_on_a_library_without_the_device_fails_the_bench(tmp_path):
     models = fake_kit(tmp_path, ["tt"])
     with pytest.raises(dt.BenchError, match="unknown subckt"):
         dt.run_bench(tmp_path / "runs", "tt", "nfet", models)

@@ -1,12 +1,8 @@
-"""The datasheet's butterfly plot: a PNG under 200 kB from good curves, nothing from bad ones."""
-
-import pytest
-
 from crustchar import butterfly_plot
-from tests.test_snm import VDD_V, pwl_pair
+from tests.test_snm import pwl_pair
 
 
-def test_good_curves_give_a_small_png(tmp_path):
+def test_good_curves_give_a_png_under_200_kb(tmp_path):
     folder = pwl_pair(tmp_path / "run", 0.7, 1.3, 0.7, 1.3)
     out = tmp_path / "butterfly.png"
     assert butterfly_plot.main([str(folder), "hold", str(out), "--title", "test"]) == 0

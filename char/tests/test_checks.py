@@ -1,5 +1,3 @@
-"""Each check on a current, at and just past its edge."""
-
 import math
 
 import pytest
@@ -71,12 +69,12 @@ def test_drain_carrying_less_than_ioff_refused():
 def test_off_current_not_below_on_current_refused():
     with pytest.raises(dt.BenchError, match="not below idsat"):
         dt.check_figures(figures(2e-4, 2e-4))
-    # just below idsat, with idhalf between the two (the idhalf check needs room for it)
+    # just below idsat, idhalf between
     dt.check_figures(figures(2e-4, 1.998e-4, idhalf_a=1.999e-4))
 
 
 def test_table_refuses_a_nan_and_writes_nothing(tmp_path):
-    rows = {c: dict.fromkeys(dt.TABLE_KEYS, 1.0) for c in dt.CORNERS}
+    rows = {corner: dict.fromkeys(dt.TABLE_KEYS, 1.0) for corner in dt.CORNERS}
     rows["sf"]["pfet_ioff_pa_per_um"] = float("nan")
     path = tmp_path / "device_table.toml"
     with pytest.raises(dt.BenchError):
@@ -86,7 +84,7 @@ def test_table_refuses_a_nan_and_writes_nothing(tmp_path):
 
 @pytest.mark.parametrize("idhalf_a", [2e-4, 2.1e-4, 5e-14, 4e-14, 0.0, float("nan")])
 def test_idhalf_outside_ioff_to_idsat_refused(idhalf_a):
-    # at or past either end: half the gate drive gives less than the full drive, more than none
+    # at or past either end
     with pytest.raises(dt.BenchError):
         dt.check_figures(figures(2e-4, 5e-14, idhalf_a=idhalf_a))
 

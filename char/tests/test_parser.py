@@ -1,8 +1,34 @@
-"""The raw-file reader and the log check refuse what they can't read; they never return zero."""
-
 import pytest
 
 from crustchar import device_table as dt
+
+# tt nfet log, combined library
+COMBINED_LOG = """\
+
+Note: Compatibility modes selected: hs a
+
+
+Circuit: * crustchar device bench: sky130_fd_pr__nfet_01v8 w=0.42 l=0.15, corner tt, 27 c, vdd 1.8 v
+
+option SCALE: Scale is set to 1e-06 for instance and model parameters
+option SCALE: Scale is set to 1e-06 for instance and model parameters
+option SCALE: Scale is set to 1e-06 for instance and model parameters
+option SCALE: Scale is set to 1e-06 for instance and model parameters
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+ Reference value :  0.00000e+00
+No. of Data Rows : 1
+ASCII raw file "bench.raw"
+idsat_drain_a = 1.848922e-04
+idsat_source_a = 1.848844e-04
+ioff_source_a = 3.518417e-14
+ioff_gidl_a = 0.000000e+00
+ioff_drain_a = 4.701101e-14
+vth_idsat_v = 7.833421e-01
+idhalf_drain_a = 1.856912e-05
+Note: Simulation executed from .control section 
+"""
 
 
 def write(tmp_path, text, name="bench.raw"):
@@ -14,13 +40,13 @@ def write(tmp_path, text, name="bench.raw"):
 def test_reads_the_figures_of_a_good_raw_file(tmp_path, raw_text):
     figures = dt.read_op_figures(write(tmp_path, raw_text))
     assert figures == {
-        "idsat_drain_a": 1.965195453413237e-04,
-        "idsat_source_a": 1.965047342689036e-04,
-        "ioff_source_a": 3.518417112291138e-14,
+        "idsat_drain_a": 1.848921757106776e-04,
+        "idsat_source_a": 1.848843841451035e-04,
+        "ioff_source_a": 3.518417180669480e-14,
         "ioff_gidl_a": 0.0,
-        "ioff_drain_a": 4.700951936725015e-14,
-        "vth_idsat_v": 7.744342330949278e-01,
-        "idhalf_drain_a": 1.932147277305811e-05,
+        "ioff_drain_a": 4.701100619897147e-14,
+        "vth_idsat_v": 7.833420730304232e-01,
+        "idhalf_drain_a": 1.856911649841461e-05,
     }
 
 
@@ -30,14 +56,14 @@ def test_missing_raw_file_raises(tmp_path):
 
 
 def test_garbled_value_line_raises(tmp_path, raw_text):
-    garbled = raw_text.replace("\t3.518417112291138e-14", "\t3.51841x7112291138e-14")
+    garbled = raw_text.replace("\t3.518417180669480e-14", "\t3.51841x7180669480e-14")
     assert garbled != raw_text
     with pytest.raises(dt.BenchError, match="unparsed"):
         dt.read_op_figures(write(tmp_path, garbled))
 
 
 def test_value_line_cut_off_raises(tmp_path, raw_text):
-    cut = raw_text.replace("\t7.744342330949278e-01\n", "")
+    cut = raw_text.replace("\t7.833420730304232e-01\n", "")
     assert cut != raw_text
     with pytest.raises(dt.BenchError, match="unparsed"):
         dt.read_op_figures(write(tmp_path, cut))
@@ -60,11 +86,17 @@ def test_log_error_line_raises():
         dt.check_log(log)
 
 
-def test_log_unknown_warning_raises():
+def test_log_warning_raises():
     with pytest.raises(dt.BenchError, match="gmin stepping"):
         dt.check_log("Warning: Dynamic gmin stepping failed\n")
 
 
-def test_log_known_kit_warning_passes():
-    dt.check_log("Warning: m=xx on .subckt line will override multiplier m hierarchy!\n"
-                 "No. of Data Rows : 1\n")
+def test_log_of_a_combined_library_run_passes():
+    dt.check_log(COMBINED_LOG)
+
+
+def test_log_old_library_warning_raises():
+    # printed by the ngspice library under ngbehavior=hsa, never by the combined one
+    with pytest.raises(dt.BenchError, match="m=xx on .subckt line"):
+        dt.check_log(COMBINED_LOG + "Warning: m=xx on .subckt line will override multiplier m "
+                                    "hierarchy!\n")

@@ -1,13 +1,3 @@
-"""crustchar.snm on synthetic butterflies written exactly as ngspice-45's wrdata writes them.
-
-Transfer curves here are piecewise linear (PWL): an inverter with input t has output
-    f(t) = VDD                        for t <= VIL,
-           VDD - g (t - VIL)          for VIL <= t <= VIH,   g = VDD / (VIH - VIL),
-           0                          for t >= VIH.
-Curve A is QB = fA(Q) (the bench forces Q), curve B is Q = fB(QB) (the bench forces QB); the
-sweep grid holds VIL and VIH themselves, so linear interpolation between samples is exact.
-"""
-
 import math
 import os
 import subprocess
@@ -20,36 +10,37 @@ import pytest
 from crustchar import snm
 
 VDD_V = 1.8
-CHAR_DIR = Path(__file__).resolve().parents[1]
+CHAR_FOLDER = Path(__file__).resolve().parents[1]
 SWEEP_STEP_V = 0.01
 
-# three lines of a file written by ngspice-45 (`dc vsrc 0 1.8 0.1`, `wrdata probe_a.txt v(a) v(b)`
-# with b = a/2): no header, scale and value for each vector, each number "% .8e" and a space
+# three lines ngspice-45 wrote for dc vsrc 0 1.8 0.1, wrdata probe_a.txt v(a) v(b), b = a/2
 NGSPICE_WRDATA = (" 0.00000000e+00  0.00000000e+00  0.00000000e+00  0.00000000e+00 \n"
                   " 1.00000000e-01  1.00000000e-01  1.00000000e-01  5.00000000e-02 \n"
                   " 2.00000000e-01  2.00000000e-01  2.00000000e-01  1.00000000e-01 \n")
 
 
 def wrdata_text(sweep_v, value_v, recorded_v) -> str:
-    """wrdata of two vectors over one sweep: `sweep value sweep recorded` a line."""
-    return "".join(f"{s: .8e} {v: .8e} {s: .8e} {r: .8e} \n"
-                   for s, v, r in zip(sweep_v, value_v, recorded_v))
+    return "".join(f"{sweep: .8e} {value: .8e} {sweep: .8e} {recorded: .8e} \n"
+                   for sweep, value, recorded in zip(sweep_v, value_v, recorded_v))
 
 
 def pwl_inverter(vil_v, vih_v, vdd_v=VDD_V):
+    """VDD up to VIL, 0 from VIH, a straight line between: linear interpolation is exact on a
+    grid that holds VIL and VIH."""
     gain = vdd_v / (vih_v - vil_v)
-    return lambda t: np.clip(vdd_v - gain * (np.asarray(t) - vil_v), 0.0, vdd_v)
+    return lambda input_v: np.clip(vdd_v - gain * (np.asarray(input_v) - vil_v), 0.0, vdd_v)
 
 
 def sweep_grid(*breakpoints_v, vdd_v=VDD_V):
     steps = int(round(vdd_v / SWEEP_STEP_V))
-    # rounded so that a breakpoint on the grid is not written twice (8 digits in the file)
+    # rounded, so a breakpoint on the grid is written once
     return np.union1d(np.round(np.linspace(0.0, vdd_v, steps + 1), 9),
                       np.round(breakpoints_v, 9))
 
 
 def write_butterfly(folder: Path, curve_a, curve_b, bench="hold", reverse=False) -> Path:
-    """curve_a, curve_b: (transfer function, its VIL, its VIH); writes BENCH_a.txt, BENCH_b.txt."""
+    """Each curve as (transfer, VIL, VIH). Curve A gives QB from a forced Q, curve B gives Q
+    from a forced QB."""
     folder.mkdir(parents=True, exist_ok=True)
     for suffix, (transfer, vil_v, vih_v) in (("a", curve_a), ("b", curve_b)):
         forced_v = sweep_grid(vil_v, vih_v)
@@ -60,20 +51,20 @@ def write_butterfly(folder: Path, curve_a, curve_b, bench="hold", reverse=False)
     return folder
 
 
-def pwl_pair(folder, a_vil, a_vih, b_vil, b_vih, **kw):
+def pwl_pair(folder, a_vil, a_vih, b_vil, b_vih, **options):
     return write_butterfly(folder, (pwl_inverter(a_vil, a_vih), a_vil, a_vih),
-                           (pwl_inverter(b_vil, b_vih), b_vil, b_vih), **kw)
+                           (pwl_inverter(b_vil, b_vih), b_vil, b_vih), **options)
 
 
 def run_main(capsys, *argv):
-    rc = snm.main(list(argv))
-    out, err = capsys.readouterr()
-    return rc, out, err
+    status = snm.main(list(argv))
+    stdout, stderr = capsys.readouterr()
+    return status, stdout, stderr
 
 
-def figures(out: str) -> dict[str, float]:
-    lines = out.splitlines()
-    assert len(lines) == 3, out
+def figures(stdout: str) -> dict[str, float]:
+    lines = stdout.splitlines()
+    assert len(lines) == 3, stdout
     parsed = {}
     for line in lines:
         name, equals, number = line.split()
@@ -82,34 +73,24 @@ def figures(out: str) -> dict[str, float]:
     return parsed
 
 
-def lobe0_closed_form(a, b, vdd=VDD_V):
-    """The Q-high lobe, from lobe1_closed_form with the roles of curves A and B swapped."""
-    return lobe1_closed_form(b, a, vdd)
+def lobe0_closed_form(curve_a, curve_b, vdd=VDD_V):
+    """The Q-high lobe: lobe1_closed_form with curves A and B swapped."""
+    return lobe1_closed_form(curve_b, curve_a, vdd)
 
 
-def lobe1_closed_form(a, b, vdd=VDD_V):
-    """Largest square of the Q-low lobe (upper left) for PWL curves A = (VIL, VIH) of QB = fA(Q)
-    and B of Q = fB(QB), both gains above 1.
+def lobe1_closed_form(curve_a, curve_b, vdd=VDD_V):
+    """Side of the largest square in the Q-low (upper-left) lobe, for PWL curves A = (VIL_A,
+    VIH_A) of QB = fA(Q) and B = (VIL_B, VIH_B) of Q = fB(QB), both gains above 1.
 
-    The lobe is bounded on the upper right by A (its top y = VDD for x <= VIL_A, then its
-    transition) and on the lower left by B (its left edge x = 0 for y >= VIH_B, then its
-    transition). With u = (x - y)/sqrt2 and v = (x + y)/sqrt2 the top of A is v = u + sqrt2 VDD,
-    slope +1, and the left edge of B is v = -u, slope -1; A's transition has dv/du = (1-gA)/(1+gA)
-    and B's has dv/du = (gB-1)/(gB+1). So d(vA - vB)/du is 2 while both are on their rails,
-    2/(1+gA) or 2/(1+gB) while one of them is, and 2(1-gA)/(1+gA) - ... < 0 once both are on their
-    transitions: the largest square sits where the later of the two corners lies,
-    u* = max(u_A, u_B) with u_A = (VIL_A - VDD)/sqrt2 (A's corner (VIL_A, VDD)) and
-    u_B = -VIH_B/sqrt2 (B's corner (0, VIH_B)).
-      VIL_A + VIH_B >= VDD: A's corner is the square's upper-right corner, its lower-left
-        (VIL_A - s, VDD - s) lies on B's transition, VIL_A - s = VDD - gB (VDD - s - VIL_B):
-        s = (VIL_A - VDD + gB (VDD - VIL_B)) / (1 + gB).
-      VIL_A + VIH_B < VDD: B's corner is the lower-left corner, the upper-right (s, VIH_B + s)
-        lies on A's transition, VIH_B + s = VDD - gA (s - VIL_A):
-        s = (VDD + gA VIL_A - VIH_B) / (1 + gA).
-    Same inverter for A and B (VIL, VIH, g): s = (g-1)(VDD-VIL)/(g+1) if VIL + VIH >= VDD, else
-    s = (g-1) VIH/(g+1); both give s = VIL when VIL + VIH = VDD.
+    Along u = (x - y)/sqrt2, v_A - v_B grows while A is on its top rail or B on its left rail
+    and falls once both are on their transitions, so the square sits at the later of A's corner
+    (VIL_A, VDD) and B's corner (0, VIH_B).
+      VIL_A + VIH_B >= VDD: A's corner is the square's upper right, its lower left lies on B's
+        transition, s = (VIL_A - VDD + gB (VDD - VIL_B)) / (1 + gB).
+      VIL_A + VIH_B < VDD: B's corner is the square's lower left, its upper right lies on A's
+        transition, s = (VDD + gA VIL_A - VIH_B) / (1 + gA).
     """
-    (a_vil, a_vih), (b_vil, b_vih) = a, b
+    (a_vil, a_vih), (b_vil, b_vih) = curve_a, curve_b
     g_a, g_b = vdd / (a_vih - a_vil), vdd / (b_vih - b_vil)
     if a_vil + b_vih >= vdd:
         return (a_vil - vdd + g_b * (vdd - b_vil)) / (1 + g_b)
@@ -120,27 +101,24 @@ def test_writer_matches_ngspice_wrdata_bytes(tmp_path):
     sweep = np.array([0.0, 0.1, 0.2])
     assert wrdata_text(sweep, sweep, sweep / 2) == NGSPICE_WRDATA
     path = tmp_path / "probe_a.txt"
-    path.write_text(NGSPICE_WRDATA * 4)  # read_wrdata itself refuses it: 12 lines, not one sweep
+    path.write_text(NGSPICE_WRDATA * 4)  # 12 lines, not one sweep
     with pytest.raises(snm.SnmError, match=r"probe_a.txt:4: the sweep is not strictly monotonic"):
         snm.read_wrdata(path, VDD_V)
 
 
 def test_ideal_step_inverters_give_half_the_supply(tmp_path, capsys):
-    """A step at VDD/2 (VIH = VIL + 1 uV): each lobe is the square VDD/2 on a side."""
     step = (VDD_V / 2, VDD_V / 2 + 1e-6)
     pwl_pair(tmp_path, *step, *step)
-    rc, out, err = run_main(capsys, "hold", str(tmp_path))
-    assert rc == 0, err
-    got = figures(out)
+    status, stdout, stderr = run_main(capsys, "hold", str(tmp_path))
+    assert status == 0, stderr
+    got = figures(stdout)
     for name in ("snm_mv", "lobe0_mv", "lobe1_mv"):
         assert got[name] == pytest.approx(900.0, abs=1.0)
 
 
 @pytest.mark.parametrize("vil_v, vih_v", [(0.7, 1.3), (0.5, 1.0), (0.6, 1.2)])
 def test_pwl_inverters_give_their_closed_form(tmp_path, vil_v, vih_v):
-    """Same PWL inverter both ways: lobe = (g-1)(VDD-VIL)/(g+1) when VIL + VIH >= VDD, else
-    (g-1) VIH/(g+1) (derived in lobe1_closed_form): 0.7/1.3 (g = 3) gives 550 mV, 0.5/1.0
-    (g = 3.6) 565.22 mV, 0.6/1.2 (VIL + VIH = VDD) VIL = 600 mV."""
+    # same inverter both ways
     gain = VDD_V / (vih_v - vil_v)
     if vil_v + vih_v >= VDD_V:
         expected_v = (gain - 1) * (VDD_V - vil_v) / (gain + 1)
@@ -153,7 +131,7 @@ def test_pwl_inverters_give_their_closed_form(tmp_path, vil_v, vih_v):
     assert result.snm_v == pytest.approx(expected_v, abs=1e-3)
 
 
-# (curve A's VIL, VIH), (curve B's VIL, VIH): lobe0 (Q high) larger in each, then swapped
+# lobe0 the larger
 UNEQUAL = {
     "corners": ((0.4, 1.2), (0.6, 1.4)),      # lobe1 = VIL_A = 400 mV, lobe0 = VIL_B = 600 mV
     "transitions": ((0.5, 1.3), (0.7, 1.2)),  # lobe1 = 530.77 mV, lobe0 = 561.54 mV
@@ -163,18 +141,16 @@ UNEQUAL = {
 @pytest.mark.parametrize("case", sorted(UNEQUAL))
 @pytest.mark.parametrize("order", ["lobe0_larger", "lobe1_larger"])
 def test_unequal_lobes_land_on_their_side(tmp_path, capsys, case, order):
-    """lobe0 is the Q-high lobe: with A = (VIL_A, VIH_A) it is bounded by B's right rail
-    (x = VDD for y <= VIL_B), so raising VIL_B (Q high holds against more noise on QB) grows it."""
-    a, b = UNEQUAL[case]
+    curve_a, curve_b = UNEQUAL[case]
     if order == "lobe1_larger":
-        a, b = b, a
-    lobe0_v, lobe1_v = lobe0_closed_form(a, b), lobe1_closed_form(a, b)
+        curve_a, curve_b = curve_b, curve_a
+    lobe0_v, lobe1_v = lobe0_closed_form(curve_a, curve_b), lobe1_closed_form(curve_a, curve_b)
     assert (lobe0_v > lobe1_v + 0.02) == (order == "lobe0_larger")
     assert (lobe1_v > lobe0_v + 0.02) == (order == "lobe1_larger")
-    pwl_pair(tmp_path, *a, *b, bench="read")
-    rc, out, err = run_main(capsys, "read", str(tmp_path))
-    assert rc == 0, err
-    got = figures(out)
+    pwl_pair(tmp_path, *curve_a, *curve_b, bench="read")
+    status, stdout, stderr = run_main(capsys, "read", str(tmp_path))
+    assert status == 0, stderr
+    got = figures(stdout)
     assert list(got) == ["snm_mv", "lobe0_mv", "lobe1_mv"]
     assert got["lobe0_mv"] == pytest.approx(lobe0_v * 1e3, abs=1.0)
     assert got["lobe1_mv"] == pytest.approx(lobe1_v * 1e3, abs=1.0)
@@ -184,17 +160,16 @@ def test_unequal_lobes_land_on_their_side(tmp_path, capsys, case, order):
 
 @pytest.mark.parametrize("order", ["lobe1_299", "lobe0_299"])
 def test_lobes_just_either_side_of_300_mv(tmp_path, capsys, order):
-    """VIL_A + VIH_B = VDD and VIL_B + VIH_A = VDD: the lobes are the corner squares VIL_A (lobe1)
-    and VIL_B (lobe0), here 299 mV and 301 mV (gains 1.5)."""
-    a, b = (0.299, 1.499), (0.301, 1.501)
+    # corner squares, gains 1.5
+    curve_a, curve_b = (0.299, 1.499), (0.301, 1.501)
     if order == "lobe0_299":
-        a, b = b, a
-    pwl_pair(tmp_path, *a, *b)
-    rc, out, err = run_main(capsys, "hold", str(tmp_path))
-    assert rc == 0, err
-    got = figures(out)
-    assert got["lobe1_mv"] == pytest.approx(a[0] * 1e3, abs=0.5)
-    assert got["lobe0_mv"] == pytest.approx(b[0] * 1e3, abs=0.5)
+        curve_a, curve_b = curve_b, curve_a
+    pwl_pair(tmp_path, *curve_a, *curve_b)
+    status, stdout, stderr = run_main(capsys, "hold", str(tmp_path))
+    assert status == 0, stderr
+    got = figures(stdout)
+    assert got["lobe1_mv"] == pytest.approx(curve_a[0] * 1e3, abs=0.5)
+    assert got["lobe0_mv"] == pytest.approx(curve_b[0] * 1e3, abs=0.5)
     assert got["snm_mv"] == pytest.approx(299.0, abs=0.5)
 
 
@@ -202,37 +177,36 @@ def test_sweep_from_vdd_down_gives_the_same_figures(tmp_path, capsys):
     up = pwl_pair(tmp_path / "up", 0.5, 1.3, 0.7, 1.2)
     down = pwl_pair(tmp_path / "down", 0.5, 1.3, 0.7, 1.2, reverse=True)
     assert snm.main(["hold", str(up)]) == 0
-    out_up = capsys.readouterr().out
+    stdout_up = capsys.readouterr().out
     assert snm.main(["hold", str(down)]) == 0
-    assert capsys.readouterr().out == out_up
+    assert capsys.readouterr().out == stdout_up
 
 
 @pytest.mark.parametrize("lost", ["q_low", "q_high"])
 def test_monostable_cell_prints_no_figure(tmp_path, capsys, lost):
-    """One inverter cannot pull its output past 1.0 V (Q never below 1.0 V, or QB never below
-    1.0 V): the curves cross once, at the one stable state left."""
+    # one floored output
     floor_v = 1.0
     weak = pwl_inverter(0.7, 1.1)
     normal = (pwl_inverter(0.7, 1.1), 0.7, 1.1)
     floored = (lambda t: np.maximum(weak(t), floor_v), 0.7, 1.1)
     curve_a, curve_b = (normal, floored) if lost == "q_low" else (floored, normal)
     write_butterfly(tmp_path, curve_a, curve_b)
-    rc, out, err = run_main(capsys, "hold", str(tmp_path))
-    assert rc == snm.EXIT_ONE_STABLE_STATE
-    assert out == ""
-    assert len(err.strip().splitlines()) == 1
+    status, stdout, stderr = run_main(capsys, "hold", str(tmp_path))
+    assert status == snm.EXIT_ONE_STABLE_STATE
+    assert stdout == ""
+    assert len(stderr.strip().splitlines()) == 1
     missing = "lobe1 (Q low) is missing" if lost == "q_low" else "lobe0 (Q high) is missing"
-    assert "one stable state" in err and missing in err
+    assert "one stable state" in stderr and missing in stderr
 
 
 def test_curves_that_touch_without_crossing_give_no_lobe(tmp_path, capsys):
-    """Both inverters are the same straight line y = VDD - x: the curves coincide."""
+    # coinciding straight curves
     grid = sweep_grid()
     for suffix in ("a", "b"):
         (tmp_path / f"hold_{suffix}.txt").write_text(wrdata_text(grid, grid, VDD_V - grid))
-    rc, out, err = run_main(capsys, "hold", str(tmp_path))
-    assert rc == snm.EXIT_ONE_STABLE_STATE and out == ""
-    assert "no lobe" in err
+    status, stdout, stderr = run_main(capsys, "hold", str(tmp_path))
+    assert status == snm.EXIT_ONE_STABLE_STATE and stdout == ""
+    assert "no lobe" in stderr
 
 
 def good_pair(folder: Path) -> Path:
@@ -246,13 +220,13 @@ def replace_line(path: Path, number: int, text: str) -> None:
 
 
 def assert_refused(capsys, folder, *where):
-    rc, out, err = run_main(capsys, "hold", str(folder))
-    assert rc == 1
-    assert out == ""
-    assert len(err.strip().splitlines()) == 1
+    status, stdout, stderr = run_main(capsys, "hold", str(folder))
+    assert status == 1
+    assert stdout == ""
+    assert len(stderr.strip().splitlines()) == 1
     for text in where:
-        assert text in err, err
-    return err
+        assert text in stderr, stderr
+    return stderr
 
 
 def test_missing_file_is_refused(tmp_path, capsys):
@@ -283,15 +257,14 @@ def test_garbled_line_is_refused(tmp_path, capsys, garbled):
 
 def test_non_monotonic_sweep_is_refused(tmp_path, capsys):
     good_pair(tmp_path)
-    # line 21 goes back to 0.15 V, between lines 16 and 17
+    # line 21 steps back
     replace_line(tmp_path / "hold_b.txt", 21, " 1.50000000e-01  1.50000000e-01  1.50000000e-01 "
                                               " 1.80000000e+00 \n")
     assert_refused(capsys, tmp_path, f"{tmp_path / 'hold_b.txt'}:21:", "not strictly monotonic")
 
 
 def test_appended_second_block_is_refused(tmp_path, capsys):
-    """ngspice-45 writes a second block (a nested sweep or `set appendwrite`) with no blank line
-    between: the sweep restarts."""
+    # ngspice-45 appends a nested sweep's block, or one under set appendwrite, without a gap
     good_pair(tmp_path)
     path = tmp_path / "hold_a.txt"
     text = path.read_text()
@@ -325,30 +298,38 @@ def test_vdd_from_the_environment_bounds_the_values(tmp_path, capsys, monkeypatc
     good_pair(tmp_path)
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert_refused(capsys, tmp_path, f"{tmp_path / 'hold_a.txt'}:1:", "VDD 1.2 V")
-    rc, out, _ = run_main(capsys, "hold", str(tmp_path), "--vdd", "1.8")
-    assert rc == 0 and len(out.splitlines()) == 3
+    status, stdout, _ = run_main(capsys, "hold", str(tmp_path), "--vdd", "1.8")
+    assert status == 0 and len(stdout.splitlines()) == 3
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: float() reads SIGNOFF_VDD=1_8 as 18 V, "
+                                        "which widens the rail check")
+def test_vdd_with_an_underscore_is_refused(tmp_path, capsys, monkeypatch):
+    good_pair(tmp_path)
+    monkeypatch.setenv("SIGNOFF_VDD", "1_8")
+    status, stdout, _ = run_main(capsys, "hold", str(tmp_path))
+    assert status == 1 and stdout == ""
 
 
 def test_folder_from_signoff_dir_or_refused(tmp_path, capsys, monkeypatch):
     good_pair(tmp_path)
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    rc, out, err = run_main(capsys, "hold")
-    assert rc == 1 and out == "" and "SIGNOFF_DIR" in err
+    status, stdout, stderr = run_main(capsys, "hold")
+    assert status == 1 and stdout == "" and "SIGNOFF_DIR" in stderr
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    rc, out, err = run_main(capsys, "hold")
-    assert rc == 0, err
-    assert figures(out)["snm_mv"] == pytest.approx(550.0, abs=1.0)
+    status, stdout, stderr = run_main(capsys, "hold")
+    assert status == 0, stderr
+    assert figures(stdout)["snm_mv"] == pytest.approx(550.0, abs=1.0)
 
 
 def test_module_runs_as_the_signoff_tool_calls_it(tmp_path):
-    """`python3 -m crustchar.snm hold FOLDER` from char/ with PYTHONPATH set (the test's own
-    interpreter, which has numpy), stdout parsed line by line."""
     pwl_pair(tmp_path, 0.5, 1.3, 0.7, 1.2)
-    env = dict(os.environ, PYTHONPATH=str(CHAR_DIR))
-    env.pop("SIGNOFF_DIR", None)
-    env.pop("SIGNOFF_VDD", None)
+    environment = dict(os.environ, PYTHONPATH=str(CHAR_FOLDER))
+    environment.pop("SIGNOFF_DIR", None)
+    environment.pop("SIGNOFF_VDD", None)
     done = subprocess.run([sys.executable, "-m", "crustchar.snm", "hold", str(tmp_path)],
-                          cwd=CHAR_DIR, env=env, capture_output=True, text=True, timeout=60)
+                          cwd=CHAR_FOLDER, env=environment, capture_output=True, text=True,
+                          timeout=60)
     assert done.returncode == 0, done.stderr
     assert done.stderr == ""
     got = figures(done.stdout)
@@ -361,15 +342,13 @@ def test_module_runs_as_the_signoff_tool_calls_it(tmp_path):
 
 
 def test_square_corners_span_the_lobe_side_on_both_axes(tmp_path):
-    """The plotted square of each lobe: its two corners lie one lobe side apart in Q and in QB,
-    and the Q-high lobe's square lies right of the Q-low lobe's (ideal steps: 0.9 V squares at
-    the two corners of the butterfly)."""
+    # ideal steps, 0.9 V squares
     step_v = (VDD_V / 2, VDD_V / 2 + 1e-6)
     folder = pwl_pair(tmp_path, *step_v, *step_v)
     step = snm.lobes(snm.read_wrdata(folder / "hold_a.txt", VDD_V),
                      snm.read_wrdata(folder / "hold_b.txt", VDD_V))
-    for lobe_v, sq in ((step.lobe0_v, step.square0), (step.lobe1_v, step.square1)):
-        q0, qb0, q1, qb1 = sq
+    for lobe_v, square in ((step.lobe0_v, step.square0), (step.lobe1_v, step.square1)):
+        q0, qb0, q1, qb1 = square
         assert q1 - q0 == pytest.approx(lobe_v, abs=1e-3)
         assert qb1 - qb0 == pytest.approx(lobe_v, abs=1e-3)
     assert step.square0[0] > step.square1[0]

@@ -1,5 +1,3 @@
-//! Arrays of the bit cell.
-
 pub mod tiler;
 
 pub use tiler::Array;

@@ -1,10 +1,3 @@
-//! The tiler: N x M arrays of a bit cell. Columns abut; rows alternate, each odd row mirrored
-//! about the VDD rail it shares with the row below, each even row (from the second) sharing the
-//! VSS rail of the row below, so that taps, rails and n-wells are shared between row pairs.
-//!
-//! Ports: WWL<i> and RWL<i> per row, WBL<j>, WBLB<j> and RBL<j> per column, VDD, VSS (the
-//! index follows the name with no separator, e.g. WWL3).
-
 use crate::component::{Component, View};
 use crate::error::ParamError;
 use crate::geom::{Nm, Place};
@@ -12,6 +5,8 @@ use crate::layout::Layout;
 use crate::netlist::Subckt;
 use crate::tech::Layer;
 
+/// Mirrors every odd row about the VDD rail it shares with the row below, so that row pairs share
+/// taps, rails and n-wells. Ports take the row or column index after the name, e.g. WWL3.
 pub struct Array {
     name: String,
     rows: usize,
@@ -19,7 +14,6 @@ pub struct Array {
     cell: Box<dyn Component>,
 }
 
-/// The nets of the cell that run along a row, along a column, or everywhere.
 const ROW_NETS: [&str; 2] = ["WWL", "RWL"];
 const COL_NETS: [&str; 3] = ["WBL", "WBLB", "RBL"];
 const GLOBAL_NETS: [&str; 2] = ["VDD", "VSS"];
@@ -35,32 +29,32 @@ impl Array {
         Ok(Array { name: name.to_string(), rows, cols, cell })
     }
 
-    fn rename(r: usize, c: usize, net: &str) -> String {
+    fn rename(row: usize, col: usize, net: &str) -> String {
         if ROW_NETS.contains(&net) {
-            format!("{net}{r}")
+            format!("{net}{row}")
         } else if COL_NETS.contains(&net) {
-            format!("{net}{c}")
+            format!("{net}{col}")
         } else if GLOBAL_NETS.contains(&net) {
             net.to_string()
         } else {
-            format!("r{r}c{c}_{net}")
+            format!("r{row}c{col}_{net}")
         }
     }
 
     pub fn ports(&self) -> Vec<String> {
-        let mut p = vec![];
-        for r in 0..self.rows {
-            for n in ROW_NETS {
-                p.push(format!("{n}{r}"));
+        let mut ports = vec![];
+        for row in 0..self.rows {
+            for net in ROW_NETS {
+                ports.push(format!("{net}{row}"));
             }
         }
-        for c in 0..self.cols {
-            for n in COL_NETS {
-                p.push(format!("{n}{c}"));
+        for col in 0..self.cols {
+            for net in COL_NETS {
+                ports.push(format!("{net}{col}"));
             }
         }
-        p.extend(GLOBAL_NETS.iter().map(|s| s.to_string()));
-        p
+        ports.extend(GLOBAL_NETS.iter().map(|s| s.to_string()));
+        ports
     }
 }
 
@@ -76,16 +70,15 @@ impl Component for Array {
     fn build(&self) -> Result<View, ParamError> {
         let cell = self.cell.build()?;
         let pin_y = |net: &str| -> Nm {
-            let p = cell.layout.pins.iter().find(|p| p.net == net).expect("the cell has VDD and VSS rails");
-            (p.rect.y0 + p.rect.y1) / 2
+            let pin = cell.layout.pins.iter().find(|p| p.net == net).expect("the cell has VDD and VSS rails");
+            (pin.rect.y0 + pin.rect.y1) / 2
         };
         let (y_vss, y_vdd) = (pin_y("VSS"), pin_y("VDD"));
         let pitch_x = cell.layout.boundary().width();
         let pair_pitch = 2 * (y_vdd - y_vss);
-        let mut lay = Layout::new();
+        let mut layout = Layout::new();
         let mut devices = vec![];
         for r in 0..self.rows {
-            // Row 2k sits at k pair pitches; row 2k + 1 is row 2k mirrored about its VDD rail.
             let base = (r / 2) as Nm * pair_pitch;
             for c in 0..self.cols {
                 let dx = c as Nm * pitch_x;
@@ -94,37 +87,37 @@ impl Component for Array {
                 } else {
                     Place { mirror_y: true, mirror_x: false, dx, dy: base + 2 * y_vdd }
                 };
-                lay.place(&cell.layout, at, &|n| Array::rename(r, c, n));
-                for m in &cell.netlist.devices {
-                    let mut m = m.clone();
-                    m.name = format!("r{r}c{c}_{}", m.name);
-                    for n in [&mut m.d, &mut m.g, &mut m.s, &mut m.b] {
-                        *n = Array::rename(r, c, n);
+                layout.place(&cell.layout, at, &|n| Array::rename(r, c, n));
+                for device in &cell.netlist.devices {
+                    let mut device = device.clone();
+                    device.name = format!("r{r}c{c}_{}", device.name);
+                    for net in [&mut device.drain, &mut device.gate, &mut device.source, &mut device.body] {
+                        *net = Array::rename(r, c, net);
                     }
-                    devices.push(m);
+                    devices.push(device);
                 }
-                // Pins: the row nets on the first column, the column nets on the first row, and
-                // the rails once.
-                for p in &cell.layout.pins {
-                    let net = Array::rename(r, c, &p.net);
-                    let first = (ROW_NETS.contains(&p.net.as_str()) && c == 0)
-                        || (COL_NETS.contains(&p.net.as_str()) && r == 0)
-                        || (GLOBAL_NETS.contains(&p.net.as_str()) && r == 0 && c == 0);
+
+                // pins once per net
+                for pin in &cell.layout.pins {
+                    let net = Array::rename(r, c, &pin.net);
+                    let first = (ROW_NETS.contains(&pin.net.as_str()) && c == 0)
+                        || (COL_NETS.contains(&pin.net.as_str()) && r == 0)
+                        || (GLOBAL_NETS.contains(&pin.net.as_str()) && r == 0 && c == 0);
                     if first {
-                        lay.pin(&net, p.layer, at.rect(&p.rect));
+                        layout.pin(&net, pin.layer, at.rect(&pin.rect));
                     }
                 }
-                for l in &cell.layout.labels {
-                    lay.label(&Array::rename(r, c, &l.net), l.layer, at.rect(&l.rect));
+                for label in &cell.layout.labels {
+                    layout.label(&Array::rename(r, c, &label.net), label.layer, at.rect(&label.rect));
                 }
             }
         }
-        lay.shapes.retain(|s| s.layer != Layer::Boundary);
+        layout.shapes.retain(|s| s.layer != Layer::Boundary);
         let ports = self.ports();
-        let refs: Vec<&str> = ports.iter().map(|s| s.as_str()).collect();
-        let mut netlist = Subckt::new(self.name.clone(), &refs);
+        let port_refs: Vec<&str> = ports.iter().map(|s| s.as_str()).collect();
+        let mut netlist = Subckt::new(self.name.clone(), &port_refs);
         netlist.devices = devices;
-        Ok(View { netlist, layout: lay.finish() })
+        Ok(View { netlist, layout: layout.finish() })
     }
 }
 

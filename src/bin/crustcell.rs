@@ -1,21 +1,33 @@
-//! `crustcell build [--out DIR] [CELL...]` writes DIR/spice, DIR/gds and DIR/lef (DIR defaults to
-//! build); with no CELL it builds every cell. `crustcell list` prints the cell names.
-//! `crustcell sizing` prints the 8T cell's sizes and the margins the sizing routine designed to.
-
 use std::path::PathBuf;
 use std::process::ExitCode;
 
 use crustcell::cells;
 use crustcell::write::write_cell;
 
-const USAGE: &str = "usage: crustcell build [--out DIR] [CELL...] | crustcell list | crustcell sizing";
+const USAGE: &str = "\
+usage: crustcell build [--out DIR] [CELL...]  write SPICE, GDS and LEF under DIR (default build)
+       crustcell list                         print the cell names
+       crustcell sizing                       print the 8T cell's sizes and modelled margins
+";
+
+fn usage_error(reason: Option<&str>) -> ExitCode {
+    if let Some(reason) = reason {
+        eprintln!("crustcell: {reason}");
+    }
+    eprint!("{USAGE}");
+    ExitCode::from(2)
+}
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     match args.first().map(|s| s.as_str()) {
+        Some("-h" | "--help") if args.len() == 1 => {
+            print!("{USAGE}");
+            ExitCode::SUCCESS
+        }
         Some("list") if args.len() == 1 => {
-            for c in cells::all() {
-                println!("{}", c.name());
+            for cell in cells::all() {
+                println!("{}", cell.name());
             }
             ExitCode::SUCCESS
         }
@@ -24,9 +36,9 @@ fn main() -> ExitCode {
             let report = crustcell::bitcell::DeviceTable::committed()
                 .and_then(|t| crustcell::bitcell::size_cell(&t, &crustcell::bitcell::SizingInputs::design()));
             match report {
-                Ok(r) => {
-                    for l in r.lines() {
-                        println!("{l}");
+                Ok(report) => {
+                    for line in report.lines() {
+                        println!("{line}");
                     }
                     ExitCode::SUCCESS
                 }
@@ -36,10 +48,7 @@ fn main() -> ExitCode {
                 }
             }
         }
-        _ => {
-            eprintln!("{USAGE}");
-            ExitCode::from(2)
-        }
+        _ => usage_error(None),
     }
 }
 
@@ -50,45 +59,42 @@ fn build(args: &[String]) -> ExitCode {
     while i < args.len() {
         if args[i] == "--out" {
             match args.get(i + 1) {
-                Some(d) => out = PathBuf::from(d),
-                None => {
-                    eprintln!("crustcell: --out needs a folder");
-                    return ExitCode::from(2);
-                }
+                Some(dir) => out = PathBuf::from(dir),
+                None => return usage_error(Some("--out needs a folder")),
             }
             i += 2;
         } else if args[i].starts_with('-') {
-            eprintln!("crustcell: unknown option {}; {USAGE}", args[i]);
-            return ExitCode::from(2);
+            return usage_error(Some(&format!("unknown option {}", args[i])));
         } else {
             names.push(args[i].clone());
             i += 1;
         }
     }
-    // Every name is resolved and every cell built in memory before the first file is written.
+
+    // Build every cell before writing any, so that a refused cell leaves no file behind.
     let chosen = if names.is_empty() {
         cells::all()
     } else {
-        let mut v = vec![];
-        for n in &names {
-            match cells::by_name(n) {
-                Some(c) => v.push(c),
+        let mut found = vec![];
+        for name in &names {
+            match cells::by_name(name) {
+                Some(cell) => found.push(cell),
                 None => {
-                    eprintln!("crustcell: unknown cell {n}; `crustcell list` names them");
+                    eprintln!("crustcell: unknown cell {name}; `crustcell list` names them");
                     return ExitCode::FAILURE;
                 }
             }
         }
-        v
+        found
     };
-    for c in &chosen {
-        if let Err(e) = c.build() {
-            eprintln!("crustcell: {}: {e}", c.name());
+    for cell in &chosen {
+        if let Err(e) = cell.build() {
+            eprintln!("crustcell: {}: {e}", cell.name());
             return ExitCode::FAILURE;
         }
     }
-    for c in &chosen {
-        if let Err(e) = write_cell(&out, c.as_ref()) {
+    for cell in &chosen {
+        if let Err(e) = write_cell(&out, cell.as_ref()) {
             eprintln!("crustcell: {e}");
             return ExitCode::FAILURE;
         }

@@ -1,5 +1,3 @@
-//! The 8T bit cell and the routine that sizes it.
-
 pub mod bit8t;
 pub mod device_table;
 pub mod sizing;

@@ -1,5 +1,3 @@
-//! The primitives every cell is drawn from.
-
 pub mod diff_row;
 pub mod tap_strap;
 

@@ -1,6 +1,3 @@
-//! `cc_s_diffrow_<size>`: one DiffRow with its body tap, every contacted junction, gate and the
-//! body brought to a met1 pin.
-
 use crate::component::{Component, View};
 use crate::error::ParamError;
 use crate::geom::Nm;
@@ -11,13 +8,13 @@ use crate::tech::Layer;
 
 use super::{body_strap, li_to_met1, strap_below};
 
+/// A DiffRow beside its body tap, with every contacted junction, gate and the body on a met1 pin.
 #[derive(Clone, Debug)]
 pub struct DiffRowSample {
     name: String,
     kind: MosKind,
-    /// (w_nm, l_nm) per gate.
+    /// (w_nm, l_nm) per gate
     gates: Vec<(Nm, Nm)>,
-    /// Contacted or not, per junction.
     contacted: Vec<bool>,
 }
 
@@ -33,25 +30,26 @@ impl DiffRowSample {
         }
     }
 
-    /// Net names: S, G, D for one device; J0.., G0.. for a longer row.
+    /// junction nets, then gate nets
     fn nets(&self) -> (Vec<String>, Vec<String>) {
         if self.gates.len() == 1 {
             return (vec!["S".into(), "D".into()], vec!["G".into()]);
         }
-        let j = (0..self.contacted.len()).map(|i| if self.contacted[i] { format!("J{i}") } else { format!("n{i}") }).collect();
-        let g = (0..self.gates.len()).map(|i| format!("G{i}")).collect();
-        (j, g)
+        let junction_nets =
+            (0..self.contacted.len()).map(|i| if self.contacted[i] { format!("J{i}") } else { format!("n{i}") }).collect();
+        let gate_nets = (0..self.gates.len()).map(|i| format!("G{i}")).collect();
+        (junction_nets, gate_nets)
     }
 
     pub fn row(&self) -> Result<DiffRow, ParamError> {
-        let (jn, gn) = self.nets();
+        let (junction_nets, gate_nets) = self.nets();
         let gates = self
             .gates
             .iter()
             .enumerate()
-            .map(|(i, (w, l))| Gate::new(*w, *l, &gn[i], if i % 2 == 0 { Side::Top } else { Side::Bottom }))
+            .map(|(i, (w, l))| Gate::new(*w, *l, &gate_nets[i], if i % 2 == 0 { Side::Top } else { Side::Bottom }))
             .collect();
-        let junctions = jn
+        let junctions = junction_nets
             .iter()
             .zip(&self.contacted)
             .map(|(n, c)| if *c { Junction::contacted(n) } else { Junction::bare(n) })
@@ -71,32 +69,36 @@ impl Component for DiffRowSample {
 
     fn build(&self) -> Result<View, ParamError> {
         let row = self.row()?;
-        let (jn, gn) = self.nets();
-        let row_lay = row.layout();
-        let mut lay = Layout::new();
-        lay.place(&row_lay, Default::default(), &|n| n.to_string());
+        let (junction_nets, gate_nets) = self.nets();
+        let mut layout = Layout::new();
+        layout.place(&row.layout(), Default::default(), &|n| n.to_string());
+
+        // pins
         let mut ports: Vec<String> = vec![];
-        for (j, net) in jn.iter().enumerate() {
+        for (j, net) in junction_nets.iter().enumerate() {
             if let Some(li) = row.junction_li(j) {
-                let pad = li_to_met1(&mut lay, &li, net);
-                lay.pin(net, Layer::Met1, pad);
+                let pad = li_to_met1(&mut layout, &li, net);
+                layout.pin(net, Layer::Met1, pad);
                 ports.push(net.clone());
             }
         }
-        for (i, net) in gn.iter().enumerate() {
-            let pad = li_to_met1(&mut lay, &row.gate_li(i), net);
-            lay.pin(net, Layer::Met1, pad);
+        for (i, net) in gate_nets.iter().enumerate() {
+            let pad = li_to_met1(&mut layout, &row.gate_li(i), net);
+            layout.pin(net, Layer::Met1, pad);
             ports.push(net.clone());
         }
+
+        // body strap
         let strap = body_strap(&row, row.length_nm().max(crate::prim::tap_strap::MIN_LENGTH_NM), self.body())?;
-        let with_pads = lay.clone();
-        for (rail, net) in strap_below(&mut lay, &with_pads, &strap, 0) {
-            lay.pin(&net, Layer::Met1, rail);
+        let with_pads = layout.clone();
+        for (rail, net) in strap_below(&mut layout, &with_pads, &strap, 0) {
+            layout.pin(&net, Layer::Met1, rail);
         }
         ports.push(self.body().to_string());
+
         let port_refs: Vec<&str> = ports.iter().map(|s| s.as_str()).collect();
         let mut netlist = Subckt::new(self.name.clone(), &port_refs);
         netlist.devices = row.devices();
-        Ok(View { netlist, layout: lay.finish() })
+        Ok(View { netlist, layout: layout.finish() })
     }
 }

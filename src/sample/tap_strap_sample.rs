@@ -1,6 +1,3 @@
-//! `cc_s_tapstrap_<kind>_<length>`: a TapStrap of a given length under the smallest device whose
-//! body it ties (a 0.42/0.15 nfet over a ptap, a pfet in the n-well over an ntap).
-
 use crate::component::{Component, View};
 use crate::error::ParamError;
 use crate::geom::Nm;
@@ -11,6 +8,7 @@ use crate::tech::{self, Layer};
 
 use super::{li_to_met1, strap_below};
 
+/// A strap under the smallest device whose body it ties, since LVS judges no cell without a device.
 #[derive(Clone, Debug)]
 pub struct TapStrapSample {
     name: String,
@@ -49,24 +47,28 @@ impl Component for TapStrapSample {
             body,
             "M",
         )?;
-        let mut lay = Layout::new();
-        // The device sits over the strap's middle.
+
+        // device over the strap's middle
+        let mut layout = Layout::new();
         let x0 = crate::geom::floor_grid((self.length_nm - row.length_nm()) / 2);
         let row_at = crate::geom::Place::at(x0, 0);
-        lay.place(&row.layout(), row_at, &|n| n.to_string());
+        layout.place(&row.layout(), row_at, &|n| n.to_string());
         for (j, net) in ["S", "D"].iter().enumerate() {
             let li = row_at.rect(&row.junction_li(j).expect("both junctions are contacted"));
-            let pad = li_to_met1(&mut lay, &li, net);
-            lay.pin(net, Layer::Met1, pad);
+            let pad = li_to_met1(&mut layout, &li, net);
+            layout.pin(net, Layer::Met1, pad);
         }
-        let pad = li_to_met1(&mut lay, &row_at.rect(&row.gate_li(0)), "G");
-        lay.pin("G", Layer::Met1, pad);
-        let above = lay.clone();
-        for (rail, net) in strap_below(&mut lay, &above, &strap, 0) {
-            lay.pin(&net, Layer::Met1, rail);
+        let pad = li_to_met1(&mut layout, &row_at.rect(&row.gate_li(0)), "G");
+        layout.pin("G", Layer::Met1, pad);
+
+        // strap below
+        let above = layout.clone();
+        for (rail, net) in strap_below(&mut layout, &above, &strap, 0) {
+            layout.pin(&net, Layer::Met1, rail);
         }
+
         let mut netlist = Subckt::new(self.name.clone(), &["S", "D", "G", body]);
         netlist.devices = row.devices();
-        Ok(View { netlist, layout: lay.finish() })
+        Ok(View { netlist, layout: layout.finish() })
     }
 }

@@ -1,10 +1,7 @@
-//! Running ngspice from the integration tests that hold a model against simulation.
-
 use std::path::PathBuf;
 use std::process::Command;
 
-/// Writes `deck` into its own temporary folder, runs `ngspice -b` there and returns its output.
-/// A failed run fails the test; ngspice missing from PATH fails it too.
+/// Runs `ngspice -b` in a folder of its own. Fails the test when ngspice is missing or the run fails.
 pub fn run_ngspice(name: &str, deck: &str) -> String {
     let dir: PathBuf = std::env::temp_dir().join(format!("crustcell-{name}-{}", std::process::id()));
     std::fs::create_dir_all(&dir).unwrap();
@@ -17,7 +14,7 @@ pub fn run_ngspice(name: &str, deck: &str) -> String {
     text
 }
 
-/// The number an `echo NAME = $&vector` line printed; a missing or unparsed line fails the test.
+/// the number an `echo NAME = $&vector` line printed
 pub fn figure(text: &str, name: &str) -> f64 {
     text.lines()
         .find_map(|l| l.trim().strip_prefix(&format!("{name} = ")))
@@ -27,7 +24,6 @@ pub fn figure(text: &str, name: &str) -> f64 {
         .unwrap_or_else(|_| panic!("{name} is not a number in:\n{text}"))
 }
 
-/// The kit's folder.
 pub fn pdk_root() -> String {
     std::env::var("PDK_ROOT").expect("PDK_ROOT names the kit's folder")
 }

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The findings of the architecture's design review (R1 to R10), of the second look at the plan
+(S1, S2) and of the first measurement of what landed (M1). Each row gives the case that fails
+without the fix, its severity, the fix, and the test or run that covers it now. A part that is
+not built yet is named by its row in ``signoff/pending``.
+
+Severity is *high* where a figure or check could pass that should fail, *medium* where a part
+could not be built, judged or run inside the budget, and *low* for an estimate or a plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 34 34
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - R1
+     - A lone tap strap or guard ring sample: signoff's analog LVS says "the schematic holds no
+       device", so the primitive is never judged.
+     - medium
+     - Each primitive is signed off through sample cells that hold the smallest device it
+       serves: ``cc_s_tapstrap_pmin`` and ``cc_s_tapstrap_p5`` (a ptap under a 0.42/0.15 nfet),
+       ``cc_s_tapstrap_nmin`` and ``cc_s_tapstrap_n5`` (an ntap under a pfet in its n-well), and
+       every ``cc_s_diffrow_*`` with its body strap.
+     - The TapStrap samples pass drc, lvs, pex and lef in ``signoff run signoff/sram8t.toml``.
+       The GuardRing samples are not built yet (``todo:cell:cc_s_guardring``).
+   * - R2
+     - The write-trip bench loses its state and passes: a sweep that starts in the other state
+       printed 1800 mV at sf, and one that collapsed to Q = QB = 0.66 V printed 1797 mV.
+     - high
+     - The write bench forces its state through the operating point and then releases it, and
+       prints no figure unless Q - QB exceeds VDD/2 at the first point, never collapses before
+       the crossing and crosses inside the sweep.
+     - Not built yet (``todo:bench:write``).
+   * - R3
+     - PD and PG drawn in one diffusion of one width: a wider pull-down widens the pass gate too
+       and raises the trip (969 mV at fs). A read stack halved from 0.42 um is 0.21 um, under
+       difftap.2, so the halved_read_stack fault cannot be built.
+     - medium
+     - ``DiffRow`` takes a width and length per gate and jogs the diffusion between neighbours
+       of different width (``cc_s_diffrow_njog``: 0.84 um beside 0.42 um). The cell's n-strip
+       gives PD and PG their own widths. The read stack is at the 0.42 um minimum, so its
+       halving stays listed as unbuildable and the RBL margin study will measure the margin.
+     - ``cc_s_diffrow_njog`` clean in drc and lvs in ``signoff run signoff/sram8t.toml``. The
+       faults are not built yet (``todo:fault:widened_pulldown``,
+       ``todo:fault:halved_read_stack``).
+   * - R4
+     - The write-read transient passes without a real 0-to-1 write: with no initial state the
+       operating point sat at Q = QB = 0.83 V and settled to 1 before the first write.
+     - high
+     - The rw bench starts from a forced, checked state and checks the state before each write,
+       so that each write is a real flip.
+     - Not built yet (``todo:bench:rw``).
+   * - R5
+     - The mismatch write-read row prints only ``rw.ok = 1`` for all 40 samples, and signoff
+       refuses such a row as showing no mismatch.
+     - medium
+     - The rw bench prints analog figures beside ``rw.ok``.
+     - Not built yet (``todo:bench:rw``).
+   * - R6
+     - Hold leakage is about 40% simulator conductance (25.48 pA at gmin 1e-12, 14.69 pA at
+       1e-15), and the two data states differ by 0.01 pA under a 1 pA abstol, so the worse
+       state is noise.
+     - medium
+     - The leak bench sets gmin to 1e-15 and a small abstol. The report names the worse state
+       with the gap and says when the gap is inside the solver's resolution.
+     - Not built yet (``todo:bench:leak``, ``todo:report:leakage``).
+   * - R7
+     - ``rebuilt`` cannot fail in CI if ``make views`` refreshes views/: a width change committed
+       without its views passes.
+     - high
+     - ``make views`` writes build/ only. ``make update-views`` copies into views/ and CI never
+       calls it.
+     - The ``stale_views`` fault (one width in ``src/cells.rs`` changed, views untouched) is
+       caught by rebuilt in ``signoff run signoff/sram8t.toml``.
+   * - R8
+     - The CI budget counts 6 pattern runs where 10 are needed (5 corners at 1.8 V and at 1.2 V),
+       and a schematic 8x8 probe took 55 s for 16 cycles at a 100 ps step.
+     - medium
+     - 10 pattern runs are budgeted. The period and step are fixed from a timed extracted run on
+       two cores, and a whole signoff run is timed on two cores before the pattern step lands.
+     - Not built yet (``todo:bench:pattern``).
+   * - R9
+     - The build steps were far over one issue each.
+     - low
+     - Thirteen steps, each with one bounded flow run.
+     - The issues follow that order.
+   * - R10
+     - The area estimate of 7 to 8 um2 was optimistic: staggered poly contacts and a bounding
+       box over every layer give about 10 um2.
+     - low
+     - ``DiffRow`` staggers the poly contacts of neighbouring gates and refuses a same-side pair
+       (poly.2). The cell places its own poly contacts one by one (``src/bitcell/bit8t.rs``).
+     - cell_area met at 11.504 um2 against 12 um2 (``signoff run signoff/sram8t.toml``,
+       2026-12-24). It is 4% under the limit and stays the tightest binding row.
+   * - S1
+     - No CI step runs the guard ring check on the layouts that ship: a ring cut to let rows out
+       passes drc, lvs and every row.
+     - high
+     - ``.ci/run`` and ``make`` run the guard ring check after ``make views`` on every array and
+       block. A missing layout or an open ring fails.
+     - Not built yet (``todo:check:guard_ring``). No array, block or guard ring exists yet.
+   * - S2
+     - Reading and writing the same row in one cycle returns the old or the new value bit by bit.
+     - high
+     - Operating rule: WWL[i] and RWL[i] never overlap for the same row, while different rows may
+       (``doc/datasheet.md``, "Operating rules"). A bench reads one row while another is
+       written.
+     - The rule is stated. The bench is not built yet (``todo:bench:read_during_write``).
+   * - M1
+     - The device table, the sizing routine's model tests and the SNM second method simulated
+       with the kit's ngspice library while signoff uses the combined models. On the minimum 6T
+       core at fs the write trip is 436 mV with the former and 554 mV with the latter, and at sf
+       the hold SNM is 620 mV against 651 mV.
+     - high
+     - Every own simulation uses ``libs.tech/combined/sky130.lib.spice``. The device table was
+       written again from it and names it in its header.
+     - ``cargo test --release --test write_trip_model`` at fs against the combined models, and
+       ``char/tests/test_snm_second_method.py``. Figures in ``doc/datasheet.md``.

@@ -1,19 +1,26 @@
 # crustcell
 
-A Rust layout library that builds a decoupled-read 8T SRAM cell (a 6T core written through WWL
-and WBL/WBLB, and a two-transistor read stack on RWL/RBL), its arrays and its periphery on SKY130,
-from typed primitives under the kit's periphery (logic) rules. Every primitive and block is a Rust
-type whose constructor checks its parameters (each refusal names the parameter, the value and the
-kit rule) and whose one description writes its SPICE subcircuit, its GDS (gds21) and its LEF
-(lef21), so netlist and layout cannot drift apart. Python (numpy, spicelib) will drive ngspice for
-the project's own studies.
+crustcell is a Rust layout library for a decoupled-read 8T SRAM cell on SKY130, with its arrays
+and periphery. The cell is a 6T core written through WWL and WBL/WBLB, plus a two-transistor
+read stack on RWL/RBL. Everything is drawn from typed primitives under the kit's periphery
+(logic) rules. Each primitive and block is a Rust type whose constructor checks its parameters
+and names the parameter, the value and the kit rule when it refuses one. One description per
+type writes its SPICE subcircuit, its GDS (gds21) and its LEF (lef21), so netlist and layout
+cannot drift apart. Python (numpy, spicelib) drives ngspice for the project's own studies, always
+on the kit's combined models (`libs.tech/combined/sky130.lib.spice`), the set signoff simulates
+with.
 
-What is built so far: the core (geometry on the 5 nm grid, the kit's layers and rules, the SPICE,
-GDS and LEF writers, the `crustcell` command); the primitives `DiffRow` and `TapStrap`, each
-signed off through sample cells `cc_s_*`; the device table (`char/`, ngspice) and the sizing
-routine; the 8T cell `cc_bit8t` and the 2 x 2 sample `cc_s_bit8t_2x2`, clean in DRC and LVS, with
-the cell_area row met; the hold and read benches (`benches/`) with their SNM post script, meeting
-hold_snm, read_snm and mc_read_snm on the extracted cell. Everything of the specification not built yet stands as a row in
+The cell's figures, sizes and ports are in `doc/datasheet.md`. The design review's findings and
+what covers each are in `doc/design_review.rst`.
+
+## State
+
+Built: the core (geometry on the 5 nm grid, the kit's layers and rules, the SPICE, GDS and LEF
+writers, the `crustcell` command), the primitives `DiffRow` and `TapStrap` with their sample
+cells `cc_s_*`, the device table (`char/`) and the sizing routine, the 8T cell `cc_bit8t` and the
+2 x 2 sample `cc_s_bit8t_2x2`, and the hold and read benches (`benches/`) with their SNM post
+script. The cell is clean in DRC and LVS and meets cell_area, hold_snm, read_snm and mc_read_snm
+on its extracted netlist. Everything of the specification not built or not met yet is a row of
 `signoff/pending`, which CI prints.
 
 ## Two commands on a fresh machine
@@ -21,43 +28,45 @@ hold_snm, read_snm and mc_read_snm on the extracted cell. Everything of the spec
     make          # builds every view (build/spice, build/gds, build/lef) and runs the whole sign-off
     make test     # runs the tests
 
-`bash .ci/run` does what CI does: installs what is missing, `make test`, `make views`, the whole
-`signoff run signoff/sram8t.toml`, then prints `signoff/pending`.
+`bash .ci/run` does what CI does. It installs what is missing, runs `make test` and `make views`,
+then the whole `signoff run signoff/sram8t.toml`, and prints `signoff/pending`.
 
 ## Tools it needs
 
-- `signoff` (on PATH): the project's sign-off. It runs DRC (the kit's KLayout deck and Magic's full
-  rules), LVS (Magic and netgen), extraction, the LEF check, the committed-views check and the
-  specification's rows on the extracted netlists. Its last line is the verdict: **only
-  `SIGNOFF PASS` is signed off**. `SIGNOFF OPEN` means every failure is listed in
-  `signoff/pending`; it is not a sign-off.
-- The SKY130 kit under `PDK_ROOT` (models and rule decks, used at run time only; no kit cell is
-  read or copied), Magic, netgen, KLayout and ngspice, as `signoff` calls them.
-- Rust (cargo); crates gds21, lef21 and rust_decimal from crates.io.
-- Python 3.11 or later with venv; `make test` makes `build/venv` from `char/requirements.txt`
-  (numpy, spicelib, pytest from PyPI).
+| tool | use |
+|---|---|
+| `signoff` (on PATH) | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction, the LEF check, the committed-views check, and the specification's rows on the extracted netlists |
+| the SKY130 kit under `PDK_ROOT` | models and rule decks at run time only; no kit cell is read or copied |
+| Magic, netgen, KLayout, ngspice | as `signoff` calls them; ngspice also for `char/` and the model tests |
+| Rust (cargo) | crates gds21, lef21 and rust_decimal from crates.io |
+| Python 3.11 or later with venv | `make venv` makes `build/venv` from `char/requirements.txt` (numpy, spicelib, pytest, matplotlib from PyPI) |
+
+The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, and it is not a sign-off.
 
 ## Layout of the repository
 
-    src/            the crate: geom, tech (layers and rules by the kit's names), netlist (SPICE),
-                    layout (GDS, LEF), component, prim/ (DiffRow, TapStrap), sample/ (cc_s_* cells),
-                    bitcell/ (device table, sizing routine, cc_bit8t), array/ (the tiler)
-    char/           crustchar (Python): ngspice characterisation (device_table.toml), the SNM post
-                    script of the hold and read benches, the datasheet's butterfly plot; tests
-    benches/        ngspice decks, one per bench, run by signoff on the extracted cells
-    views/          committed SPICE and LEF of every cell, written by `crustcell build` and copied by
-                    `make update-views`; `signoff` fails `rebuilt` when they differ from a fresh build
-    signoff/        sram8t.toml (cells, views, benches, faults), sram8t.limits.toml (the locked
-                    specification, an unchanged copy), pending (the one list of what is open)
-    tests/          cargo integration tests; faults/ holds planted faults, each a deliberate test bug
-    docs/           review.md (the design review's findings and what covers each), datasheet.md
+| folder | contents |
+|---|---|
+| `src/` | the crate: geom, tech (layers and rules by the kit's names), netlist (SPICE), layout (GDS, LEF), component, `prim/` (DiffRow, TapStrap), `sample/` (the `cc_s_*` cells), `bitcell/` (device table, sizing routine, cc_bit8t), `array/` (the tiler) |
+| `char/` | crustchar (Python): the device table from ngspice, the SNM post script of the hold and read benches, the butterfly plot, and their tests |
+| `benches/` | ngspice decks, one per bench, run by signoff on the extracted cells |
+| `views/` | committed SPICE and LEF of every cell, written by `crustcell build` and copied by `make update-views` |
+| `signoff/` | `sram8t.toml` (cells, views, benches, faults), `sram8t.limits.toml` (an unchanged copy of the locked specification), `pending` (the one list of what is open) |
+| `tests/` | cargo integration tests, and `faults/` with the planted faults, each a deliberate test bug |
+| `doc/` | `datasheet.md` and `design_review.rst` |
+
+`make views` writes build/ only. After a source change, `make update-views` copies the built
+SPICE and LEF into views/. CI never runs it, so signoff's `rebuilt` check fails on a change
+committed without its views.
 
 ## The command
 
     crustcell list                         # the cell names
     crustcell build [--out DIR] [CELL...]  # DIR/spice, DIR/gds, DIR/lef (DIR defaults to build)
     crustcell sizing                       # the 8T cell's sizes and the margins they were designed to
+    crustcell --help                       # the usage
 
 Every named cell is built in memory before the first file is written, and each file is written
-under a temporary name and renamed, so an unknown cell or a refused parameter exits non-zero with a
+under a temporary name and renamed. An unknown cell or a refused parameter exits non-zero with a
 one-line reason and leaves no file behind.

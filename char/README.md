@@ -1,8 +1,11 @@
 # char: ngspice characterisation for crustcell
 
-`crustchar` runs ngspice benches on the SKY130 kit's models and writes the figures that the
-cell's sizing routine reads. Python 3.11 or later (tomllib), numpy, spicelib; ngspice on PATH;
-the kit under `$PDK_ROOT` (`$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice`).
+`crustchar` runs ngspice on the SKY130 kit's models and writes the figures that the cell's sizing
+routine reads. It also holds the post script of the hold and read benches and the datasheet's
+butterfly plot. It needs Python 3.11 or later (tomllib), numpy, spicelib and matplotlib (for the
+plot), ngspice on PATH and the kit under `$PDK_ROOT`. Every simulation here uses the kit's
+combined library, `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, which is also the one
+signoff simulates with.
 
     python3 -m venv /tmp/char_venv && /tmp/char_venv/bin/pip install -r char/requirements.txt
     cd char && /tmp/char_venv/bin/python -m crustchar.device_table --out /tmp/char_runs
@@ -10,26 +13,52 @@ the kit under `$PDK_ROOT` (`$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice
 
 ## device_table.toml
 
-Idsat and Ioff per um of drawn width of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`
-at W = 0.42 um, L = 0.15 um, 27 C, VDD = 1.8 V, for the kit's sections tt, ss, ff, sf, fs.
-One operating point a corner and device (deck `crustchar/device_op.cir`), each in its own run
-folder `OUT/<corner>_<device>_01v8/` with its deck, `.spiceinit` (ngbehavior=hsa, one thread),
-log and ascii raw file, which spicelib reads.
+The table gives three currents per um of drawn width for `sky130_fd_pr__nfet_01v8` and
+`sky130_fd_pr__pfet_01v8` at W = 0.42 um, L = 0.15 um, 27 C and VDD = 1.8 V, in the kit's
+sections tt, ss, ff, sf and fs. Source and body sit at the rail.
 
-- Idsat: drain current at |Vgs| = |Vds| = 1.8 V, source and body at the rail.
-- Idhalf: drain current at |Vgs| = 0.9 V, |Vds| = 1.8 V. With Idsat it gives the square-law
-  threshold (sqrt(Id) against Vgs, extrapolated to zero) of the sizing routine's write model.
-- Ioff: at Vgs = 0, |Vds| = 1.8 V, the source terminal's current (the channel) plus the model's
-  GIDL. The drain terminal's current is left out of the table: it adds the drain junction, which
-  at the kit's default ad = pd = 0 is the model's fixed 1e-14 A plus gmin times 1.8 V (about
-  12 fA a device, most of the nfet's drain current at ss and fs). Each raw file keeps the drain
-  figure (`ioff_drain_a`) beside the table's parts.
-- Mismatch off: every deck sets `.param mc_mm_switch=0` after the `.lib` line (the kit's corner
-  sections set it to 0 too; the deck's line is the one in force).
-- `.option gmin=1e-15 abstol=1e-15 itl1=200`; ngspice's own iteration count is the limit, and a
-  run still going after 900 s is stopped and fails.
+| Figure | Bias | Read at |
+|---|---|---|
+| Idsat (uA/um) | \|Vgs\| = \|Vds\| = 1.8 V | drain |
+| Idhalf (uA/um) | \|Vgs\| = 0.9 V, \|Vds\| = 1.8 V | drain |
+| Ioff (pA/um) | Vgs = 0, \|Vds\| = 1.8 V | source, plus the model's GIDL |
 
-Any ngspice error or unknown warning, a missing or unparsed figure, or a non-finite or
-non-positive current fails the run: the script exits 1 and writes no table (the table is written
-under a temporary name and renamed). Note the kit's corner names: in its `sf` section the nfet is
-the fast one (Idsat above tt) and the pfet the slow one, and `fs` the other way round.
+Idsat and Idhalf together give the square-law threshold of the sizing routine's write model
+(sqrt(Id) against Vgs, extrapolated to zero). Ioff leaves out the drain terminal's current,
+which adds the drain junction. At the kit's default ad = pd = 0 that junction is the model's
+fixed 1e-14 A plus gmin times 1.8 V, about 12 fA a device and most of the nfet's drain current
+at ss and fs. Each raw file keeps the drain figure (`ioff_drain_a`) beside the table's parts.
+
+Each corner and device is one operating point (deck `crustchar/device_op.cir`) in its own run
+folder `OUT/<corner>_<device>_01v8/`, with its deck, `.spiceinit` (ngbehavior=hsa, one thread),
+log and ascii raw file, which spicelib reads. Every deck sets `.param mc_mm_switch=0` after the
+`.lib` line, so mismatch is off (the kit's corner sections set it to 0 as well). The options are
+`gmin=1e-15 abstol=1e-15 itl1=200`. ngspice's iteration count is the limit, and a run still
+going after 900 s is stopped and fails.
+
+Any ngspice error or warning, a missing or unparsed figure, or a current that is not finite
+and positive fails the run. The script then exits 1 and writes no table, since the table is
+written under a temporary name and renamed.
+
+The kit's library header calls sf "Slow N/Fast P" and fs "Fast N/Slow P", but for these two
+devices its sections behave the other way round. In the table's sf section the nfet's Idsat,
+Idhalf and Ioff all lie above tt and the pfet's all lie below tt, so sf has the fast nfet and
+the slow pfet. In fs the nfet's three figures lie below tt and the pfet's above. The table
+keeps the kit's section names.
+
+## Other commands
+
+| Command | Use |
+|---|---|
+| `python3 -m crustchar.snm BENCH [FOLDER]` | post script of the hold and read benches, prints `snm_mv`, `lobe0_mv` and `lobe1_mv` |
+| `python3 -m crustchar.butterfly_plot FOLDER BENCH OUT.png` | the butterfly of a run with each lobe's largest square, for the datasheet |
+
+`--help` gives each command's files, figures and exit statuses.
+
+## Tests
+
+`pytest` runs the tests under `tests/`. Two of them run ngspice on the combined library. The
+tt nfet's Idsat is held against a hand calculation from the model card within 20 %. The hold SNM
+of the schematic core at tt is found by a second method (noise sources in series with the
+inverter inputs, found by bisection) and must agree with `crustchar.snm` within 10 %. A third
+runs ngspice on a made-up library without the device and expects its error to fail the bench.

@@ -1,0 +1,196 @@
+# crustcell datasheet
+
+## The 8T cell, cc_bit8t
+
+`cc_bit8t` is a decoupled-read 8T cell, after the 8T cell of "An 8T-SRAM for Variability
+Tolerance and Low-Voltage Operation in High-Performance Caches" (Chang et al., section
+"Principle of SRAM cell transistor sizing"). A 6T core is written through WWL and the
+differential pair WBL/WBLB. A two-transistor stack reads it onto RBL without touching the
+storage nodes. RBL is precharged high and falls when Q = 1 and RWL is high, so a sense inverter
+on RBL gives Q.
+
+### Ports
+
+| port | direction | use |
+|---|---|---|
+| WWL | input | write word line, gate of PG1 and PG2 |
+| RWL | input | read word line, gate of RA |
+| WBL | inout | write bitline on the Q side |
+| WBLB | inout | write bitline on the QB side |
+| RBL | inout | read bitline, precharged high, pulled low through RA and RD when Q = 1 |
+| VDD | supply | 1.8 V, pull-ups and n-well |
+| VSS | supply | ground, pull-downs, read stack and substrate |
+
+The SPICE subcircuit takes the ports in that order. Q and QB are labelled on met1 inside the cell
+so that a bench can probe and force them (`xdut.q`, `xdut.qb`). They are not ports.
+
+### Devices
+
+All devices are `sky130_fd_pr__nfet_01v8` or `sky130_fd_pr__pfet_01v8`, at the sizes that the
+sizing routine chose (below).
+
+| device | kind | drain gate source body | W (um) | L (um) |
+|---|---|---|---|---|
+| PU1 | pfet | Q QB VDD VDD | 0.42 | 0.15 |
+| PU2 | pfet | QB Q VDD VDD | 0.42 | 0.15 |
+| PD1 | nfet | Q QB VSS VSS | 0.42 | 0.15 |
+| PD2 | nfet | QB Q VSS VSS | 0.42 | 0.15 |
+| PG1 | nfet | WBL WWL Q VSS | 0.42 | 0.15 |
+| PG2 | nfet | WBLB WWL QB VSS | 0.42 | 0.15 |
+| RD | nfet | m Q VSS VSS | 0.42 | 0.15 |
+| RA | nfet | RBL RWL m VSS | 0.42 | 0.15 |
+
+### Layout
+
+From bottom to top, the cell holds:
+
+1. a ptap strap under the VSS rail;
+2. the n-strip WBL, PG1, Q, PD1, VSS, PD2, QB, PG2, WBLB;
+3. a gap holding the pass gates' poly contacts (WWL on met1), QB's poly contact and RA's poly
+   contact (RWL on met1);
+4. the n-well with the p-strip Q, PU1, VDD, PU2, QB on the same poly lines as the pull-downs,
+   and beside it, outside the well, the read stack VSS, RD, m, RA, RBL with an uncontacted
+   middle junction;
+5. Q's poly contact above the p-strip, whose poly turns to become RD's gate, and the ntap strap
+   under the VDD rail.
+
+Q and QB cross on li1 over poly. WBL, WBLB and RBL run vertically on met2. A VSS and a VDD met2
+strap run through every cell, so that the rails of an array are joined by metal. Horizontal met1
+(rails and word lines) runs to the cell's outline, so abutting cells join.
+
+The 2 x 2 sample `cc_s_bit8t_2x2` places four cells as the tiler does: rows mirrored about the
+shared rails, columns abutting.
+
+Figures of `signoff run signoff/sram8t.toml` (signoff 1.6c, 2026-12-24, on the views committed
+with this datasheet):
+
+| figure | value | limit |
+|---|---|---|
+| cc_bit8t.area_um2 (3.545 um x 3.245 um, every layer's bounding box) | 11.504 | 12 |
+| cc_bit8t.wiring_fF (parasitics "rc") | 5.55 | |
+| cc_s_bit8t_2x2.area_um2 | 41.406 | |
+
+Both cells are clean in DRC (the kit's KLayout deck and Magic's full rules) and LVS in that run.
+
+## Operating rules
+
+- Supply 1.8 V, 27 C, process corners tt, ss, ff, sf and fs.
+- WWL[i] and RWL[i] must never be high together for the same row i. With the keeper off, a bit
+  written from 1 to 0 during its own read keeps the old value on DOUT while a bit written from 0
+  to 1 shows the new one, so the word read would be neither the old nor the new word. A read of
+  one row while another row is written is allowed. The bench that shows it is not built yet
+  (`todo:bench:read_during_write`).
+- Every column is written on every write. Each WBL/WBLB pair has its own write driver and there
+  is no column select, so no cell is ever half selected.
+
+## Sizing
+
+The sizing routine (`src/bitcell/sizing.rs`) keeps PD and PU at the 0.42 um minimum width. It
+widens PG until the modelled write trip at the worst corner reaches 1.25 times the 300 mV limit,
+and the read stack until the modelled RBL fall on 30 fF at the worst corner is a tenth of 3 ns.
+It reads the device table `char/device_table.toml`, written by `python3 -m
+crustchar.device_table` on the kit's combined models. The write model is
+V_trip = (VDD - Vt)(1 - sqrt(PR/2)), with PR the pull-up ratio
+(Idsat_p W_pu) / (Idsat_n W_pg) and Vt the nfet's square-law threshold from Idsat and Idhalf.
+The read model takes half of one device's Idsat for the two-high stack.
+
+`crustcell sizing` gave, on 2026-12-24:
+
+| figure | value |
+|---|---|
+| worst write corner | fs (lowest modelled trip) |
+| pull-up ratio at fs | 0.6061 |
+| modelled write trip at fs | 503.9 mV |
+| worst read corner | ss (least nfet Idsat) |
+| modelled read current at ss | 72.44 uA |
+| modelled RBL fall, 30 fF, 200 mV | 0.0828 ns |
+
+Each model was held once against ngspice on the combined models (`cargo test --release --test
+write_trip_model --test read_current`, 2026-12-24):
+
+| figure | model | ngspice | model / ngspice |
+|---|---|---|---|
+| write trip, schematic 6T at fs, DC sweep of WBL | 503.9 mV | 558.2 mV | 0.903 |
+| read current, RD and RA in series at ss | 72.44 uA | 82.79 uA | 0.875 |
+
+The write_trip row itself is not measured yet (`sram8t:spec:write_trip` in `signoff/pending`).
+
+## Static noise margins
+
+The benches `benches/hold.sp` and `benches/read.sp` run on the extracted cell (parasitics "rc").
+Each forces Q through a source and sweeps it while QB is recorded, then forces QB and records Q.
+Hold keeps WWL and RWL low. Read raises RWL with RBL at VDD. The post script `crustchar.snm`
+prints the smaller lobe as `snm_mv`, and both lobes.
+
+### Method
+
+`crustchar.snm` draws the two sweeps in one plane, Q along x and QB along y. Curve A is QB
+against a forced Q, and curve B is Q against a forced QB. The plane is rotated by 45 degrees,
+u = (x - y)/sqrt(2) and v = (x + y)/sqrt(2). Along a line of constant u, the segment between
+the two curves is the diagonal of an axis-parallel square of side |v_A - v_B|/sqrt(2), and for
+falling transfer curves that square lies inside the lobe. The largest square of a lobe is
+therefore the largest |v_A - v_B|/sqrt(2) over that lobe's range of u. Both curves are
+interpolated onto one grid of u that holds every sample of either curve, so the maximum is exact
+for the interpolated curves. Differences within 1 uV, ngspice's node tolerance, count as
+crossings.
+
+The middle crossing is where v_A - v_B turns from positive to negative as u rises. lobe1 (Q low,
+the upper-left lobe) is the positive run just below it, and lobe0 (Q high, the lower-right lobe)
+the negative run just above it. The script gives no figure, and exits 3, when the curves cross
+once or coincide, since the cell then has one stable state. It exits 1 on curves that cross more
+than three times, on a lobe whose largest square sits at an end of the shared range of u (the
+sweeps do not close that lobe), on a curve that folds back on the rotated axes (a transfer slope
+of +1 or more) and on an unreadable file. A curve with a rising stretch of slope between 0 and +1
+is taken, though there the square is no longer sure to clear the curve.
+
+### Results
+
+From `signoff run signoff/sram8t.toml` (signoff 1.6c, 2026-12-24, the run named above), in mV,
+against the 300 mV limit of both rows:
+
+| corner | hold.snm_mv | read.snm_mv |
+|---|---|---|
+| tt | 751.70 | 751.70 |
+| ss | 781.22 | 781.22 |
+| ff | 716.08 | 716.08 |
+| sf | 677.34 | 677.34 |
+| fs | 757.25 | 757.25 |
+
+Read SNM equals hold SNM to the printed digit. With RWL high the read stack only loads Q with
+RD's gate, which a DC sweep does not see. The kit's sf section holds the fast nfet and the slow
+pfet (`char/README.md`), which gives the least margin.
+
+Mismatch (mc_read_snm, the read bench at 40 fixed-seed samples at tt, same run): least 652.36 mV
+(sample 30), greatest 774.30 mV (sample 6), mean 730.8 mV, standard deviation 28.1 mV, against
+the 200 mV limit.
+
+A second method (`char/tests/test_snm_second_method.py`, pytest, 2026-12-24) puts noise sources
+in series with both inverter inputs of the schematic core at tt, on the combined models, and
+finds the largest by bisection. It gives 723.81 mV for each lobe where the rotated-axis method
+gives 723.80 mV on the same run. The extracted cell's 751.70 mV at tt differs from the schematic
+core's by 3.9%.
+
+![Butterfly, hold, tt](butterfly_hold_tt.png)
+
+The hold butterfly at tt on the extracted cell, drawn by `python3 -m crustchar.butterfly_plot`
+from the tt run folder of a signoff run of the same views.
+
+## Primitive sample cells
+
+Each primitive is signed off through sample cells that hold the smallest device it serves. All
+are clean in DRC and LVS in the run named above, which gives their areas as the bounding box of
+every drawn layer (`CELL.area_um2`).
+
+| cell | what it holds | area (um2) |
+|---|---|---|
+| cc_s_diffrow_nmin | DiffRow: one nfet 0.42/0.15, ptap strap | 1.6005 |
+| cc_s_diffrow_pmin | DiffRow: one pfet 0.42/0.15 in its n-well, ntap strap | 1.9656 |
+| cc_s_diffrow_n4 | DiffRow: 4 nfets 0.42/0.15, all 5 junctions contacted | 4.5313 |
+| cc_s_diffrow_nstack2 | DiffRow: 2 nfets in series, middle junction uncontacted | 3.2119 |
+| cc_s_diffrow_njog | DiffRow: nfets 0.84/0.15 and 0.42/0.15, diffusion jogged between | 3.5041 |
+| cc_s_diffrow_n3w2 | DiffRow: 3 nfets 2/0.15 | 6.5606 |
+| cc_s_diffrow_p3w2 | DiffRow: 3 pfets 2/0.15 in their n-well | 7.3235 |
+| cc_s_tapstrap_pmin | TapStrap: ptap 0.41 um long under an nfet | 1.6005 |
+| cc_s_tapstrap_p5 | TapStrap: ptap 5 um long under an nfet | 8.6625 |
+| cc_s_tapstrap_nmin | TapStrap: ntap 0.41 um long under a pfet | 1.9656 |
+| cc_s_tapstrap_n5 | TapStrap: ntap 5 um long under a pfet | 9.7552 |
