@@ -3,7 +3,7 @@ use crate::bitcell::Bit8t;
 use crate::component::Component;
 use crate::netlist::MosKind;
 use crate::prim::TapKind;
-use crate::sample::{DiffRowSample, TapStrapSample};
+use crate::sample::{DiffRowSample, DummyEdgeSample, TapStrapSample};
 
 pub fn all() -> Vec<Box<dyn Component>> {
     use MosKind::{Nfet, Pfet};
@@ -24,6 +24,9 @@ pub fn all() -> Vec<Box<dyn Component>> {
         Box::new(TapStrapSample::new("cc_s_tapstrap_p5", TapKind::Ptap, 5000)),
         Box::new(TapStrapSample::new("cc_s_tapstrap_nmin", TapKind::Ntap, crate::prim::tap_strap::MIN_LENGTH_NM)),
         Box::new(TapStrapSample::new("cc_s_tapstrap_n5", TapKind::Ntap, 5000)),
+        // DummyEdge samples
+        Box::new(DummyEdgeSample::new("cc_s_dummyedge_n2", Nfet, 2, 420, 150)),
+        Box::new(DummyEdgeSample::new("cc_s_dummyedge_p4w1", Pfet, 4, 1000, 150)),
     ]
 }
 

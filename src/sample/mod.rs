@@ -1,7 +1,9 @@
 mod diff_row_sample;
+mod dummy_edge_sample;
 mod tap_strap_sample;
 
 pub use diff_row_sample::DiffRowSample;
+pub use dummy_edge_sample::DummyEdgeSample;
 pub use tap_strap_sample::TapStrapSample;
 
 use crate::geom::{Nm, Rect};

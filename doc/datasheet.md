@@ -194,3 +194,10 @@ every drawn layer (`CELL.area_um2`).
 | cc_s_tapstrap_p5 | TapStrap: ptap 5 um long under an nfet | 8.6625 |
 | cc_s_tapstrap_nmin | TapStrap: ntap 0.41 um long under a pfet | 1.9656 |
 | cc_s_tapstrap_n5 | TapStrap: ntap 5 um long under a pfet | 9.7552 |
+| cc_s_dummyedge_n2 | DummyEdge: 2 nfet dummies 0.42/0.15 on VSS beside an nfet 0.42/0.15, ptap strap | 4.7919 |
+| cc_s_dummyedge_p4w1 | DummyEdge: 4 pfet dummies 1/0.15 on VDD beside a pfet 0.42/0.15 in their n-well, ntap strap | 9.324 |
+
+The DummyEdge rows come from `signoff run signoff/sram8t.toml --only drc,lvs,pex,lef` on the
+same views. Signoff's LVS drops shorted dummies, so the match judges only the transistor beside
+them. The dummies stand in Magic's extracted netlist of that run with all four terminals on the
+rail.
