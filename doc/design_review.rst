@@ -24,10 +24,12 @@ could not be built, judged or run inside the budget, and *low* for an estimate o
      - medium
      - Each primitive is signed off through sample cells that hold the smallest device it
        serves: ``cc_s_tapstrap_pmin`` and ``cc_s_tapstrap_p5`` (a ptap under a 0.42/0.15 nfet),
-       ``cc_s_tapstrap_nmin`` and ``cc_s_tapstrap_n5`` (an ntap under a pfet in its n-well), and
-       every ``cc_s_diffrow_*`` with its body strap.
-     - The TapStrap samples pass drc, lvs, pex and lef in ``signoff run signoff/sram8t.toml``.
-       The GuardRing samples are not built yet (``todo:cell:cc_s_guardring``).
+       ``cc_s_tapstrap_nmin`` and ``cc_s_tapstrap_n5`` (an ntap under a pfet in its n-well),
+       ``cc_s_guardring_pmin`` (a ptap ring round a 0.42/0.15 nfet), ``cc_s_guardring_pn`` (a
+       ptap ring and an ntap ring round three 1/0.15 nfets), and every ``cc_s_diffrow_*`` with
+       its body strap.
+     - The TapStrap samples pass drc, lvs, pex and lef in ``signoff run signoff/sram8t.toml``,
+       and the GuardRing samples in ``signoff run signoff/sram8t.toml --only drc,lvs,pex,lef``.
    * - R2
      - The write-trip bench loses its state and passes: a sweep that starts in the other state
        printed 1800 mV at sf, and one that collapsed to Q = QB = 0.66 V printed 1797 mV.

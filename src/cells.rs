@@ -2,8 +2,8 @@ use crate::array::Array;
 use crate::bitcell::Bit8t;
 use crate::component::Component;
 use crate::netlist::MosKind;
-use crate::prim::TapKind;
-use crate::sample::{DiffRowSample, TapStrapSample};
+use crate::prim::{RingKind, TapKind};
+use crate::sample::{DiffRowSample, GuardRingSample, TapStrapSample};
 
 pub fn all() -> Vec<Box<dyn Component>> {
     use MosKind::{Nfet, Pfet};
@@ -24,6 +24,9 @@ pub fn all() -> Vec<Box<dyn Component>> {
         Box::new(TapStrapSample::new("cc_s_tapstrap_p5", TapKind::Ptap, 5000)),
         Box::new(TapStrapSample::new("cc_s_tapstrap_nmin", TapKind::Ntap, crate::prim::tap_strap::MIN_LENGTH_NM)),
         Box::new(TapStrapSample::new("cc_s_tapstrap_n5", TapKind::Ntap, 5000)),
+        // GuardRing samples
+        Box::new(GuardRingSample::new("cc_s_guardring_pmin", RingKind::Ptap, crate::prim::guard_ring::MIN_WIDTH_NM, &[(420, 150)])),
+        Box::new(GuardRingSample::new("cc_s_guardring_pn", RingKind::PtapNtap, 600, &[(1000, 150); 3])),
     ]
 }
 

@@ -1,5 +1,7 @@
 pub mod diff_row;
+pub mod guard_ring;
 pub mod tap_strap;
 
 pub use diff_row::{DiffRow, Gate, Junction, Side};
+pub use guard_ring::{GuardRing, Ring, RingKind};
 pub use tap_strap::{Orientation, TapKind, TapStrap};

@@ -1,7 +1,9 @@
 mod diff_row_sample;
+mod guard_ring_sample;
 mod tap_strap_sample;
 
 pub use diff_row_sample::DiffRowSample;
+pub use guard_ring_sample::GuardRingSample;
 pub use tap_strap_sample::TapStrapSample;
 
 use crate::geom::{Nm, Rect};

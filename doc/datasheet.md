@@ -194,3 +194,10 @@ every drawn layer (`CELL.area_um2`).
 | cc_s_tapstrap_p5 | TapStrap: ptap 5 um long under an nfet | 8.6625 |
 | cc_s_tapstrap_nmin | TapStrap: ntap 0.41 um long under a pfet | 1.9656 |
 | cc_s_tapstrap_n5 | TapStrap: ntap 5 um long under a pfet | 9.7552 |
+| cc_s_guardring_pmin | GuardRing: ptap ring 0.41 um wide round one nfet 0.42/0.15 | 9.5008 |
+| cc_s_guardring_pn | GuardRing: ptap ring and ntap ring in its n-well, 0.6 um wide, round 3 nfets 1/0.15 | 40.445 |
+
+The two GuardRing rows come from a later run, `signoff run signoff/sram8t.toml --only
+drc,lvs,pex,lef`, on the views committed with them. Both cells are clean in drc, lvs, pex and lef
+in that run. The ring keeps 0.505 um (nsdm.1 + nsd.5a) between its tap and the box it guards, and its
+n-well keeps nwell.2a from that box, which sets most of their area.
