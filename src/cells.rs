@@ -2,8 +2,8 @@ use crate::array::Array;
 use crate::bitcell::Bit8t;
 use crate::component::Component;
 use crate::netlist::MosKind;
-use crate::prim::TapKind;
-use crate::sample::{DiffRowSample, DummyEdgeSample, TapStrapSample};
+use crate::prim::{RingKind, TapKind};
+use crate::sample::{DiffRowSample, DummyEdgeSample, GuardRingSample, TapStrapSample};
 
 pub fn all() -> Vec<Box<dyn Component>> {
     use MosKind::{Nfet, Pfet};
@@ -27,6 +27,9 @@ pub fn all() -> Vec<Box<dyn Component>> {
         // DummyEdge samples
         Box::new(DummyEdgeSample::new("cc_s_dummyedge_n2", Nfet, 2, 420, 150)),
         Box::new(DummyEdgeSample::new("cc_s_dummyedge_p4w1", Pfet, 4, 1000, 150)),
+        // GuardRing samples
+        Box::new(GuardRingSample::new("cc_s_guardring_pmin", RingKind::Ptap, crate::prim::guard_ring::MIN_WIDTH_NM, &[(420, 150)])),
+        Box::new(GuardRingSample::new("cc_s_guardring_pn", RingKind::PtapNtap, 600, &[(1000, 150); 3])),
     ]
 }
 

@@ -196,8 +196,13 @@ every drawn layer (`CELL.area_um2`).
 | cc_s_tapstrap_n5 | TapStrap: ntap 5 um long under a pfet | 9.7552 |
 | cc_s_dummyedge_n2 | DummyEdge: 2 nfet dummies 0.42/0.15 on VSS beside an nfet 0.42/0.15, ptap strap | 4.7919 |
 | cc_s_dummyedge_p4w1 | DummyEdge: 4 pfet dummies 1/0.15 on VDD beside a pfet 0.42/0.15 in their n-well, ntap strap | 9.324 |
+| cc_s_guardring_pmin | GuardRing: ptap ring 0.41 um wide round one nfet 0.42/0.15 | 9.5008 |
+| cc_s_guardring_pn | GuardRing: ptap ring, and an ntap ring in its n-well outside it, 0.6 um wide, round 3 nfets 1/0.15 | 40.445 |
 
-The DummyEdge rows come from `signoff run signoff/sram8t.toml --only drc,lvs,pex,lef` on the
-same views. Signoff's LVS drops shorted dummies, so the match judges only the transistor beside
-them. The dummies stand in Magic's extracted netlist of that run with all four terminals on the
-rail.
+Signoff's LVS drops shorted dummies, so in the DummyEdge samples it judges only the transistor
+beside them. Magic's extracted netlist of the run holds every dummy with all four terminals on
+the rail, which was read off once and is not checked by any test.
+
+The guard ring keeps 0.505 um (nsdm.1 + nsd.5a) between its ptap and the box it guards, and its
+n-well keeps nwell.2a (1.27 um) from that box, which sets most of the area of `cc_s_guardring_pn`.
+Each ring is contacted along every side at the 0.36 um contact pitch with a licon in each corner.
