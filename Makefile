@@ -6,9 +6,12 @@ CRUSTCELL := target/release/crustcell
 CONFIG    := signoff/sram8t.toml
 RUST_SRC  := Cargo.toml Cargo.lock char/device_table.toml $(shell find src -name '*.rs')
 
-.PHONY: all views update-views test signoff pending clean venv
+# the GuardRing samples, and every array and block once built
+GUARD_RING_CELLS := cc_s_guardring_pmin cc_s_guardring_pn
 
-all: signoff
+.PHONY: all views update-views test check-layout signoff pending clean venv
+
+all: views check-layout signoff
 
 $(CRUSTCELL): $(RUST_SRC)
 	$(CARGO) build --release --locked
@@ -25,9 +28,9 @@ update-views: views
 	cp -r build/spice build/lef views/
 
 # python venv from pypi
-$(VENV)/.installed: char/requirements.txt
+$(VENV)/.installed: char/requirements.txt checks/requirements.txt
 	$(PYTHON3) -m venv $(VENV)
-	$(VENV)/bin/pip install -q -r char/requirements.txt
+	$(VENV)/bin/pip install -q -r char/requirements.txt -r checks/requirements.txt
 	@touch $@
 
 venv: $(VENV)/.installed
@@ -35,6 +38,11 @@ venv: $(VENV)/.installed
 test: venv
 	$(CARGO) test --release --locked
 	cd char && ../$(VENV)/bin/python -m pytest -q
+	cd checks && ../$(VENV)/bin/python -m pytest -q tests
+
+# guard_ring.py fails on a missing file, so a listed cell that was not built fails here
+check-layout: views venv
+	$(VENV)/bin/python checks/guard_ring.py $(GUARD_RING_CELLS:%=build/gds/%.gds)
 
 signoff: views venv
 	$(SIGNOFF) run $(CONFIG)

@@ -18,18 +18,19 @@ what covers each are in `doc/design_review.rst`.
 Built: the core (geometry on the 5 nm grid, the kit's layers and rules, the SPICE, GDS and LEF
 writers, the `crustcell` command), the primitives `DiffRow` and `TapStrap` with their sample
 cells `cc_s_*`, the device table (`char/`) and the sizing routine, the 8T cell `cc_bit8t` and the
-2 x 2 sample `cc_s_bit8t_2x2`, and the hold and read benches (`benches/`) with their SNM post
-script. The cell is clean in DRC and LVS and meets cell_area, hold_snm, read_snm and mc_read_snm
-on its extracted netlist. Everything of the specification not built or not met yet is a row of
-`signoff/pending`, which CI prints.
+2 x 2 sample `cc_s_bit8t_2x2`, the hold and read benches (`benches/`) with their SNM post
+script, and the guard ring check (`checks/`). The cell is clean in DRC and LVS and meets
+cell_area, hold_snm, read_snm and mc_read_snm on its extracted netlist. Everything of the
+specification not built or not met yet is a row of `signoff/pending`, which CI prints.
 
 ## Two commands on a fresh machine
 
-    make          # builds every view (build/spice, build/gds, build/lef) and runs the whole sign-off
+    make          # builds every view (build/spice, build/gds, build/lef), runs the guard ring
+                  # check, then the whole sign-off
     make test     # runs the tests
 
-`bash .ci/run` does what CI does. It installs what is missing, runs `make test` and `make views`,
-then the whole `signoff run signoff/sram8t.toml`, and prints `signoff/pending`.
+`bash .ci/run` does what CI does. It installs what is missing, runs `make test`, `make views` and
+`make check-layout`, then the whole `signoff run signoff/sram8t.toml`, and prints `signoff/pending`.
 
 ## Tools it needs
 
@@ -39,7 +40,7 @@ then the whole `signoff run signoff/sram8t.toml`, and prints `signoff/pending`.
 | the SKY130 kit under `PDK_ROOT` | models and rule decks at run time only; no kit cell is read or copied |
 | Magic, netgen, KLayout, ngspice | as `signoff` calls them; ngspice also for `char/` and the model tests |
 | Rust (cargo) | crates gds21, lef21 and rust_decimal from crates.io |
-| Python 3.11 or later with venv | `make venv` makes `build/venv` from `char/requirements.txt` (numpy, spicelib, pytest, matplotlib from PyPI) |
+| Python 3.11 or later with venv | `make venv` makes `build/venv` from `char/requirements.txt` (numpy, spicelib, pytest, matplotlib) and `checks/requirements.txt` (klayout), each pinned, from PyPI |
 
 The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, and it is not a sign-off.
@@ -50,6 +51,7 @@ The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed
 |---|---|
 | `src/` | the crate: geom, tech (layers and rules by the kit's names), netlist (SPICE), layout (GDS, LEF), component, `prim/` (DiffRow, TapStrap), `sample/` (the `cc_s_*` cells), `bitcell/` (device table, sizing routine, cc_bit8t), `array/` (the tiler) |
 | `char/` | crustchar (Python): the device table from ngspice, the SNM post script of the hold and read benches, the butterfly plot, and their tests |
+| `checks/` | `guard_ring.py`, the guard ring check, and its tests |
 | `benches/` | ngspice decks, one per bench, run by signoff on the extracted cells |
 | `views/` | committed SPICE and LEF of every cell, written by `crustcell build` and copied by `make update-views` |
 | `signoff/` | `sram8t.toml` (cells, views, benches, faults), `sram8t.limits.toml` (an unchanged copy of the locked specification), `pending` (the one list of what is open) |
@@ -70,3 +72,46 @@ committed without its views.
 Every named cell is built in memory before the first file is written, and each file is written
 under a temporary name and renamed. An unknown cell or a refused parameter exits non-zero with a
 one-line reason and leaves no file behind.
+
+## The guard ring check
+
+`make check-layout` runs `checks/guard_ring.py` on `build/gds/CELL.gds` of every cell in the
+Makefile's `GUARD_RING_CELLS`, after `make views`. The list holds the GuardRing samples
+`cc_s_guardring_pmin` and `cc_s_guardring_pn`, and each array and block joins it when it is
+built. A listed cell whose layout was not built fails. `make` and `.ci/run` run the check
+between `make views` and the sign-off.
+
+The check imports `klayout.db` from the `klayout` package of PyPI, pinned in
+`checks/requirements.txt` and installed into `build/venv` by `make venv`. It runs on
+`build/venv/bin/python`, never on the Python module that comes with the machine's KLayout.
+
+Each GDS must hold one top cell. The check judges its ptap ring, the tap (65/44) under psdm
+(94/20) and outside n-well (64/20). An ntap ring is not judged.
+
+| Requirement | Fails when |
+|---|---|
+| one closed loop | the cell has no ptap, no ptap shape encloses an opening, two shapes do, or the ring has more than one opening |
+| round every diffusion | the cell has no diff (65/20), or a diff shape lies partly or wholly outside the ring's opening |
+| tied to VSS | the ring's net through licon (66/44), li1 (67/20), mcon (67/44) and met1 (68/20) holds no met1, or that met1 carries no `VSS` label (text on 68/5), or carries another label as well |
+| contacted all round | the ring's centre line, corners included, runs further than the limit without a licon whose li1 reaches the `VSS` met1 through mcon |
+
+The limit is 0.77 um, `BARE_STRETCH_LIMIT_UM` in the script. Contacts at the project's pitch of
+0.36 um leave at most a pitch bare between two of them, counting the slack where a row ends near a
+corner. Round a corner the centre line also crosses the corner square, whose run equals the ring's
+width, 0.41 um on the widest ring. A single missing contact on a straight side leaves 0.55 um bare
+and passes. Two in a row fail.
+
+The centre line joins the midpoints of the ring's outer and inner corners, paired one to one. A
+point of it is contacted when the ring's cross-section there meets such a licon. A ring whose
+edges do not pair up (a ptap strap fused to the ring, a notch in one edge) or that has an edge at
+an angle cannot be measured and fails.
+
+For each cell that passes, the check prints one line with the ring's outer size, its width, the
+number of tied licons on it and its longest bare stretch. At the first failure it prints one line
+naming the cell (or the file) and the fault, and exits 1. A missing file, a file that is not a GDS
+stream, and a GDS that KLayout's reader refuses or warns about fail as well.
+
+    build/venv/bin/python checks/guard_ring.py build/gds/cc_s_guardring_pmin.gds
+    cd checks && ../build/venv/bin/python -m pytest -q tests
+
+The tests draw their layouts with KLayout's Python API into a temporary folder.
