@@ -105,7 +105,11 @@ could not be built, judged or run inside the budget, and *low* for an estimate o
      - high
      - ``.ci/run`` and ``make`` run the guard ring check after ``make views`` on every array and
        block. A missing layout or an open ring fails.
-     - Not built yet (``todo:check:guard_ring``). No array, block or guard ring exists yet.
+     - ``make check-layout`` passes on ``cc_s_guardring_pmin`` and ``cc_s_guardring_pn`` in
+       ``.ci/run``, and ``checks/tests/test_guard_ring.py`` fails a ring with a 5 nm gap, a
+       diffusion outside, a side bare past 0.77 um, another label or a broken contact chain. No
+       array or block exists yet, and ``removed_tap_ring`` is not planted yet
+       (``todo:fault:removed_tap_ring``).
    * - S2
      - Reading and writing the same row in one cycle returns the old or the new value bit by bit.
      - high
