@@ -19,7 +19,7 @@ GROUND = "VSS"
 
 # contacts at the project's 0.36 um pitch leave at most a pitch bare between two of them,
 # counting the slack where a row ends near a corner. round a corner the centre line also
-# crosses the corner square, whose run is the ring's width, 0.41 um on the widest ring.
+# crosses the corner square, whose run is the ring's width, 0.41 um at the minimum width.
 BARE_STRETCH_LIMIT_UM = 0.36 + 0.41
 
 GDS_HEADER = b"\x00\x06\x00\x02"
