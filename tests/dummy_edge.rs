@@ -1,5 +1,4 @@
 use crustcell::cells;
-use crustcell::component::Component;
 use crustcell::netlist::MosKind;
 use crustcell::sample::DummyEdgeSample;
 use crustcell::write::{view_paths, write_cell};

@@ -58,22 +58,13 @@ impl DiffRowSample {
     }
 }
 
-impl Component for DiffRowSample {
-    fn name(&self) -> String {
-        self.name.clone()
-    }
-
-    fn source(&self) -> &'static str {
-        "src/sample/diff_row_sample.rs"
-    }
-
-    fn build(&self) -> Result<View, ParamError> {
+impl DiffRowSample {
+    /// the row with a met1 pin on every contacted junction and gate, and the ports they carry
+    pub(crate) fn pinned(&self) -> Result<(DiffRow, Layout, Vec<String>), ParamError> {
         let row = self.row()?;
         let (junction_nets, gate_nets) = self.nets();
         let mut layout = Layout::new();
         layout.place(&row.layout(), Default::default(), &|n| n.to_string());
-
-        // pins
         let mut ports: Vec<String> = vec![];
         for (j, net) in junction_nets.iter().enumerate() {
             if let Some(li) = row.junction_li(j) {
@@ -87,6 +78,21 @@ impl Component for DiffRowSample {
             layout.pin(net, Layer::Met1, pad);
             ports.push(net.clone());
         }
+        Ok((row, layout, ports))
+    }
+}
+
+impl Component for DiffRowSample {
+    fn name(&self) -> String {
+        self.name.clone()
+    }
+
+    fn source(&self) -> &'static str {
+        "src/sample/diff_row_sample.rs"
+    }
+
+    fn build(&self) -> Result<View, ParamError> {
+        let (row, mut layout, mut ports) = self.pinned()?;
 
         // body strap
         let strap = body_strap(&row, row.length_nm().max(crate::prim::tap_strap::MIN_LENGTH_NM), self.body())?;

@@ -3,11 +3,10 @@ use crate::error::ParamError;
 use crate::geom::Nm;
 use crate::layout::Layout;
 use crate::netlist::{MosKind, Subckt};
-use crate::prim::guard_ring::PTAP_NET;
-use crate::prim::{DiffRow, Gate, GuardRing, Junction, RingKind, Side};
+use crate::prim::{DiffRow, GuardRing, RingKind};
 use crate::tech::Layer;
 
-use super::li_to_met1;
+use super::DiffRowSample;
 
 /// A guard ring round a row of nfets whose body the ptap ring ties. The device pins stay inside
 /// the ring on met1, so that the ring stays closed on every layer.
@@ -16,56 +15,18 @@ pub struct GuardRingSample {
     name: String,
     kind: RingKind,
     width_nm: Nm,
-    /// (w_nm, l_nm) per gate
-    gates: Vec<(Nm, Nm)>,
+    row: DiffRowSample,
 }
 
 impl GuardRingSample {
+    /// `gates` as (w_nm, l_nm), every junction contacted
     pub fn new(name: &str, kind: RingKind, width_nm: Nm, gates: &[(Nm, Nm)]) -> Self {
-        GuardRingSample { name: name.to_string(), kind, width_nm, gates: gates.to_vec() }
+        let row = DiffRowSample::new(name, MosKind::Nfet, gates, &vec![true; gates.len() + 1]);
+        GuardRingSample { name: name.to_string(), kind, width_nm, row }
     }
 
-    /// junction nets, then gate nets
-    fn nets(&self) -> (Vec<String>, Vec<String>) {
-        if self.gates.len() == 1 {
-            return (vec!["S".into(), "D".into()], vec!["G".into()]);
-        }
-        let junction_nets = (0..=self.gates.len()).map(|i| format!("J{i}")).collect();
-        let gate_nets = (0..self.gates.len()).map(|i| format!("G{i}")).collect();
-        (junction_nets, gate_nets)
-    }
-
-    fn row(&self) -> Result<DiffRow, ParamError> {
-        let (junction_nets, gate_nets) = self.nets();
-        let gates = self
-            .gates
-            .iter()
-            .enumerate()
-            .map(|(i, (w, l))| Gate::new(*w, *l, &gate_nets[i], if i % 2 == 0 { Side::Top } else { Side::Bottom }))
-            .collect();
-        let junctions = junction_nets.iter().map(|n| Junction::contacted(n)).collect();
-        DiffRow::new(MosKind::Nfet, gates, junctions, PTAP_NET, "M")
-    }
-
-    /// the row with its device pins, and the ports they carry
     fn inside(&self) -> Result<(DiffRow, Layout, Vec<String>), ParamError> {
-        let row = self.row()?;
-        let (junction_nets, gate_nets) = self.nets();
-        let mut layout = Layout::new();
-        layout.place(&row.layout(), Default::default(), &|n| n.to_string());
-        let mut ports: Vec<String> = vec![];
-        for (j, net) in junction_nets.iter().enumerate() {
-            let li = row.junction_li(j).expect("every junction is contacted");
-            let pad = li_to_met1(&mut layout, &li, net);
-            layout.pin(net, Layer::Met1, pad);
-            ports.push(net.clone());
-        }
-        for (i, net) in gate_nets.iter().enumerate() {
-            let pad = li_to_met1(&mut layout, &row.gate_li(i), net);
-            layout.pin(net, Layer::Met1, pad);
-            ports.push(net.clone());
-        }
-        Ok((row, layout, ports))
+        self.row.pinned()
     }
 
     fn ring_round(&self, inside: &Layout) -> Result<GuardRing, ParamError> {
