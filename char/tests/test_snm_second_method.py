@@ -23,11 +23,6 @@ AGREEMENT = 0.10
 # a run takes about 15 s on one core, so this only stops a hung run
 NGSPICE_TIMEOUT_S = 900
 SPICEINIT = dt.SPICEINIT
-ERROR_WORDS = re.compile(
-    r"error|abort|fatal|singular|iteration limit|too small|not found|could not|cannot|"
-    r"can't|unknown|no such|failed|undefined|interrupted|no convergence|warning",
-    re.IGNORECASE,
-)
 NOISE_LINE = re.compile(r"^(lobe[01])_noise_(low|high)_v = (\S+)$", re.MULTILINE)
 STEP_LINE = re.compile(r"^(lobe[01]) step vn (\S+) q_start (\S+) qb_start (\S+) q_end (\S+) "
                        r"qb_end (\S+)$", re.MULTILINE)
@@ -164,9 +159,8 @@ echo "{lobe}_noise_high_v = $high_v"
 
 
 def check_log(log: str) -> None:
-    for line in log.splitlines():
-        if " step vn " not in line:
-            assert not ERROR_WORDS.search(line), f"ngspice: {line.strip()}"
+    # the deck's own step lines are data, not messages
+    dt.check_log("\n".join(line for line in log.splitlines() if " step vn " not in line))
 
 
 def test_noise_source_snm_agrees_with_rotated_axis(tmp_path, models):
