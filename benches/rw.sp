@@ -1,0 +1,98 @@
+* rw: cc_bit8t written 0 and read, then written 1 and read, from Q forced to 1; strobes in rw_strobes.txt
+
+* Timing, in ns. Edges take 50 ps, short against every width. WWL stays high 1 ns, more than
+* ten times the cell's flip time at tt (under 70 ps extracted). RWL stays high 2 ns: the read
+* stack takes 30 fF to VDD/2 in about 0.3 ns at tt, so the strobes judge the stored value and
+* rbl_fall judges the read's speed. States are strobed 0.1 ns before a bitline moves and 0.8 ns
+* after WWL falls, RBL 50 ps before RWL falls.
+*   0.90  state before write 0         5.90  state before write 1
+*   1.00  WBL falls                    6.00  WBLB falls
+*   1.10  WWL rises                    6.10  WWL rises
+*   2.10  WWL falls                    7.10  WWL falls
+*   2.20  WBL rises                    7.20  WBLB rises
+*   2.90  state after write 0          7.90  state after write 1
+*   3.00  precharge released           8.00  precharge released
+*                                      8.09  RBL before read 1
+*   3.10  RWL rises                    8.10  RWL rises
+*   5.05  RBL, read of the 0          10.05  RBL, read of the 1
+*   5.10  RWL falls                   10.10  RWL falls
+*   5.30  precharge restored          10.30  precharge restored
+*                                     10.90  state after read 1
+
+* supplies
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+
+* write bitlines, both high between writes
+vwbl wbl 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 2.2n 0 2.25n {vdd})
+vwblb wblb 0 pwl(0 {vdd} 6n {vdd} 6.05n 0 7.2n 0 7.25n {vdd})
+
+* word lines
+vwwl wwl 0 pwl(0 0 1.1n 0 1.15n {vdd} 2.1n {vdd} 2.15n 0 6.1n 0 6.15n {vdd} 7.1n {vdd} 7.15n 0)
+vrwl rwl 0 pwl(0 0 3.1n 0 3.15n {vdd} 5.1n {vdd} 5.15n 0 8.1n 0 8.15n {vdd} 10.1n {vdd} 10.15n 0)
+
+* RBL: 30 fF, the column load of the sizing routine (src/bitcell/sizing.rs), of which 16
+* extracted cells make about 13 fF; a precharge switch is on while pre is high
+crbl rbl 0 30f
+vprecharge rbl_precharge 0 {vdd}
+vpre pre 0 pwl(0 {vdd} 3n {vdd} 3.05n 0 5.3n 0 5.35n {vdd} 8n {vdd} 8.05n 0 10.3n 0 10.35n {vdd})
+sprecharge rbl rbl_precharge pre 0 precharge_switch
+.model precharge_switch sw vt={vdd/2} vh=0 ron=100 roff=1e12
+
+* read current into the cell's RBL pin
+vrbl_sense rbl rbl_pin 0
+
+* device under test
+xdut wwl rwl wbl wblb rbl_pin vdd vss cc_bit8t
+
+* Q at VDD and QB at 0 through the operating point, released at t = 0. With uic the
+* operating point would be skipped, and on the extracted cell .ic would hold only the
+* labelled piece of each net.
+.ic v(xdut.q)={vdd} v(xdut.qb)=0
+
+.control
+tran 5p 11n
+* uniform 5 ps steps, so a strobe at T ps is the index T / step_ps
+linearize v(xdut.q) v(xdut.qb) v(rbl) i(vrbl_sense)
+let step_ps = 5
+let q_v = v(xdut.q)
+let qb_v = v(xdut.qb)
+let rbl_v = v(rbl)
+let rbl_a = i(vrbl_sense)
+
+* state strobes
+let q_before_write0_v = q_v[900 / step_ps]
+let qb_before_write0_v = qb_v[900 / step_ps]
+let q_after_write0_v = q_v[2900 / step_ps]
+let qb_after_write0_v = qb_v[2900 / step_ps]
+let q_before_write1_v = q_v[5900 / step_ps]
+let qb_before_write1_v = qb_v[5900 / step_ps]
+let q_after_write1_v = q_v[7900 / step_ps]
+let qb_after_write1_v = qb_v[7900 / step_ps]
+let q_after_read1_v = q_v[10900 / step_ps]
+let qb_after_read1_v = qb_v[10900 / step_ps]
+
+* read strobes
+let rbl_read0_v = rbl_v[5050 / step_ps]
+let rbl_before_read1_v = rbl_v[8090 / step_ps]
+let rbl_read1_v = rbl_v[10050 / step_ps]
+* largest current while RWL is high for the 1
+let read1_window_a = rbl_a[8100 / step_ps, 10100 / step_ps]
+let read1_a = vecmax(read1_window_a)
+
+echo "q_before_write0_v $&q_before_write0_v" > rw_strobes.txt
+echo "qb_before_write0_v $&qb_before_write0_v" >> rw_strobes.txt
+echo "q_after_write0_v $&q_after_write0_v" >> rw_strobes.txt
+echo "qb_after_write0_v $&qb_after_write0_v" >> rw_strobes.txt
+echo "rbl_read0_v $&rbl_read0_v" >> rw_strobes.txt
+echo "q_before_write1_v $&q_before_write1_v" >> rw_strobes.txt
+echo "qb_before_write1_v $&qb_before_write1_v" >> rw_strobes.txt
+echo "q_after_write1_v $&q_after_write1_v" >> rw_strobes.txt
+echo "qb_after_write1_v $&qb_after_write1_v" >> rw_strobes.txt
+echo "rbl_before_read1_v $&rbl_before_read1_v" >> rw_strobes.txt
+echo "rbl_read1_v $&rbl_read1_v" >> rw_strobes.txt
+echo "read1_a $&read1_a" >> rw_strobes.txt
+echo "q_after_read1_v $&q_after_read1_v" >> rw_strobes.txt
+echo "qb_after_read1_v $&qb_after_read1_v" >> rw_strobes.txt
+.endc
+.end
