@@ -59,6 +59,9 @@ let q_v = v(xdut.q)
 let qb_v = v(xdut.qb)
 let rbl_v = v(rbl)
 let rbl_a = i(vrbl_sense)
+* ngspice clamps an index past the end to the last point, so the post script checks the end
+let time_s = time
+let tran_end_s = time_s[length(time_s) - 1]
 
 * state strobes
 let q_before_write0_v = q_v[900 / step_ps]
@@ -94,5 +97,6 @@ echo "rbl_read1_v $&rbl_read1_v" >> rw_strobes.txt
 echo "read1_a $&read1_a" >> rw_strobes.txt
 echo "q_after_read1_v $&q_after_read1_v" >> rw_strobes.txt
 echo "qb_after_read1_v $&qb_after_read1_v" >> rw_strobes.txt
+echo "tran_end_s $&tran_end_s" >> rw_strobes.txt
 .endc
 .end

@@ -21,6 +21,9 @@ VOLTAGE_NAMES = (
     "q_after_read1_v", "qb_after_read1_v",
 )
 CURRENT_NAMES = ("read1_a",)
+END_NAME = "tran_end_s"
+# the bench's last strobe, state after read 1
+LAST_STROBE_S = 10.9e-9
 # The window of read1_a opens before RWL rises, where the pin carries only leakage, so its
 # largest current is never far below zero. A read stack that fits the cell passes well under 1 mA.
 READ_CURRENT_LOW_A = -1e-6
@@ -53,7 +56,7 @@ def read_strobes(path: Path, vdd_v: float) -> dict[str, float]:
     path = Path(path)
     if not path.is_file():
         raise RwError(f"{path}: missing")
-    known = VOLTAGE_NAMES + CURRENT_NAMES
+    known = VOLTAGE_NAMES + CURRENT_NAMES + (END_NAME,)
     low_v, high_v = -RAIL_MARGIN_V, vdd_v + RAIL_MARGIN_V
     strobes: dict[str, float] = {}
     text = path.read_text(encoding="ascii", errors="replace")
@@ -78,6 +81,9 @@ def read_strobes(path: Path, vdd_v: float) -> dict[str, float]:
     missing = [name for name in known if name not in strobes]
     if missing:
         raise RwError(f"{path}: no {', '.join(missing)}")
+    if strobes[END_NAME] < LAST_STROBE_S:
+        raise RwError(f"{path}: the transient ends at {strobes[END_NAME] * 1e9:g} ns, before the "
+                      f"last strobe at {LAST_STROBE_S * 1e9:g} ns")
     return strobes
 
 
@@ -131,7 +137,7 @@ EPILOG = f"""\
 reads FOLDER/{STROBE_FILE}, one 'name value' a line as benches/rw.sp writes it, every name
 once: Q and QB before and after each write and after read 1, RBL at each read strobe and
 before read 1 (V), and read1_a, the largest current into the cell's RBL pin while RWL is high
-for the stored 1 (A)
+for the stored 1 (A), and tran_end_s, the transient's last time point (s)
 
 printed:
   ok = 1 where each state and read check passes, else ok = 0
@@ -141,7 +147,8 @@ exit status:
   0   figures printed; the checks that failed are named on stderr
   1   no figure: no folder or supply, a missing file, a missing, repeated or unknown name,
       a value that is not a finite number, or one outside the rails by more than
-      {RAIL_MARGIN_V:g} V (the current outside {READ_CURRENT_LOW_A:g} .. {READ_CURRENT_HIGH_A:g} A)
+      {RAIL_MARGIN_V:g} V (the current outside {READ_CURRENT_LOW_A:g} .. {READ_CURRENT_HIGH_A:g} A),
+      or a transient that ended before the last strobe
   2   bad arguments
 """
 

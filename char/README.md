@@ -62,3 +62,48 @@ tt nfet's Idsat is held against a hand calculation from the model card within 20
 of the schematic core at tt is found by a second method (noise sources in series with the
 inverter inputs, found by bisection) and must agree with `crustchar.snm` within 10 %. A third
 runs ngspice on a made-up library without the device and expects its error to fail the bench.
+
+## The rw post script
+
+`python3 -m crustchar.rw [FOLDER] [--vdd V]` is the post script of the write-read bench
+`benches/rw.sp`. The bench forces Q to VDD and QB to 0 through the operating point, then writes 0,
+reads, writes 1 and reads, with RBL on 30 fF and precharged to VDD between reads. It writes
+`rw_strobes.txt` in the run folder, one `name value` a line in volts, amperes and seconds. FOLDER
+defaults to `$SIGNOFF_DIR` and the supply to `$SIGNOFF_VDD`, else 1.8 V.
+
+| Strobe | Time (ns) | Check |
+|---|---|---|
+| Q and QB before write 0 | 0.9 | Q - QB > VDD/2 |
+| Q and QB after write 0 | 2.9 | Q - QB < -VDD/2 |
+| RBL at the read of the 0 | 5.05 | RBL > VDD/2 |
+| Q and QB before write 1 | 5.9 | Q - QB < -VDD/2 |
+| Q and QB after write 1 | 7.9 | Q - QB > VDD/2 |
+| RBL before read 1 | 8.09 | RBL > VDD/2 |
+| RBL at the read of the 1 | 10.05 | RBL < VDD/2 |
+| Q and QB after read 1 | 10.9 | Q - QB > VDD/2 |
+| largest current into the cell's RBL pin | 8.1 to 10.1 | none |
+| last time point of the transient | | at least 10.9 ns |
+
+The check before read 1 makes sure that a low RBL at its strobe was pulled down by the cell, and
+the check after read 1 catches a read that upsets the cell.
+
+| Figure | Meaning |
+|---|---|
+| `ok` | 1 where every check passes, else 0 |
+| `q_after_write0_mv`, `q_after_write1_mv` | Q after each write |
+| `rbl_read0_mv`, `rbl_read1_mv` | RBL at each read strobe |
+| `read_ua` | the largest current into the RBL pin during the read of the 1 |
+
+The script exits 0 when it prints the figures, and names any failed check on stderr. It exits 1
+and prints no figure on a missing file, a missing, repeated or unknown name, a line that is not
+`name value`, a value that is not a finite number (`nan`, `inf` and `1_8` are refused), a voltage
+more than 0.1 V outside the rails, a current outside -1 uA to 1 mA, or a transient that ended
+before the last strobe. It exits 2 on bad arguments.
+
+The 30 fF is the column load of the sizing routine. One extracted cell's RBL draws 0.83 fF (the
+charge its RBL pin takes on a ramp from VDD to 0 in 10 ns with RWL low, tt, either stored value),
+0.51 fF of it in the extracted wire capacitors and the rest in RA's drain, so 16 cells make
+13.3 fF of the 30 fF.
+
+`tests/test_rw.py` runs the bench on the schematic cell at tt and holds its read current within 5 %
+of the current of RD and RA at a DC operating point with RWL, Q and RBL at VDD.
