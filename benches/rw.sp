@@ -1,4 +1,4 @@
-* rw: cc_bit8t written 0 and read, then written 1 and read, from Q forced to 1; strobes in rw_strobes.txt
+* rw: cc_bit8t written 0, read, written 1 and read from Q forced to 1; strobes in rw_strobes.txt
 
 * Timing, in ns. Edges take 50 ps, short against every width. WWL stays high 1 ns, more than
 * ten times the cell's flip time at tt (under 70 ps extracted). RWL stays high 2 ns: the read

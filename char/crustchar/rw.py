@@ -24,8 +24,8 @@ CURRENT_NAMES = ("read1_a",)
 END_NAME = "tran_end_s"
 # the bench's last strobe, state after read 1
 LAST_STROBE_S = 10.9e-9
-# The window of read1_a opens before RWL rises, where the pin carries only leakage, so its
-# largest current is never far below zero. A read stack that fits the cell passes well under 1 mA.
+# the window of read1_a opens before RWL rises, where the pin carries only leakage, so its
+# largest current is never far below zero; a read stack that fits the cell passes well under 1 mA
 READ_CURRENT_LOW_A = -1e-6
 READ_CURRENT_HIGH_A = 1e-3
 
@@ -103,8 +103,8 @@ def checks(strobes: dict[str, float], vdd_v: float) -> list[Check]:
         return Check(f"rbl_{'high' if high else 'low'}_{name}", passed,
                      f"RBL = {rbl_v * 1e3:.3f} mV")
 
-    # The precharge before read 1 makes sure that a low RBL there was pulled down by the cell.
-    # The state after read 1 catches a read that upsets the cell.
+    # the precharge before read 1 makes sure that a low RBL there was pulled down by the cell,
+    # and the state after read 1 catches a read that upsets the cell
     return [
         state("before_write0", q_high=True),
         state("after_write0", q_high=False),

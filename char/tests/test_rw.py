@@ -51,7 +51,7 @@ GOOD_FIGURES = {
     "read_ua": 107.998,
 }
 FIGURE_LINE = re.compile(r"^(\w+) = (-?\d+\.\d{3}|[01])$")
-# a line that signoff would take as a figure
+# a line that reads as a figure
 PRINTED_FIGURE = re.compile(r"^\s*[A-Za-z_][\w.()#]*\s*=\s*\S+\s*$")
 
 
@@ -134,8 +134,7 @@ def test_default_folder_and_supply_come_from_signoff(tmp_path, capsys, monkeypat
 
 
 @pytest.mark.parametrize("name, changes", [
-    # design review R4: the cell sat at 1 after the operating point and the first write did not
-    # flip it
+    # the cell sat at 1 after the operating point and the first write did not flip it
     ("q_low_after_write0", {"q_after_write0_v": 1.8, "qb_after_write0_v": 0.0}),
     # the state was never set: Q = QB = 0.83 V
     ("q_high_before_write0", {"q_before_write0_v": 0.83, "qb_before_write0_v": 0.83}),
