@@ -56,13 +56,16 @@ could not be built, judged or run inside the budget, and *low* for an estimate o
      - high
      - The rw bench starts from a forced, checked state and checks the state before each write,
        so that each write is a real flip.
-     - Not built yet (``todo:bench:rw``).
+     - ``char/tests/test_rw.py``: a first write that does not flip, and a state never set
+       (Q = QB = 0.83 V), each print ``ok = 0``.
    * - R5
      - The mismatch write-read row prints only ``rw.ok = 1`` for all 40 samples, and signoff
        refuses such a row as showing no mismatch.
      - medium
-     - The rw bench prints analog figures beside ``rw.ok``.
-     - Not built yet (``todo:bench:rw``).
+     - The rw bench prints analog figures beside ``rw.ok``: Q after each write, RBL at each read
+       strobe and the read current.
+     - mc_write_read is judged and met over 40 samples in ``signoff run signoff/sram8t.toml``
+       (datasheet, "Write and read").
    * - R6
      - Hold leakage is about 40% simulator conductance (25.48 pA at gmin 1e-12, 14.69 pA at
        1e-15), and the two data states differ by 0.01 pA under a 1 pA abstol, so the worse
