@@ -3,26 +3,19 @@ from __future__ import annotations
 import argparse
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from crustchar import wrdata
+
 BENCHES = ("hold", "read")
 DEFAULT_VDD_V = 1.8
-# allow values past the rails, which an ngspice node overshoots by microvolts
-RAIL_MARGIN_V = 0.1
-MIN_POINTS = 10
-# scale, value, scale, value
-COLUMNS = 4
 # count |v_A - v_B| up to ngspice's 1 uV node tolerance as a crossing, not a lobe
 DV_ZERO_V = 1e-6
 SQRT2 = math.sqrt(2.0)
-
-# match numbers first, since Python's float() also takes nan, inf and 1_0
-NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
 EXIT_BAD_INPUT = 1
 EXIT_ONE_STABLE_STATE = 3
@@ -67,32 +60,10 @@ def _first_bad_step(values: np.ndarray, sign: float) -> int | None:
 
 def read_wrdata(path: Path, vdd_v: float) -> Sweep:
     path = Path(path)
-    if not path.is_file():
-        raise SnmError(f"{path}: missing")
-    text = path.read_text(encoding="ascii", errors="replace")
-    if not text.strip():
-        raise SnmError(f"{path}: empty")
-    low_v, high_v = -RAIL_MARGIN_V, vdd_v + RAIL_MARGIN_V
-    rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if len(fields) != COLUMNS or not all(NUMBER.fullmatch(field) for field in fields):
-            raise SnmError(f"{path}:{number}: expected {COLUMNS} numbers (wrdata of two vectors, "
-                           f"no header), read {line.strip()[:60]!r}")
-        values = [float(field) for field in fields]
-        if not all(math.isfinite(value) for value in values):
-            raise SnmError(f"{path}:{number}: a number is not finite: {line.strip()[:60]!r}")
-        if values[0] != values[2]:
-            raise SnmError(f"{path}:{number}: the two scale columns differ ({fields[0]} and "
-                           f"{fields[2]}): not one sweep written by wrdata")
-        outside = [value for value in values if not low_v <= value <= high_v]
-        if outside:
-            raise SnmError(f"{path}:{number}: {outside[0]:g} V lies outside {low_v:g} .. "
-                           f"{high_v:g} V (VDD {vdd_v:g} V)")
-        rows.append(values)
-    if len(rows) < MIN_POINTS:
-        raise SnmError(f"{path}: {len(rows)} points, at least {MIN_POINTS} needed")
-    data = np.array(rows)
+    try:
+        data = wrdata.read_rows(path, vdd_v)
+    except wrdata.WrdataError as error:
+        raise SnmError(str(error)) from None
     sweep_v, forced_v = data[:, 0], data[:, 1]
     sign = 1.0 if sweep_v[-1] > sweep_v[0] else -1.0
     for column, name in ((sweep_v, "sweep"), (forced_v, "forced node")):
