@@ -31,6 +31,9 @@ class NoCleanWrite(WriteTripError):
 class Trip:
     trip_v: float
     first_dv_v: float
+    # WBL at the last point before the flip and the first after it
+    held_v: float
+    flipped_v: float
 
 
 def read_sweep(path: Path, vdd_v: float) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
@@ -102,7 +105,7 @@ def find_trip(path: Path, wbl_v: np.ndarray, q_v: np.ndarray, qb_v: np.ndarray,
     before = after - 1
     fraction = dv[before] / (dv[before] - dv[after])
     trip_v = wbl_v[before] + fraction * (wbl_v[after] - wbl_v[before])
-    return Trip(float(trip_v), float(dv[0]))
+    return Trip(float(trip_v), float(dv[0]), float(wbl_v[before]), float(wbl_v[after]))
 
 
 def write_trip(folder: Path, vdd_v: float = DEFAULT_VDD_V) -> Trip:

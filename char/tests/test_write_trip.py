@@ -116,6 +116,8 @@ def test_good_sweep_gives_its_trip(tmp_path, capsys):
     assert status == 0, stderr
     assert stderr == ""
     assert figures(stdout) == {"trip_mv": 555.0, "first_dv_mv": 1500.0}
+    trip = write_trip.write_trip(tmp_path)
+    assert (trip.held_v, trip.flipped_v) == pytest.approx((wbl_v[after - 1], wbl_v[after]))
 
 
 @pytest.mark.parametrize("trip_mv", [300.1, 299.9])

@@ -1,0 +1,230 @@
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable, Iterable
+
+from crustchar import device_table as dt
+from crustchar import write_trip
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCH = ROOT / "benches" / "write.sp"
+CELL_NETLIST = ROOT / "views" / "spice" / "cc_bit8t.spice"
+DEFAULT_REPORT = Path(__file__).resolve().parent / "write_margin.md"
+DEFAULT_OUT = Path("/tmp/write_margin_runs")
+COMMAND = "python3 -m studies.write_margin"
+
+CELL = "cc_bit8t"
+PULL_DOWNS = ("XPD1", "XPD2")
+CORNER = "fs"
+VDD_V = 1.8
+TEMPERATURE_C = 27
+# the write_trip row's limit
+TRIP_MIN_MV = 300.0
+# the cell's own width, then 1 um steps
+WIDTHS_UM = (0.42, *range(1, 31))
+# widths measured past the first failing one, to show the trend holds
+BEYOND = 3
+
+
+class StudyError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    width_um: float
+    trip_mv: float | None = None
+    first_dv_mv: float | None = None
+    # WBL either side of the flip
+    held_mv: float | None = None
+    flipped_mv: float | None = None
+    reason: str = ""
+
+    @property
+    def verdict(self) -> str:
+        if self.trip_mv is None:
+            return "refused"
+        return "pass" if self.trip_mv >= TRIP_MIN_MV else "fail"
+
+
+def width_text(width_um: float) -> str:
+    return f"{width_um:g}"
+
+
+def widened_netlist(text: str, width_um: float) -> str:
+    """The cell's netlist with PD1 and PD2 at width_um and every other line unchanged."""
+    lines = text.splitlines(keepends=True)
+    found = []
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields and fields[0] in PULL_DOWNS:
+            widths = [field for field in fields if field.startswith("w=")]
+            if len(widths) != 1 or fields[0] in found:
+                raise StudyError(f"{fields[0]}: one line with one w= expected, read {line!r}")
+            fields[fields.index(widths[0])] = f"w={width_text(width_um)}"
+            lines[index] = " ".join(fields) + "\n"
+            found.append(fields[0])
+    if sorted(found) != sorted(PULL_DOWNS):
+        raise StudyError(f"the netlist holds {sorted(found)}, not {sorted(PULL_DOWNS)}")
+    return "".join(lines)
+
+
+def write_run(folder: Path, models: Path, width_um: float) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    # an older run's sweep must not be read as this one's
+    (folder / write_trip.FILE_NAME).unlink(missing_ok=True)
+    cell = folder / f"{CELL}.spice"
+    cell.write_text(widened_netlist(CELL_NETLIST.read_text(), width_um))
+    bench = BENCH.read_text().splitlines()
+    deck = [
+        f"* write bench on the schematic {CELL} at {CORNER}, PD1 and PD2 {width_text(width_um)} um",
+        f".lib {models} {CORNER}",
+        ".param mc_mm_switch=0",
+        f".temp {TEMPERATURE_C}",
+        f".param vdd={VDD_V}",
+        f".include {cell.name}",
+        *bench[1:],
+        "",
+    ]
+    (folder / ".spiceinit").write_text(dt.SPICEINIT)
+    path = folder / "run.sp"
+    path.write_text("\n".join(deck))
+    return path
+
+
+def measure(out: Path, models: Path, width_um: float) -> Row:
+    folder = out / f"pd_{width_text(width_um)}um"
+    try:
+        deck = write_run(folder, models, width_um)
+        dt.run_ngspice(folder, deck)
+        trip = write_trip.write_trip(folder, VDD_V)
+    except (dt.BenchError, write_trip.WriteTripError) as error:
+        return Row(width_um, reason=" ".join(str(error).split()))
+    return Row(width_um, trip.trip_v * 1e3, trip.first_dv_v * 1e3, trip.held_v * 1e3,
+               trip.flipped_v * 1e3)
+
+
+def step(widths: Iterable[float], run: Callable[[float], Row], beyond: int = BEYOND) -> list[Row]:
+    """Rows from the narrowest width up, stopping `beyond` widths past the first failing one."""
+    rows: list[Row] = []
+    left = None
+    for width_um in sorted(widths):
+        if left == 0:
+            break
+        row = run(width_um)
+        rows.append(row)
+        if left is not None:
+            left -= 1
+        elif row.verdict == "fail":
+            left = beyond
+    return rows
+
+
+def first_failing(rows: Iterable[Row]) -> Row | None:
+    failing = [row for row in rows if row.verdict == "fail"]
+    return min(failing, key=lambda row: row.width_um) if failing else None
+
+
+def refused_before(rows: Iterable[Row], failing: Row | None) -> list[Row]:
+    return sorted((row for row in rows if row.verdict == "refused"
+                   and (failing is None or row.width_um < failing.width_um)),
+                  key=lambda row: row.width_um)
+
+
+def number_text(value: float | None) -> str:
+    return "" if value is None else f"{value:.1f}"
+
+
+def report(rows: list[Row], models_name: str, ngspice: str) -> str:
+    failing = first_failing(rows)
+    refused = refused_before(rows, failing)
+    lines = [
+        f"Generated by `{COMMAND}` (run in char/) from ngspice runs; do not edit.",
+        "",
+        "# Write trip against pull-down width",
+        "",
+        f"The write bench `benches/write.sp` on the schematic {CELL} at {CORNER}, "
+        f"{VDD_V:g} V, {TEMPERATURE_C} C, with PD1 and PD2 at each width and every other "
+        f"device as in `views/spice/{CELL}.spice`. Models: the kit's {models_name}, "
+        f"mismatch off; {ngspice}. `crustchar.write_trip` reads each sweep, and a trip passes "
+        f"at {TRIP_MIN_MV:g} mV or more, the write_trip row's limit. The study steps the "
+        f"width up from the narrowest and stops {BEYOND} widths past the first that fails. "
+        f"The cell holds at one sweep point and has flipped at the next, and the trip is "
+        f"interpolated between them, so it is known to one step of the sweep.",
+        "",
+        "| PD1, PD2 width (um) | trip (mV) | WBL held, flipped (mV) | first Q - QB (mV) | "
+        "against 300 mV |",
+        "|---|---|---|---|---|",
+    ]
+    for row in sorted(rows, key=lambda row: row.width_um):
+        verdict = row.verdict if row.verdict != "refused" else f"refused: {row.reason}"
+        bracket = "" if row.held_mv is None else \
+            f"{number_text(row.held_mv)}, {number_text(row.flipped_mv)}"
+        lines.append(f"| {width_text(row.width_um)} | {number_text(row.trip_mv)} | {bracket} | "
+                     f"{number_text(row.first_dv_mv)} | {verdict} |")
+    lines.append("")
+    if failing is None:
+        lines.append(f"No width up to {width_text(max(row.width_um for row in rows))} um "
+                     f"gives a trip under {TRIP_MIN_MV:g} mV.")
+    else:
+        lines.append(f"The first failing width is {width_text(failing.width_um)} um "
+                     f"({failing.trip_mv:.1f} mV).")
+    if refused:
+        lines.append(f"The post script refused the run at "
+                     f"{', '.join(width_text(row.width_um) for row in refused)} um, so a "
+                     f"narrower width may fail.")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(
+        prog=COMMAND,
+        description=f"Write trip of the schematic {CELL} at {CORNER} against the pull-down "
+                    f"width alone, through benches/write.sp and crustchar.write_trip, from "
+                    f"{width_text(WIDTHS_UM[0])} um up in 1 um steps to "
+                    f"{width_text(WIDTHS_UM[-1])} um, stopping {BEYOND} widths past the first "
+                    f"trip under {TRIP_MIN_MV:g} mV. Each width runs in OUT/pd_<width>um.",
+        epilog="Exit status 0 when the report names the first failing width, 1 when no width "
+               "fails, when the post script refused a run at a narrower width, or when the "
+               "kit or ngspice is missing.")
+    parser.add_argument("--out", type=Path, default=DEFAULT_OUT,
+                        help="folder for the run folders (default %(default)s)")
+    parser.add_argument("--report", type=Path, default=DEFAULT_REPORT,
+                        help="report to write (default char/studies/write_margin.md)")
+    parser.add_argument("--pdk-root", type=Path, default=os.environ.get("PDK_ROOT"),
+                        help="kit root (default $PDK_ROOT)")
+    parser.add_argument("--pdk", default="sky130A", help="kit variant (default %(default)s)")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.pdk_root is None:
+            raise dt.BenchError("PDK_ROOT is not set and --pdk-root is not given")
+        models = dt.models_file(arguments.pdk_root, arguments.pdk)
+        dt.check_sections(models, [CORNER])
+        ngspice = dt.ngspice_version()
+    except dt.BenchError as error:
+        print(f"{COMMAND}: {error}", file=sys.stderr)
+        return 1
+
+    def run(width_um: float) -> Row:
+        row = measure(arguments.out, models, width_um)
+        print(f"{width_text(width_um)} um: {number_text(row.trip_mv) or row.reason}",
+              file=sys.stderr)
+        return row
+
+    rows = step(WIDTHS_UM, run)
+    models_name = "/".join(models.parts[-3:])
+    arguments.report.write_text(report(rows, models_name, ngspice))
+    failing = first_failing(rows)
+    if failing is None or refused_before(rows, failing):
+        print(f"{COMMAND}: no first failing width, see {arguments.report}", file=sys.stderr)
+        return 1
+    print(f"first failing width {width_text(failing.width_um)} um ({failing.trip_mv:.1f} mV)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
