@@ -83,3 +83,49 @@ fn the_2x2_sample_has_32_devices_and_per_row_and_column_ports() {
         view.netlist.devices.iter().filter(|m| m.name.ends_with("_PD2")).map(|m| m.gate.clone()).collect();
     assert_eq!(q_nets.len(), 4, "{q_nets:?}");
 }
+
+/// Poly shapes of each net in groups that touch or overlap; every group must hold a licon.
+fn poly_without_contact(view: &crustcell::component::View) -> Vec<String> {
+    let touch = |a: &crustcell::geom::Rect, b: &crustcell::geom::Rect| {
+        let x = a.x0.max(b.x0) <= a.x1.min(b.x1);
+        let y = a.y0.max(b.y0) <= a.y1.min(b.y1);
+        // an edge shared along a length, not a corner
+        x && y && (a.x0.max(b.x0) < a.x1.min(b.x1) || a.y0.max(b.y0) < a.y1.min(b.y1))
+    };
+    let shapes = &view.layout.shapes;
+    let poly: Vec<_> = shapes.iter().filter(|s| s.layer == Layer::Poly && s.net.is_some()).collect();
+    let mut group: Vec<usize> = (0..poly.len()).collect();
+    let root = |group: &Vec<usize>, mut i: usize| {
+        while group[i] != i {
+            i = group[i];
+        }
+        i
+    };
+    for i in 0..poly.len() {
+        for j in 0..i {
+            if poly[i].net == poly[j].net && touch(&poly[i].rect, &poly[j].rect) {
+                let (a, b) = (root(&group, i), root(&group, j));
+                group[a] = b;
+            }
+        }
+    }
+    let mut open = vec![];
+    for i in 0..poly.len() {
+        let members: Vec<_> = (0..poly.len()).filter(|&j| root(&group, j) == root(&group, i)).collect();
+        let contacted = members.iter().any(|&j| {
+            shapes.iter().any(|s| s.layer == Layer::Licon && s.net == poly[j].net && poly[j].rect.overlaps(&s.rect))
+        });
+        if !contacted {
+            open.push(format!("{} {:?}", poly[i].net.as_deref().unwrap(), poly[i].rect));
+        }
+    }
+    open
+}
+
+#[test]
+fn every_gate_line_reaches_a_poly_contact_at_any_pull_down_width() {
+    for pd_w_nm in [designed_sizes().pd_w_nm, 16_000] {
+        let view = Bit8t::new("x", Sizes { pd_w_nm, ..designed_sizes() }).unwrap().build().unwrap();
+        assert_eq!(poly_without_contact(&view), Vec::<String>::new(), "pd {pd_w_nm} nm");
+    }
+}

@@ -207,11 +207,14 @@ impl Component for Bit8t {
         // PG contacts
         let pg1_licon = gap_licon(q_licon.x0 - tech::LI_3.nm - tech::LICON_1.nm);
         let pg2_licon = gap_licon(qb_licon.x1 + tech::LI_3.nm);
-        for (licon, (gate_x0, gate_x1)) in [(pg1_licon, (pg1_x0, pg1_x1)), (pg2_licon, (pg2_x0, pg2_x1))] {
+        for (licon, (gate_x0, gate_x1), gate_w) in
+            [(pg1_licon, (pg1_x0, pg1_x1), n_strip.gate_w(0)), (pg2_licon, (pg2_x0, pg2_x1), n_strip.gate_w(3))]
+        {
             let pad = poly_contact(&mut layout, licon, "WWL");
-            // Run the line the pad's full height, because a shorter overlap leaves a diagonal neck
-            // under poly.1a between the inner corners.
-            layout.add_net(Layer::Poly, Rect::new(gate_x0, n_top, gate_x1, pad.y1), "WWL");
+            // Run the line from the pass gate's own top, which lies under n_top when the pull-down
+            // is wider, and the pad's full height, because a shorter overlap leaves a diagonal
+            // neck under poly.1a between the inner corners.
+            layout.add_net(Layer::Poly, Rect::new(gate_x0, gate_w, gate_x1, pad.y1), "WWL");
             li_bump(&mut layout, licon, "WWL");
             layout.add_net(Layer::Mcon, licon, "WWL");
         }
