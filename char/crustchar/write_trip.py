@@ -66,7 +66,7 @@ def find_trip(path: Path, wbl_v: np.ndarray, q_v: np.ndarray, qb_v: np.ndarray,
     after = int(crossed[0]) if crossed.size else last + 1
 
     # The floor is VDD/4, not VDD/2: a sound cell's last point before the flip holds only
-    # 0.80 to 0.91 V at 1.8 V, since the pass gate drags Q down, while a collapsed cell sits
+    # 0.80 to 0.97 V at 1.8 V, since the pass gate drags Q down, while a collapsed cell sits
     # near zero.
     floor_v = vdd_v / 4
     low = np.nonzero(dv[:after] <= floor_v)[0]

@@ -1,11 +1,12 @@
 # char: ngspice characterisation for crustcell
 
 `crustchar` runs ngspice on the SKY130 kit's models and writes the figures that the cell's sizing
-routine reads. It also holds the post script of the hold and read benches and the datasheet's
-butterfly plot. It needs Python 3.11 or later (tomllib), numpy, spicelib and matplotlib (for the
-plot), ngspice on PATH and the kit under `$PDK_ROOT`. Every simulation here uses the kit's
-combined library, `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, which is also the one
-signoff simulates with.
+routine reads. It also holds the post scripts of the hold, read and write benches and the
+datasheet's butterfly plot, and `studies/` holds the write-margin study. It needs Python 3.11
+or later (tomllib), numpy, spicelib and matplotlib (for the plot), ngspice on PATH and the kit
+under `$PDK_ROOT`. Every simulation here uses the kit's combined library,
+`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, which is also the one signoff simulates
+with.
 
     python3 -m venv /tmp/char_venv && /tmp/char_venv/bin/pip install -r char/requirements.txt
     cd char && /tmp/char_venv/bin/python -m crustchar.device_table --out /tmp/char_runs
@@ -46,11 +47,61 @@ Idhalf and Ioff all lie above tt and the pfet's all lie below tt, so sf has the 
 the slow pfet. In fs the nfet's three figures lie below tt and the pfet's above. The table
 keeps the kit's section names.
 
+## The write post script
+
+`crustchar.write_trip` is the post script of the write bench, `benches/write.sp`. The bench holds
+Q = 1 while the first point of a dc sweep is solved, then sweeps WBL from VDD to 0 with WWL and
+WBLB at VDD and writes `write.txt` with wrdata (WBL, Q, WBL, QB on each line). The script reads
+that file from FOLDER, else from `$SIGNOFF_DIR`, with the supply from `--vdd`, else
+`$SIGNOFF_VDD`, else 1.8 V. Numbers are matched before they are converted, so `nan`, `inf` and
+`1_8` are refused in the file and in the supply.
+
+    env PYTHONPATH=char build/venv/bin/python -m crustchar.write_trip [FOLDER] [--vdd V]
+
+| Figure | Meaning |
+|---|---|
+| `trip_mv` | WBL where Q - QB crosses zero, interpolated between the two points either side |
+| `first_dv_mv` | Q - QB at the first point |
+
+Both are printed in mV with one decimal, and only for a sweep that shows one clean write. Q - QB
+must be above VDD/2 at the first point and above VDD/4 at every point before the crossing. It
+must change sign once, on neither the first nor the last step, and QB - Q must stay above VDD/2
+from the crossing to the last point. The floor before the crossing is VDD/4 because a sound
+cell's last point before the flip holds only 0.8 to 1 V at 1.8 V. A trip under the write_trip
+row's limit is printed as measured, and signoff judges it. The cell flips between two sweep
+points, so the trip is known to one step of the sweep, VDD/360.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | figures printed |
+| 1 | no folder or supply, a missing or unreadable file, a value past the rails, or WBL not starting at VDD or not falling strictly |
+| 2 | bad arguments |
+| 3 | the sweep shows no clean write: the wrong state at the first point, a collapse before the crossing, no crossing, a crossing on the first or last step, a second crossing, or a weak written state |
+
+The reader of wrdata files, `crustchar/wrdata.py`, is shared with `crustchar.snm`.
+
+## Write-margin study
+
+`studies/write_margin.py` measures the write trip of the schematic cc_bit8t at fs against the
+width of PD1 and PD2 alone, every other device as in `views/spice/cc_bit8t.spice`. Each width
+runs `benches/write.sp` under a header of its own (the combined library's fs section, mismatch
+off, 27 C, 1.8 V) and is judged by `crustchar.write_trip`. Widths step up from 0.42 um in 1 um
+steps and stop three widths past the first trip under 300 mV.
+
+    cd char && ../build/venv/bin/python -m studies.write_margin --out /tmp/write_margin_runs
+
+It writes `studies/write_margin.md`, a table of width, trip, the WBL points either side of the
+flip, the first Q - QB and pass or fail against 300 mV, and names the first failing width. A run
+that ngspice or the post script refuses is a row with its reason. The study exits 1 when no
+width fails, or when a refused run lies below the first failing width, since a narrower width
+may then fail.
+
 ## Other commands
 
 | Command | Use |
 |---|---|
 | `python3 -m crustchar.snm BENCH [FOLDER]` | post script of the hold and read benches, prints `snm_mv`, `lobe0_mv` and `lobe1_mv` |
+| `python3 -m crustchar.write_trip [FOLDER]` | post script of the write bench, prints `trip_mv` and `first_dv_mv` |
 | `python3 -m crustchar.butterfly_plot FOLDER BENCH OUT.png` | the butterfly of a run with each lobe's largest square, for the datasheet |
 
 `--help` gives each command's files, figures and exit statuses.
@@ -62,3 +113,7 @@ tt nfet's Idsat is held against a hand calculation from the model card within 20
 of the schematic core at tt is found by a second method (noise sources in series with the
 inverter inputs, found by bisection) and must agree with `crustchar.snm` within 10 %. A third
 runs ngspice on a made-up library without the device and expects its error to fail the bench.
+The write trip of the schematic cell at fs from the write bench and `crustchar.write_trip` must
+agree within 10 % with a slow transient write, WBL ramped from VDD to 0 in 1.8 us from a state
+set with `.ic`, and the same write with a 3.6 us ramp must agree with it within 1 %. The
+study's tests run one width through ngspice.
