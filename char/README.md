@@ -96,6 +96,10 @@ that ngspice or the post script refuses is a row with its reason. The study exit
 width fails, or when a refused run lies below the first failing width, since a narrower width
 may then fail.
 
+signoff judges the write_trip row on the extracted cell, which trips higher than the schematic
+once the pull-down is wide, so the widened_pulldown fault (`tests/faults/widened_pulldown.patch`)
+takes a wider pull-down than the study's first failing width and says why.
+
 ## Other commands
 
 | Command | Use |
