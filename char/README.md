@@ -100,28 +100,6 @@ signoff judges the write_trip row on the extracted cell, which trips higher than
 once the pull-down is wide, so the widened_pulldown fault (`tests/faults/widened_pulldown.patch`)
 takes a wider pull-down than the study's first failing width and says why.
 
-## Other commands
-
-| Command | Use |
-|---|---|
-| `python3 -m crustchar.snm BENCH [FOLDER]` | post script of the hold and read benches, prints `snm_mv`, `lobe0_mv` and `lobe1_mv` |
-| `python3 -m crustchar.write_trip [FOLDER]` | post script of the write bench, prints `trip_mv` and `first_dv_mv` |
-| `python3 -m crustchar.butterfly_plot FOLDER BENCH OUT.png` | the butterfly of a run with each lobe's largest square, for the datasheet |
-
-`--help` gives each command's files, figures and exit statuses.
-
-## Tests
-
-`pytest` runs the tests under `tests/`. Two of them run ngspice on the combined library. The
-tt nfet's Idsat is held against a hand calculation from the model card within 20 %. The hold SNM
-of the schematic core at tt is found by a second method (noise sources in series with the
-inverter inputs, found by bisection) and must agree with `crustchar.snm` within 10 %. A third
-runs ngspice on a made-up library without the device and expects its error to fail the bench.
-The write trip of the schematic cell at fs from the write bench and `crustchar.write_trip` must
-agree within 10 % with a slow transient write, WBL ramped from VDD to 0 in 1.8 us from a state
-set with `.ic`, and the same write with a 3.6 us ramp must agree with it within 1 %. The
-study's tests run one width through ngspice.
-
 ## The rw post script
 
 `python3 -m crustchar.rw [FOLDER] [--vdd V]` is the post script of the write-read bench
@@ -166,3 +144,25 @@ charge its RBL pin takes on a ramp from VDD to 0 in 10 ns with RWL low, tt, eith
 
 `tests/test_rw.py` runs the bench on the schematic cell at tt and holds its read current within 5 %
 of the current of RD and RA at a DC operating point with RWL, Q and RBL at VDD.
+
+## Other commands
+
+| Command | Use |
+|---|---|
+| `python3 -m crustchar.snm BENCH [FOLDER]` | post script of the hold and read benches, prints `snm_mv`, `lobe0_mv` and `lobe1_mv` |
+| `python3 -m crustchar.write_trip [FOLDER]` | post script of the write bench, prints `trip_mv` and `first_dv_mv` |
+| `python3 -m crustchar.butterfly_plot FOLDER BENCH OUT.png` | the butterfly of a run with each lobe's largest square, for the datasheet |
+
+`--help` gives each command's files, figures and exit statuses.
+
+## Tests
+
+`pytest` runs the tests under `tests/`. Two of them run ngspice on the combined library. The
+tt nfet's Idsat is held against a hand calculation from the model card within 20 %. The hold SNM
+of the schematic core at tt is found by a second method (noise sources in series with the
+inverter inputs, found by bisection) and must agree with `crustchar.snm` within 10 %. A third
+runs ngspice on a made-up library without the device and expects its error to fail the bench.
+The write trip of the schematic cell at fs from the write bench and `crustchar.write_trip` must
+agree within 10 % with a slow transient write, WBL ramped from VDD to 0 in 1.8 us from a state
+set with `.ic`, and the same write with a 3.6 us ramp must agree with it within 1 %. The
+study's tests run one width through ngspice.
