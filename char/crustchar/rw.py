@@ -7,7 +7,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from crustchar.snm import DEFAULT_VDD_V, NUMBER, RAIL_MARGIN_V
+from crustchar.snm import DEFAULT_VDD_V
+from crustchar.wrdata import NUMBER, RAIL_MARGIN_V
 
 STROBE_FILE = "rw_strobes.txt"
 VOLTAGE_NAMES = (
