@@ -2,7 +2,7 @@ Design review
 =============
 
 The findings of the architecture's design review (R1 to R10), of the second look at the plan
-(S1, S2) and of the first measurement of what landed (M1). Each row gives the case that fails
+(S1, S2) and of the measurements of what landed (M1 to M3). Each row gives the case that fails
 without the fix, its severity, the fix, and the test or run that covers it now. A part that is
 not built yet is named by its row in ``signoff/pending``.
 
@@ -34,10 +34,15 @@ could not be built, judged or run inside the budget, and *low* for an estimate o
      - The write-trip bench loses its state and passes: a sweep that starts in the other state
        printed 1800 mV at sf, and one that collapsed to Q = QB = 0.66 V printed 1797 mV.
      - high
-     - The write bench forces its state through the operating point and then releases it, and
-       prints no figure unless Q - QB exceeds VDD/2 at the first point, never collapses before
-       the crossing and crosses inside the sweep.
-     - Not built yet (``todo:bench:write``).
+     - The write bench holds Q = 1 by a nodeset while the sweep's first point is solved, then
+       releases it. Its post script prints no figure unless Q - QB exceeds VDD/2 at the first
+       point, stays above VDD/4 before the crossing, changes sign once on neither the first nor
+       the last step, and holds QB - Q above VDD/2 from there to the end (datasheet, "Write
+       trip").
+     - ``char/tests/test_write_trip.py`` refuses a sweep that starts in the other state, one
+       that collapses, one that never crosses and one that crosses on the first or the last
+       step. ``char/tests/test_write_trip_second_method.py`` holds the trip against a slow
+       transient write.
    * - R3
      - PD and PG drawn in one diffusion of one width: a wider pull-down widens the pass gate too
        and raises the trip (969 mV at fs). A read stack halved from 0.42 um is 0.21 um, under
@@ -48,8 +53,9 @@ could not be built, judged or run inside the budget, and *low* for an estimate o
        gives PD and PG their own widths. The read stack is at the 0.42 um minimum, so its
        halving stays listed as unbuildable and the RBL margin study will measure the margin.
      - ``cc_s_diffrow_njog`` clean in drc and lvs in ``signoff run signoff/sram8t.toml``. The
-       faults are not built yet (``todo:fault:widened_pulldown``,
-       ``todo:fault:halved_read_stack``).
+       ``widened_pulldown`` fault (PD1 and PD2 at 28 um) fails spec:write_trip in the same run,
+       past the 13 um at which the write-margin study (``char/studies/write_margin.md``) first
+       fails. ``halved_read_stack`` is not built yet (``todo:fault:halved_read_stack``).
    * - R4
      - The write-read transient passes without a real 0-to-1 write: with no initial state the
        operating point sat at Q = QB = 0.83 V and settled to 1 before the first write.
@@ -130,3 +136,21 @@ could not be built, judged or run inside the budget, and *low* for an estimate o
        written again from it and names it in its header.
      - ``cargo test --release --test write_trip_model`` at fs against the combined models, and
        ``char/tests/test_snm_second_method.py``. Figures in ``doc/datasheet.md``.
+   * - M2
+     - The cell ran the pass gates' WWL poly up from the top of the widest gate in the n-strip.
+       With a pull-down wider than the pass gate, PG1 and PG2 were left on floating nets in the
+       extracted cell, which never flipped, so the widened_pulldown fault gave no figure.
+     - high
+     - Each pass gate's line starts at its own top (``src/bitcell/bit8t.rs``). The designed
+       cell's views and GDS did not change.
+     - ``tests/bitcell.rs`` checks that every gate's poly reaches a contact at the designed width
+       and with a 16 um pull-down. The widened_pulldown fault is caught in ``signoff run
+       signoff/sram8t.toml``.
+   * - M3
+     - The write bench's rule "Q - QB never under VDD/2 before the crossing" refuses a sound
+       sweep: the extracted cell at fs holds Q - QB = 0.80 V at its last point before the flip.
+     - medium
+     - The floor before the crossing is VDD/4. A collapse stays refused, since it leaves Q - QB
+       near zero and QB - Q must then exceed VDD/2 from the crossing to the end.
+     - ``char/tests/test_write_trip.py`` takes the floor just past in both directions and
+       refuses a collapse.

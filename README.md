@@ -18,9 +18,11 @@ what covers each are in `doc/design_review.rst`.
 Built: the core (geometry on the 5 nm grid, the kit's layers and rules, the SPICE, GDS and LEF
 writers, the `crustcell` command), the primitives `DiffRow`, `TapStrap`, `DummyEdge` and
 `GuardRing` with their sample cells `cc_s_*`, the device table (`char/`) and the sizing routine,
-the 8T cell `cc_bit8t` and the 2 x 2 sample `cc_s_bit8t_2x2`, the hold and read benches
-(`benches/`) with their SNM post script, and the guard ring check (`checks/`). The cell is clean
-in DRC and LVS and meets cell_area, hold_snm, read_snm and mc_read_snm on its extracted netlist.
+the 8T cell `cc_bit8t` and the 2 x 2 sample `cc_s_bit8t_2x2`, the hold, read, write and
+write-read benches (`benches/`) with their post scripts, the write-margin study
+(`char/studies/`), and the guard ring check (`checks/`). The cell is clean in DRC and LVS and
+meets cell_area, hold_snm, read_snm, mc_read_snm, write_trip and mc_write_read on its extracted
+netlist.
 Everything of the specification not built or not met yet is a row of `signoff/pending`, which CI
 prints.
 
@@ -51,7 +53,7 @@ The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed
 | folder | contents |
 |---|---|
 | `src/` | the crate: geom, tech (layers and rules by the kit's names), netlist (SPICE), layout (GDS, LEF), component, `prim/` (DiffRow, TapStrap, DummyEdge, GuardRing), `sample/` (the `cc_s_*` cells), `bitcell/` (device table, sizing routine, cc_bit8t), `array/` (the tiler) |
-| `char/` | crustchar (Python): the device table from ngspice, the SNM post script of the hold and read benches, the butterfly plot, and their tests |
+| `char/` | crustchar (Python): the device table from ngspice, the post scripts of the hold, read, write and write-read benches, the butterfly plot, `studies/` (the write-margin study and its report), and their tests |
 | `checks/` | `guard_ring.py`, the guard ring check, and its tests |
 | `benches/` | ngspice decks, one per bench, run by signoff on the extracted cells |
 | `views/` | committed SPICE and LEF of every cell, written by `crustcell build` and copied by `make update-views` |

@@ -113,7 +113,7 @@ write_trip_model --test read_current`, 2026-12-24):
 | write trip, schematic 6T at fs, DC sweep of WBL | 503.9 mV | 558.2 mV | 0.903 |
 | read current, RD and RA in series at ss | 72.44 uA | 82.79 uA | 0.875 |
 
-The write_trip row itself is not measured yet (`sram8t:spec:write_trip` in `signoff/pending`).
+The write trip measured on the extracted cell is under "Write trip".
 
 ## Static noise margins
 
@@ -174,6 +174,81 @@ core's by 3.9%.
 
 The hold butterfly at tt on the extracted cell, drawn by `python3 -m crustchar.butterfly_plot`
 from the tt run folder of a signoff run of the same views.
+
+## Write trip
+
+The write bench `benches/write.sp` runs on the extracted cell with WWL and WBLB at VDD and RWL
+low. A nodeset holds Q at VDD and QB at 0 while the first point of a DC sweep is solved, then
+releases them, and WBL is swept from VDD to 0 in 360 steps (5 mV at 1.8 V). The post script
+`crustchar.write_trip` takes the trip where Q - QB changes sign, interpolated between the point
+where the cell still holds and the first where it has flipped, so each trip is known to one step.
+It prints no figure unless Q - QB is above VDD/2 at the first point, stays above VDD/4 before the
+crossing, changes sign once on neither the first nor the last step, and stays under -VDD/2 from
+the crossing to the last point (`char/README.md`).
+
+From `signoff run signoff/sram8t.toml` (signoff 1.6c, 2026-12-24), against the 300 mV limit:
+
+| corner | write.trip_mv | first Q - QB (mV) |
+|---|---|---|
+| tt | 713.2 | 1462.8 |
+| ss | 658.1 | 1485.8 |
+| ff | 758.3 | 1434.5 |
+| sf | 873.0 | 1436.6 |
+| fs | 563.3 | 1490.3 |
+
+fs, with the fast pfet pull-up and the slow nfet pass gate, is the hardest corner to write. The
+same bench on the schematic cell at fs gives 558.2 mV, and a slow transient write (WBL ramped
+from VDD to 0 in 1.8 us from a state set with `.ic`) gives 554.0 mV
+(`char/tests/test_write_trip_second_method.py`, pytest, 2026-12-24).
+
+### Write margin against the pull-down
+
+The write-margin study (`char/studies/write_margin.md`, written by `python3 -m
+studies.write_margin` in `char/`) widens PD1 and PD2 alone on the schematic cell at fs. The trip
+falls from 558.2 mV at 0.42 um to 303.4 mV at 12 um and first fails the limit at 13 um
+(298.4 mV). The extracted cell trips higher once the pull-down is wide: with 16 um it held at
+313.4 mV in a signoff fault run. The widened_pulldown fault therefore takes 28 um, and the run
+above measures the faulted cell at
+
+| corner | write.trip_mv, PD1 and PD2 at 28 um |
+|---|---|
+| tt | 413.6 |
+| ss | 393.5 |
+| ff | 413.6 |
+| sf | 513.6 |
+| fs | 288.5 |
+
+so spec:write_trip fails at fs and the fault is caught. The designed cell's pull-down is 31 times
+narrower than the first failing width of the study.
+
+## Write and read
+
+The write-read bench `benches/rw.sp` runs a transient on the extracted cell. Q is forced to VDD
+and QB to 0 through the operating point with `.ic` and released at t = 0. The cell is then
+written 0, read, written 1 and read, and its state is checked before and after each write and
+after the last read. RBL carries 30 fF, the column load of the sizing routine. One extracted
+cell's RBL draws 0.83 fF, so 16 cells make 13.3 fF of it. A bench switch precharges RBL to VDD
+and is released before each read. The timing and the checks are in `char/README.md`. The post
+script `crustchar.rw` prints `rw.ok`, 1 when every check passes, with the analog figures beside
+it.
+
+mc_write_read runs the bench at 40 fixed-seed mismatch samples at tt. From the run named above:
+
+| figure | least | mean | greatest |
+|---|---|---|---|
+| rw.ok | 1 | 1 | 1 |
+| Q after write 0 (mV) | 0.000 | 0.001 | 0.004 |
+| Q after write 1 (mV) | 1800.000 | 1800.000 | 1800.000 |
+| RBL at the read of the 0 (mV) | 1792.5 | 1793.7 | 1794.9 |
+| RBL at the read of the 1 (mV) | 0.018 | 0.096 | 0.224 |
+| read current (uA) | 88.09 | 101.09 | 123.28 |
+
+The read current's standard deviation over the samples is 6.68 uA. The Q figures sit at the rails
+and do not show the mismatch. The RBL figures and the read current do, and they let signoff judge
+the row. RBL is strobed about 2 ns into the read, so this row checks the read's value and
+rbl_fall its speed. On the schematic cell at tt the bench's read current is 108.00 uA, against 108.44 uA
+through RD and RA in series at a DC operating point (`char/tests/test_rw.py`, pytest,
+2026-12-24).
 
 ## Primitive sample cells
 
