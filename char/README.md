@@ -142,9 +142,6 @@ charge its RBL pin takes on a ramp from VDD to 0 in 10 ns with RWL low, tt, eith
 0.51 fF of it in the extracted wire capacitors and the rest in RA's drain, so 16 cells make
 13.3 fF of the 30 fF.
 
-`tests/test_rw.py` runs the bench on the schematic cell at tt and holds its read current within 5 %
-of the current of RD and RA at a DC operating point with RWL, Q and RBL at VDD.
-
 ## Other commands
 
 | Command | Use |
@@ -157,12 +154,17 @@ of the current of RD and RA at a DC operating point with RWL, Q and RBL at VDD.
 
 ## Tests
 
-`pytest` runs the tests under `tests/`. Two of them run ngspice on the combined library. The
-tt nfet's Idsat is held against a hand calculation from the model card within 20 %. The hold SNM
-of the schematic core at tt is found by a second method (noise sources in series with the
-inverter inputs, found by bisection) and must agree with `crustchar.snm` within 10 %. A third
-runs ngspice on a made-up library without the device and expects its error to fail the bench.
-The write trip of the schematic cell at fs from the write bench and `crustchar.write_trip` must
-agree within 10 % with a slow transient write, WBL ramped from VDD to 0 in 1.8 us from a state
-set with `.ic`, and the same write with a 3.6 us ramp must agree with it within 1 %. The
-study's tests run one width through ngspice.
+`pytest` runs the tests under `tests/`. Those named here run ngspice on the combined library.
+
+- The tt nfet's Idsat is held against a hand calculation from the model card within 20 %.
+- The hold SNM of the schematic core at tt is found by a second method (noise sources in series
+  with the inverter inputs, found by bisection) and must agree with `crustchar.snm` within 10 %.
+- The write trip of the schematic cell at fs from the write bench and `crustchar.write_trip` must
+  agree within 10 % with a slow transient write, WBL ramped from VDD to 0 in 1.8 us from a state
+  set with `.ic`, and the same write with a 3.6 us ramp must agree with it within 1 %.
+- The write-read bench runs on the schematic cell at tt, and its read current must lie within
+  5 % of RD and RA in series at a DC operating point.
+- The study's tests run one width through the write bench.
+
+One more runs ngspice on a made-up library without the device and expects its error to fail the
+bench.
