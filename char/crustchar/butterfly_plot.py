@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from crustchar import snm
+from crustchar import post, snm
 
 
 def plot(folder: Path, bench: str, out: Path, vdd_v: float, title: str) -> snm.Lobes:
@@ -56,14 +56,14 @@ def main(argv=None) -> int:
                              "build/signoff/sram8t/spec/hold/tt")
     parser.add_argument("bench", choices=snm.BENCHES, help="the bench whose sweeps are read")
     parser.add_argument("out", type=Path, help="the PNG to write")
-    parser.add_argument("--vdd", type=float, default=snm.DEFAULT_VDD_V,
-                        help="supply in V (default %(default)s)")
+    parser.add_argument("--vdd", default=None,
+                        help=f"supply in V (default: $SIGNOFF_VDD, else {post.DEFAULT_VDD_V})")
     parser.add_argument("--title", default="", help="plot title")
     arguments = parser.parse_args(argv)
     try:
-        result = plot(arguments.folder, arguments.bench, arguments.out, arguments.vdd,
-                      arguments.title)
-    except snm.SnmError as error:
+        result = plot(arguments.folder, arguments.bench, arguments.out,
+                      post.supply(arguments.vdd), arguments.title)
+    except post.PostError as error:
         print(f"crustchar.butterfly_plot: {error}", file=sys.stderr)
         return error.exit_status
     print(f"wrote {arguments.out}: snm_mv = {result.snm_v * 1e3:.2f}")

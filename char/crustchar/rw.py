@@ -2,12 +2,11 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from crustchar.snm import DEFAULT_VDD_V
+from crustchar.post import DEFAULT_VDD_V, PostError, run_folder, supply
 from crustchar.wrdata import NUMBER, RAIL_MARGIN_V
 
 STROBE_FILE = "rw_strobes.txt"
@@ -30,11 +29,9 @@ LAST_STROBE_S = 10.9e-9
 READ_CURRENT_LOW_A = -1e-6
 READ_CURRENT_HIGH_A = 1e-3
 
-EXIT_BAD_INPUT = 1
 
-
-class RwError(Exception):
-    exit_status = EXIT_BAD_INPUT
+class RwError(PostError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -127,13 +124,6 @@ def figure_lines(strobes: dict[str, float], ok: bool) -> list[str]:
             f"read_ua = {strobes['read1_a'] * 1e6:.3f}"]
 
 
-def parse_vdd(text: str, what: str) -> float:
-    vdd_v = parse_number(text, what)
-    if not vdd_v > 0:
-        raise RwError(f"{what}: {text!r} is not a positive supply")
-    return vdd_v
-
-
 EPILOG = f"""\
 reads FOLDER/{STROBE_FILE}, one 'name value' a line as benches/rw.sp writes it, every name
 once: Q and QB before and after each write and after read 1, RBL at each read strobe and
@@ -166,20 +156,10 @@ def main(argv=None) -> int:
                         help=f"supply in V (default: $SIGNOFF_VDD, else {DEFAULT_VDD_V})")
     arguments = parser.parse_args(argv)
     try:
-        folder = arguments.folder
-        if folder is None:
-            signoff_folder = os.environ.get("SIGNOFF_DIR")
-            if not signoff_folder:
-                raise RwError("no run folder: give FOLDER or set SIGNOFF_DIR")
-            folder = Path(signoff_folder)
-        if arguments.vdd is not None:
-            vdd_v = parse_vdd(arguments.vdd, "--vdd")
-        elif os.environ.get("SIGNOFF_VDD") is not None:
-            vdd_v = parse_vdd(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
-        else:
-            vdd_v = DEFAULT_VDD_V
+        folder = run_folder(arguments.folder)
+        vdd_v = supply(arguments.vdd)
         strobes = read_strobes(Path(folder) / STROBE_FILE, vdd_v)
-    except RwError as error:
+    except PostError as error:
         print(f"crustchar.rw: {error}", file=sys.stderr)
         return error.exit_status
     results = checks(strobes, vdd_v)

@@ -2,7 +2,6 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,19 +9,18 @@ from pathlib import Path
 import numpy as np
 
 from crustchar import wrdata
+from crustchar.post import DEFAULT_VDD_V, PostError, run_folder, supply
 
 BENCHES = ("hold", "read")
-DEFAULT_VDD_V = 1.8
 # count |v_A - v_B| up to ngspice's 1 uV node tolerance as a crossing, not a lobe
 DV_ZERO_V = 1e-6
 SQRT2 = math.sqrt(2.0)
 
-EXIT_BAD_INPUT = 1
 EXIT_ONE_STABLE_STATE = 3
 
 
-class SnmError(Exception):
-    exit_status = EXIT_BAD_INPUT
+class SnmError(PostError):
+    pass
 
 
 class OneStableState(SnmError):
@@ -170,17 +168,6 @@ def snm(bench: str, folder: Path, vdd_v: float = DEFAULT_VDD_V) -> Lobes:
     return lobes(curve_a, curve_b)
 
 
-def default_vdd() -> float:
-    text = os.environ.get("SIGNOFF_VDD")
-    if text is None:
-        return DEFAULT_VDD_V
-    try:
-        value = float(text)
-    except ValueError:
-        raise SnmError(f"SIGNOFF_VDD={text!r} is not a number") from None
-    return value
-
-
 EPILOG = """\
 files read from FOLDER, as ngspice-45's wrdata writes them (no header line, one block,
 four numbers a line):
@@ -211,21 +198,14 @@ def main(argv=None) -> int:
     parser.add_argument("folder", nargs="?", type=Path,
                         help="run folder holding BENCH_a.txt and BENCH_b.txt "
                              "(default: $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, default=None,
+    parser.add_argument("--vdd", default=None,
                         help=f"supply in V (default: $SIGNOFF_VDD, else {DEFAULT_VDD_V})")
     arguments = parser.parse_args(argv)
     try:
-        folder = arguments.folder
-        if folder is None:
-            signoff_folder = os.environ.get("SIGNOFF_DIR")
-            if not signoff_folder:
-                raise SnmError("no run folder: give FOLDER or set SIGNOFF_DIR")
-            folder = Path(signoff_folder)
-        vdd_v = arguments.vdd if arguments.vdd is not None else default_vdd()
-        if not (math.isfinite(vdd_v) and vdd_v > 0):
-            raise SnmError(f"VDD {vdd_v:g} V is not a positive supply")
+        folder = run_folder(arguments.folder)
+        vdd_v = supply(arguments.vdd)
         lines = figure_lines(snm(arguments.bench, folder, vdd_v))
-    except SnmError as error:
+    except PostError as error:
         print(f"crustchar.snm: {arguments.bench}: {error}", file=sys.stderr)
         return error.exit_status
     print("\n".join(lines))

@@ -1,7 +1,6 @@
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,18 +8,17 @@ from pathlib import Path
 import numpy as np
 
 from crustchar import wrdata
+from crustchar.post import DEFAULT_VDD_V, EXIT_BAD_INPUT, PostError, run_folder, supply
 
 FILE_NAME = "write.txt"
-DEFAULT_VDD_V = 1.8
 # the dc sweep starts at the supply it read from v(vdd), which ngspice prints to 9 digits
 START_TOLERANCE_V = 1e-3
 
-EXIT_BAD_INPUT = 1
 EXIT_NO_CLEAN_WRITE = 3
 
 
-class WriteTripError(Exception):
-    exit_status = EXIT_BAD_INPUT
+class WriteTripError(PostError):
+    pass
 
 
 class NoCleanWrite(WriteTripError):
@@ -118,13 +116,6 @@ def figure_lines(trip: Trip) -> list[str]:
             f"first_dv_mv = {trip.first_dv_v * 1e3:.1f}"]
 
 
-def supply(text: str, where: str) -> float:
-    value = wrdata.parse_number(text)
-    if value is None or value <= 0:
-        raise WriteTripError(f"{where} {text!r} is not a positive supply in V")
-    return value
-
-
 EPILOG = f"""\
 file read from FOLDER, as ngspice-45's wrdata writes it (no header line, one block,
 four numbers a line):
@@ -158,20 +149,10 @@ def main(argv=None) -> int:
                         help=f"supply in V (default: $SIGNOFF_VDD, else {DEFAULT_VDD_V})")
     arguments = parser.parse_args(argv)
     try:
-        folder = arguments.folder
-        if folder is None:
-            signoff_folder = os.environ.get("SIGNOFF_DIR")
-            if not signoff_folder:
-                raise WriteTripError("no run folder: give FOLDER or set SIGNOFF_DIR")
-            folder = Path(signoff_folder)
-        if arguments.vdd is not None:
-            vdd_v = supply(arguments.vdd, "--vdd")
-        elif "SIGNOFF_VDD" in os.environ:
-            vdd_v = supply(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
-        else:
-            vdd_v = DEFAULT_VDD_V
+        folder = run_folder(arguments.folder)
+        vdd_v = supply(arguments.vdd)
         lines = figure_lines(write_trip(folder, vdd_v))
-    except WriteTripError as error:
+    except PostError as error:
         print(f"crustchar.write_trip: {error}", file=sys.stderr)
         return error.exit_status
     print("\n".join(lines))

@@ -15,3 +15,11 @@ def test_missing_curves_write_nothing(tmp_path):
     out = tmp_path / "butterfly.png"
     assert butterfly_plot.main([str(tmp_path), "hold", str(out)]) != 0
     assert not out.exists()
+
+
+def test_supply_with_an_underscore_writes_nothing(tmp_path, capsys):
+    folder = pwl_pair(tmp_path / "run", 0.7, 1.3, 0.7, 1.3)
+    out = tmp_path / "butterfly.png"
+    assert butterfly_plot.main([str(folder), "hold", str(out), "--vdd", "1_8"]) == 1
+    assert "--vdd '1_8' is not a positive supply" in capsys.readouterr().err
+    assert not out.exists()

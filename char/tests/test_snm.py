@@ -302,8 +302,6 @@ def test_vdd_from_the_environment_bounds_the_values(tmp_path, capsys, monkeypatc
     assert status == 0 and len(stdout.splitlines()) == 3
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: float() reads SIGNOFF_VDD=1_8 as 18 V, "
-                                        "which widens the rail check")
 def test_vdd_with_an_underscore_is_refused(tmp_path, capsys, monkeypatch):
     good_pair(tmp_path)
     monkeypatch.setenv("SIGNOFF_VDD", "1_8")
