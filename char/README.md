@@ -142,6 +142,105 @@ charge its RBL pin takes on a ramp from VDD to 0 in 10 ns with RWL low, tt, eith
 0.51 fF of it in the extracted wire capacitors and the rest in RA's drain, so 16 cells make
 13.3 fF of the 30 fF.
 
+## The leak post script and the leakage report
+
+`benches/leak.sp` holds two cells under hold bias, WWL and RWL at 0 and WBL, WBLB and RBL at VDD,
+each with seven sources of its own (VDD, VSS, WWL, RWL, WBL, WBLB, RBL). A nodeset holds `xq1`
+at Q = 1 and `xq0` at Q = 0 while the operating point is solved and then releases them, so one
+operating point gives both data states. A second operating point at ten times gmin gives gmin's
+own current. The deck prints `leak.txt` into the run folder, one `name = value` a line to 15
+digits, since `echo` rounds to six: the options that ngspice used, then for each state and point
+Q, QB and the current that each source delivers.
+
+| Option | Value | Reason |
+|---|---|---|
+| gmin | 1e-15 S | at ngspice's default of 1e-12, about 40 % of the leakage is gmin's own current |
+| abstol | 1e-17 A | far under the 2 fA that the least source carries (WBL at Q = 1, extracted) |
+| reltol | 1e-6 | the default of 1e-3 allows 0.015 pA a state, about the gap between the states |
+
+The deck sets these with `option` in its control section. That runs after signoff's header is read,
+so it overrides any `.options` there, `[spice] options` included. The file records the values as
+ngspice holds them, and the post script works from those.
+
+    env PYTHONPATH=char build/venv/bin/python -m crustchar.leak [FOLDER] [--vdd V]
+
+FOLDER defaults to `$SIGNOFF_DIR` and the supply to `$SIGNOFF_VDD`, else 1.8 V. A state's leakage
+is the current delivered by its VDD, WBL, WBLB and RBL sources, summed.
+
+| Figure | Meaning |
+|---|---|
+| `q0_pa`, `q1_pa` | each state's leakage at gmin |
+| `worst_pa` | the greater of the two, the hold_leak row's figure |
+| `worse_state` | the state with the greater leakage, 0 on equal figures |
+| `gap_pa` | the greater minus the lesser |
+| `resolution_pa` | how far the solver can move the gap |
+
+Currents are printed in pA to six decimals. Where the gap does not exceed the resolution, the worse
+state is not decided, and the script says so on stderr beside its figures.
+
+The resolution is a sum of three parts. For each point, U adds over both states the convergence
+test on each summed source, reltol x \|I\| + abstol, which is the test ngspice applies to branch
+currents between its last two Newton iterations (`src/maths/ni/niconv.c`). U also adds the amount
+by which each instance's seven sources miss zero. That is rounding, which the convergence test does
+not see. On the extracted cell a 0.28 ohm piece of the VDD rail leaves the VDD current about 3 fA
+off. In a probe run with that piece raised to 277 ohm the imbalance fell under 0.05 fA, and the
+return through VSS moved by less than 0.001 fA. Last, ngspice puts gmin across every junction of a
+BSIM4 device, so each state carries gmin times its junction voltages. That current is linear in
+gmin, so each state's share is G = (I at gmin2 - I at gmin) x gmin / (gmin2 - gmin). It sits in
+both states and moves the gap by G1 - G0.
+
+    resolution = U(gmin) + |G1 - G0| + (U(gmin) + U(gmin2)) x gmin / (gmin2 - gmin)
+
+The convergence test bounds the last Newton step rather than the error left after it, which near a
+solution is smaller still.
+
+The script checks, at both points, that Q - QB lies beyond VDD/2 in each state's sense, and that no
+node lies more than 0.1 V outside the rails. Every node lies between the rails, so a source at VDD
+only gives current and a source at 0 only takes it, and a source that does otherwise by more than
+its convergence tolerance has the wrong sign. Each instance's sources must add up to zero within
+1 % of its leakage, against 0.02 % of rounding on the extracted cell.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | figures printed |
+| 1 | no figure: no folder or supply, a missing file, a missing, repeated or unknown name, a line that is not `name = value`, a value that is not a finite number (`nan`, `inf` and `1_8` are refused), a node past the rails, an option out of range, a source with the wrong sign, a leakage not above zero, or an instance whose sources miss zero by more than 1 % |
+| 2 | bad arguments |
+| 3 | no figure: a state that did not hold through an operating point |
+
+`crustchar.leakage` writes the leakage report from signoff's output folder, by default
+`build/signoff/sram8t`. The per-state figures come from the run folders' post logs,
+`spec/leak/*/post.log`, since `report.json` keeps only the row's figure, `spec.hold_leak`. From
+`report.json` it takes the row's status and limit, and the hashes of `benches/leak.sp` and the
+cell's GDS, which name the run. It names the worse state only where the printed gap exceeds the
+printed resolution, and otherwise says that the worse state is not decided. A missing or unread
+file, a missing, repeated or garbled figure, figures that disagree with each other, or a row figure
+that is not the run folders' worst fail it with nothing written. `doc/leakage.md` is its output
+after `signoff run signoff/sram8t.toml --only spec`.
+
+    env PYTHONPATH=char build/venv/bin/python -m crustchar.leakage --out doc/leakage.md
+
+A second method, `tests/test_leak_second_method.py`, solves every device of the schematic cell
+apart at tt with the bench's options, each in a circuit of its own with its nets held at the
+state's voltages, and the read stack RD and RA as one pair. In a state, the devices that leak are
+listed below. Those not listed carry less than 0.0001 pA, since both their ends sit on one rail.
+The pass gate with VDD on both ends leaks through its junctions alone. The figures are from one run
+of that test, ngspice-45.
+
+| Q = 1 | Vds | pA | Q = 0 | Vds | pA |
+|---|---|---|---|---|---|
+| PU2 | VDD | 14.5253 | PU1 | VDD | 14.5252 |
+| PD1 | VDD | 0.0470 | PD2 | VDD | 0.0470 |
+| PG2 | VDD | 0.0470 | PG1 | VDD | 0.0470 |
+| RA over RD on | VDD | 0.0470 | RA over RD, both off | VDD across the pair | 0.0248 |
+| PG1 | 0, both ends at VDD | 0.0236 | PG2 | 0, both ends at VDD | 0.0236 |
+
+The sums must agree with the bench on the schematic cell within 1 % for each state and within 5 %
+for the gap. In that run they agreed to 0.01 % and 0.6 %. The gap is RA's full off current against
+the stacked pair, so Q = 1 leaks more.
+
+`tests/test_leak.py` holds the post script's tests and runs the bench on the schematic cell at tt,
+and `tests/test_leakage.py` holds the report's.
+
 ## Other commands
 
 | Command | Use |
