@@ -1,6 +1,6 @@
 * leak: hold leakage of cc_bit8t, one instance holding Q = 1 and one holding Q = 0
 
-* Q = 1 instance, hold bias
+* instance at q = 1, hold bias
 vvdd_q1 vdd_q1 0 {vdd}
 vvss_q1 vss_q1 0 0
 vwwl_q1 wwl_q1 0 0
@@ -10,7 +10,7 @@ vwblb_q1 wblb_q1 0 {vdd}
 vrbl_q1 rbl_q1 0 {vdd}
 xq1 wwl_q1 rwl_q1 wbl_q1 wblb_q1 rbl_q1 vdd_q1 vss_q1 cc_bit8t
 
-* Q = 0 instance, hold bias
+* instance at q = 0, hold bias
 vvdd_q0 vdd_q0 0 {vdd}
 vvss_q0 vss_q0 0 0
 vwwl_q0 wwl_q0 0 0
@@ -20,12 +20,12 @@ vwblb_q0 wblb_q0 0 {vdd}
 vrbl_q0 rbl_q0 0 {vdd}
 xq0 wwl_q0 rwl_q0 wbl_q0 wblb_q0 rbl_q0 vdd_q0 vss_q0 cc_bit8t
 
-* Hold each state while an operating point is solved, then release it. The post script checks
-* that both states held.
+* hold each state while an operating point is solved, then release it, and the post script
+* checks that both held
 .nodeset v(xq1.q)={vdd} v(xq1.qb)=0 v(xq0.q)=0 v(xq0.qb)={vdd}
 
 .control
-* The option command overrides any .options in signoff's header, and the file records what
+* the option command overrides any .options in signoff's header, and the file records what
 * ngspice used. At the default gmin of 1e-12 about 40 % of the leakage is gmin's own current.
 * abstol lies far under the 2 fA that the least source carries, and the default reltol of 1e-3
 * would allow 0.015 pA a state, about the gap between the two states.

@@ -17,8 +17,8 @@ SOURCES = ("vdd", "vss", "wwl", "rwl", "wbl", "wblb", "rbl")
 # the operating point at the run's gmin, and the one at the raised gmin2
 POINTS = ("", "_gmin2")
 OPTION_NAMES = ("reltol", "abstol_a", "gmin_s", "gmin2_s")
-# Rounding leaves an instance's sources about 3 fA short of zero on the extracted cell, 2e-4 of
-# its leakage. An imbalance of 1 % is a current missing, signed wrongly or shared.
+# rounding leaves an instance's sources about 3 fA short of zero on the extracted cell, 2e-4 of
+# its leakage, so an imbalance of 1 % is a current missing, signed wrongly or shared
 IMBALANCE_LIMIT = 0.01
 PICOAMPERES = 1e12
 

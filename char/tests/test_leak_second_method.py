@@ -25,8 +25,8 @@ READ_STACK = ("XRD", "XRA")
 RAILS = {"VDD": VDD_V, "WBL": VDD_V, "WBLB": VDD_V, "RBL": VDD_V, "VSS": 0.0, "WWL": 0.0,
          "RWL": 0.0}
 STATE_NETS = {"q1": {"Q": VDD_V, "QB": 0.0}, "q0": {"Q": 0.0, "QB": VDD_V}}
-# Off devices and their Vds in each state. PG1 at Q = 1 and PG2 at Q = 0 have VDD on both
-# ends, so only their junctions leak. The rest sit with both ends on one rail.
+# off devices and their Vds in each state; PG1 at Q = 1 and PG2 at Q = 0 have VDD on both
+# ends, so only their junctions leak, and the rest sit with both ends on one rail
 OFF = {
     "q1": {"XPD1": "Vds = VDD", "XPU2": "|Vds| = VDD", "XPG2": "Vds = VDD",
            "XRD+XRA": "RA at Vds = VDD over RD on", "XPG1": "junctions only, both ends at VDD"},
