@@ -79,7 +79,10 @@ could not be built, judged or run inside the budget, and *low* for an estimate o
      - medium
      - The leak bench sets gmin to 1e-15 and a small abstol. The report names the worse state
        with the gap and says when the gap is inside the solver's resolution.
-     - Not built yet (``todo:bench:leak``, ``todo:report:leakage``).
+     - ``char/tests/test_leakage.py`` names the worse state in both orders and leaves equal
+       figures undecided. ``char/tests/test_leak_second_method.py`` holds each state within 1 %
+       and the gap within 5 % of the off devices solved apart. ``doc/leakage.md`` gives the gap
+       against the resolution from the signoff run.
    * - R7
      - ``rebuilt`` cannot fail in CI if ``make views`` refreshes views/: a width change committed
        without its views passes.

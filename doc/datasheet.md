@@ -250,6 +250,31 @@ rbl_fall its speed. On the schematic cell at tt the bench's read current is 108.
 through RD and RA in series at a DC operating point (`char/tests/test_rw.py`, pytest,
 2026-12-24).
 
+## Hold leakage
+
+The leak bench `benches/leak.sp` holds one extracted cell at Q = 1 and another at Q = 0 by
+nodesets through one DC operating point, in hold bias (WWL and RWL at 0, WBL, WBLB and RBL at
+VDD). It runs with gmin = 1e-15, abstol = 1e-17 and reltol = 1e-6, since at the default gmin of
+1e-12 about 40 % of the figure is the simulator's own conductance. A state's leakage is the current
+its VDD and bitline sources deliver. The post script `crustchar.leak` prints both states, the
+worse, the gap and the solver's resolution, and `python3 -m crustchar.leakage` writes the report
+`doc/leakage.md`.
+
+From `signoff run signoff/sram8t.toml --only spec` (signoff 1.6c, 2026-12-24), at tt:
+
+| figure | value |
+|---|---|
+| leak.q0_pa | 14.603557 |
+| leak.q1_pa | 14.633050 |
+| leak.worst_pa (Q = 1) | 14.633050 |
+| leak.gap_pa | 0.029493 |
+| leak.resolution_pa | 0.004442 |
+
+hold_leak (stretch, at most 200 pA) is met. Q = 1 is the worse state by a gap 6.6 times the
+resolution. PU1 or PU2 carries 14.525 pA of either state. Summing each off device solved alone on
+the schematic cell at tt agrees with the bench within 0.01 % per state
+(`char/tests/test_leak_second_method.py`, pytest, 2026-12-24).
+
 ## Primitive sample cells
 
 Each primitive is signed off through sample cells that hold the smallest device it serves. All
