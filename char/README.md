@@ -247,6 +247,9 @@ and `tests/test_leakage.py` holds the report's.
 |---|---|
 | `python3 -m crustchar.snm BENCH [FOLDER]` | post script of the hold and read benches, prints `snm_mv`, `lobe0_mv` and `lobe1_mv` |
 | `python3 -m crustchar.write_trip [FOLDER]` | post script of the write bench, prints `trip_mv` and `first_dv_mv` |
+| `python3 -m crustchar.rw [FOLDER]` | post script of the write-read bench, prints `ok` and its analog figures |
+| `python3 -m crustchar.leak [FOLDER]` | post script of the leak bench, prints both states, the worse, the gap and the resolution |
+| `python3 -m crustchar.leakage [RUN] [--out FILE]` | the leakage report from a signoff run, `doc/leakage.md` |
 | `python3 -m crustchar.butterfly_plot FOLDER BENCH OUT.png` | the butterfly of a run with each lobe's largest square, for the datasheet |
 
 `--help` gives each command's files, figures and exit statuses.
@@ -264,6 +267,8 @@ and `tests/test_leakage.py` holds the report's.
 - The write-read bench runs on the schematic cell at tt, and its read current must lie within
   5 % of RD and RA in series at a DC operating point.
 - The study's tests run one width through the write bench.
+- The leak bench runs on the schematic cell at tt, and its two states must agree within 1 % with
+  the off devices solved apart, the gap within 5 %.
 
 One more runs ngspice on a made-up library without the device and expects its error to fail the
 bench.
