@@ -1,4 +1,5 @@
 import os
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -47,3 +48,38 @@ def models():
     pdk_root = os.environ.get("PDK_ROOT")
     assert pdk_root, "PDK_ROOT is not set: the kit's models are needed"
     return dt.models_file(Path(pdk_root), "sky130A")
+
+
+DRV_DECK = Path(__file__).resolve().parents[2] / "benches" / "drv.sp"
+CELL_NETLIST = Path(__file__).resolve().parents[2] / "views" / "spice" / "cc_bit8t.spice"
+# a run takes about 10 s on one core, so this only stops a hung run
+DRV_TIMEOUT_S = 900
+
+
+@pytest.fixture(scope="session")
+def tt_header(models):
+    """The lines signoff puts before a bench at tt and a supply in V, with the schematic
+    cell."""
+    def header(vdd_v: float) -> str:
+        return (f".lib {models} tt\n"
+                ".param mc_mm_switch=0\n"
+                ".temp 27\n"
+                f".param vdd={vdd_v}\n"
+                f".include {CELL_NETLIST}\n")
+    return header
+
+
+@pytest.fixture(scope="session")
+def drv_tt_run(tmp_path_factory, tt_header):
+    """Folder and log of benches/drv.sp run once on the schematic cell at tt, 1.8 V."""
+    folder = tmp_path_factory.mktemp("drv_tt")
+    title, body = DRV_DECK.read_text().split("\n", 1)
+    (folder / ".spiceinit").write_text(dt.SPICEINIT)
+    (folder / "drv.sp").write_text(f"{title}\n{tt_header(1.8)}{body}")
+    done = subprocess.run(["ngspice", "-b", "drv.sp"], cwd=folder, capture_output=True,
+                          text=True, timeout=DRV_TIMEOUT_S, stdin=subprocess.DEVNULL)
+    log = done.stdout + done.stderr
+    (folder / "drv.log").write_text(log)
+    assert done.returncode == 0, log[-2000:]
+    dt.check_log(log)
+    return folder, log
