@@ -1,17 +1,18 @@
 * drv: data-retention voltage of cc_bit8t, both stored states held at a falling supply in 10 mV steps; steps in drv_steps.txt
 
 * Each step is one transient from the nominal supply: ramp down to the step's supply in 100 ms,
-* hold 100 ms, ramp back in 100 ms and settle 10 ms. At the step under the collapse the slowest
-* state (fs, schematic) decays with a time constant of about 8 ms, so the hold lasts more than
-* ten of them. The ramps are slow so the cell follows them as a string of dc states; a ramp of
-* 10 us left a kept state at the metastable point on its return.
+* hold 100 ms, ramp back in 100 ms and settle 10 ms. Near its collapse the cell moves slowly:
+* at the step under the collapse the slowest state (sf, extracted cell) decays with a time
+* constant of about 8 ms, so the hold lasts more than ten of them. The ramps couple under 20 fA
+* into a node of 1 fF, so the cell follows them as a string of dc states.
 *   0    to 100 ms   ramp down
 *   100  to 200 ms   hold, state read at 200 ms
 *   200  to 300 ms   ramp up
 *   300  to 310 ms   settle, state read at 310 ms
 
-* ngspice's default gmin of 1e-12 S is a current of the same size as the cell's own at a
-* supply near 200 mV, and the default abstol of 1 pA is larger than both
+* ngspice's default gmin of 1e-12 S puts 0.2 pA across each junction at 200 mV, more than the
+* currents that decide the state near the collapse, and the default abstol of 1 pA is larger
+* still
 .option gmin=1e-15 abstol=1e-15
 
 * nominal supply, read once by the search
@@ -44,9 +45,9 @@ destroy all
 * search, 179 steps of 10 mV reach 20 mV from 1.8 V
 set step = 0.01
 set count = 179
-* ngspice has no noise, so a state that has decayed to microvolts still comes back on the
-* return from what is left of it; a real node of about 1 fF carries 2 mV rms of kT/C noise,
-* so a state under 10 mV at the end of the hold counts as lost
+* ngspice has no noise, so a state that has decayed to microvolts may still come back on the
+* return from what is left of it. kT/C noise on 1 fF is 2 mV rms at 27 C, so a state under
+* 10 mV at the end of the hold counts as lost.
 set floor = 0.01
 echo "nominal_v $nominal" > drv_steps.txt
 echo "step_v $step" >> drv_steps.txt

@@ -11,8 +11,8 @@ from crustchar.wrdata import RAIL_MARGIN_V, parse_number
 
 STEP_FILE = "drv_steps.txt"
 HEADER_NAMES = ("nominal_v", "step_v", "count", "floor_v")
-# ngspice has no noise, so a state that decayed to microvolts in the hold still comes back
-# on the return; a node of about 1 fF carries 2 mV rms of kT/C noise at 27 C
+# ngspice has no noise, so a state that decayed to microvolts in the hold may still come back
+# on the return; kT/C noise on 1 fF is 2 mV rms at 27 C
 FLOOR_V = 0.01
 # the deck echoes supplies to 6 digits
 SUPPLY_TOLERANCE_V = 1e-5

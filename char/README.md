@@ -168,3 +168,98 @@ charge its RBL pin takes on a ramp from VDD to 0 in 10 ns with RWL low, tt, eith
 
 One more runs ngspice on a made-up library without the device and expects its error to fail the
 bench.
+
+## The drv post script
+
+`crustchar.drv` is the post script of the data-retention bench, `benches/drv.sp`. The bench holds
+two cells, one storing 1 and one storing 0, each set with `.ic` through the operating point and
+fed from its own supply. Both supplies follow the same waveform, the word lines stay at 0 and the
+bitlines sit at the cell's supply. The hold supply steps down from the nominal supply by 10 mV,
+at most 179 steps (1.8 V down to 20 mV), and the search stops at the first step that loses a
+state. Each step is one transient.
+
+| Phase | Time (ms) |
+|---|---|
+| ramp from the nominal supply to the step's supply | 0 to 100 |
+| hold, state read at the end | 100 to 200 |
+| ramp back to the nominal supply | 200 to 300 |
+| settle, state read at the end | 300 to 310 |
+
+The deck sets gmin and abstol to 1e-15, since near the collapse the currents that decide the
+state are far under the default 1 pA. The script reads `drv_steps.txt` from FOLDER, else from
+`$SIGNOFF_DIR`, with the supply from `--vdd`, else `$SIGNOFF_VDD`, else 1.8 V.
+
+    env PYTHONPATH=char build/venv/bin/python -m crustchar.drv [FOLDER] [--vdd V]
+
+| Line | Content |
+|---|---|
+| `nominal_v`, `step_v`, `count`, `floor_v` | the search's supply, step, count and hold floor, one a line in this order |
+| `step INDEX SUPPLY ...` | one a step: Q and QB of the 1 at the end of the hold and after the return, then the same for the 0 (V) |
+| `done STEPS` | last, the number of steps run |
+
+A state is kept at a step when its margin toward the stored value (Q - QB for the 1, QB - Q for
+the 0) is above 10 mV at the end of the hold and above VDD/2 after the return. ngspice has no
+noise, so a state that decays in the hold keeps a residual of microvolts, and the return then
+settles it by the cell's small asymmetries or leaves it at the metastable point. On the extracted
+cell at tt both states ended the 220 mV hold under 3 uV, and both came back as Q = 1. Judged after
+the return alone, the 1 would count as kept there. kT/C noise on 1 fF is 2 mV rms at 27 C, so
+the 10 mV floor counts such a state as lost.
+
+| Figure | Meaning |
+|---|---|
+| `drv_mv` | the lowest supply at which both states were kept |
+| `drv_bound` | 1 where no state was lost within the steps, so that `drv_mv` is the lowest supply tried and an upper bound, else 0 |
+| `lost_mv` | the supply of the first loss |
+| `lost_q1`, `lost_q0` | 1 for each state lost at `lost_mv` |
+
+The lost figures are left out when `drv_bound` is 1. stderr names the state lost first, with
+both margins of each lost state, or says that `drv_mv` is a bound.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | figures printed |
+| 1 | no folder or supply, a missing file, a line out of place, a value that is not a finite number or lies more than 0.1 V outside the rails, steps out of order or off the grid, a nominal supply or floor that differs from the script's, a search that stopped early without a loss or went on after one |
+| 2 | bad arguments |
+| 3 | a state was lost at the first step, no figure |
+
+The cell is symmetric in dc, so its two states decay together and both are lost at the same
+step. Which one the return brings back is decided by the solver, which is why the floor and not
+the return names the loss.
+
+The hold length was measured, by hand, on the extracted netlists of the `signoff run --only spec`
+below, and is not part of a test. With 0.1 ms steps the slowest decay at the step under the
+collapse was at sf, 60 mV, with a time constant of about 8 ms, so the 100 ms hold lasts more than
+ten of them. The search run again with every phase ten times longer, and again with 0.1 ms steps
+in place of 1 ms, lost its first state at the same step at every corner.
+
+`signoff run signoff/sram8t.toml --only spec` on branch wt-drv at commit 5e293f6 took 7 to 9 s a
+corner for this bench.
+
+| Corner | `drv_mv` | `lost_mv` |
+|---|---|---|
+| tt | 230 | 220 |
+| ss | 250 | 240 |
+| ff | 230 | 220 |
+| sf | 70 | 60 |
+| fs | 460 | 450 |
+
+Both states were lost together at every corner. fs has the highest figure, 40 mV under the
+500 mV limit of the stretch row.
+
+The tests in `tests/test_drv.py` feed the script searches whose figure lands 20 and 10 mV past
+the 500 mV limit, on it and 10 mV inside it, that lose each state first and both at once, keep both down to the last
+step (a bound) or lose one at the first step, and cross each threshold by 1 mV either way. Garbled
+lines, `nan`, `inf` and `1_7`, steps out of order, skipped or off the grid, a missing or wrong
+closing line, a wrong header, floor or nominal supply, values past the rails, steps after the
+loss and a search stopped early must all fail with no figure. Two more run ngspice on the
+schematic cell at tt under a header the test writes.
+
+- `benches/drv.sp` itself: the figure must lie between 100 and 500 mV with the first loss one
+  step under it. Neither state may lose more than 10 mV of the rails at the first step, and at
+  the last kept step each must hold more than a quarter of its supply.
+- The second method, `tests/test_drv_second_method.py`, runs `benches/hold.sp` with
+  `crustchar.snm` from 500 mV down in the same 10 mV steps until the smaller lobe is gone. The
+  lowest supply with two lobes must lie within one step of `drv_mv`, and the collapse within one
+  step of `lost_mv`. The smaller lobe was 4.28 mV at 230 mV; at 220 mV the two curves lay within
+  2.5 mV of each other and `crustchar.snm` refused them as crossing more than three times; at
+  210 mV they crossed once. The bench gave 230 mV, lost at 220 mV.
