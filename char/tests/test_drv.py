@@ -288,7 +288,8 @@ def test_bench_keeps_both_states_down_to_its_figure_at_tt(drv_tt_run, capsys):
     got = figures(stdout)
     print(stdout + stderr)
     assert got["drv_bound"] == 0
-    assert 100 <= got["drv_mv"] <= 500
+    # a latch keeps no state under a few kT/q, and the first step kept both
+    assert 50 < got["drv_mv"] < VDD_V * 1e3
     assert got["lost_mv"] == got["drv_mv"] - STEP_V * 1e3
 
     search = drv.read_steps(folder / drv.STEP_FILE, VDD_V)

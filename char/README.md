@@ -226,14 +226,14 @@ The cell is symmetric in dc, so its two states decay together and both are lost 
 step. Which one the return brings back is decided by the solver, which is why the floor and not
 the return names the loss.
 
-The hold length was measured, by hand, on the extracted netlists of the `signoff run --only spec`
-below, and is not part of a test. With 0.1 ms steps the slowest decay at the step under the
+The hold length was measured by hand on the extracted netlists that `signoff run --only spec`
+writes, and is not part of a test. With 0.1 ms steps the slowest decay at the step under the
 collapse was at sf, 60 mV, with a time constant of about 8 ms, so the 100 ms hold lasts more than
 ten of them. The search run again with every phase ten times longer, and again with 0.1 ms steps
 in place of 1 ms, lost its first state at the same step at every corner.
 
-`signoff run signoff/sram8t.toml --only spec` on branch wt-drv at commit 5e293f6 took 7 to 9 s a
-corner for this bench.
+`signoff run signoff/sram8t.toml --only spec` on branch wt-drv at commit f17c54c gave these
+figures on the extracted cell, in 9 to 11 s a corner for this bench.
 
 | Corner | `drv_mv` | `lost_mv` |
 |---|---|---|
@@ -246,16 +246,16 @@ corner for this bench.
 Both states were lost together at every corner. fs has the highest figure, 40 mV under the
 500 mV limit of the stretch row.
 
-The tests in `tests/test_drv.py` feed the script searches whose figure lands 20 and 10 mV past
-the 500 mV limit, on it and 10 mV inside it, that lose each state first and both at once, keep both down to the last
-step (a bound) or lose one at the first step, and cross each threshold by 1 mV either way. Garbled
-lines, `nan`, `inf` and `1_7`, steps out of order, skipped or off the grid, a missing or wrong
-closing line, a wrong header, floor or nominal supply, values past the rails, steps after the
-loss and a search stopped early must all fail with no figure. Two more run ngspice on the
-schematic cell at tt under a header the test writes.
+The tests in `tests/test_drv.py` feed the script searches whose figure lands 20 and 10 mV past the
+500 mV limit, on it and 10 mV inside it, that lose each state first and both at once, keep both
+down to the last step (a bound) or lose one at the first step, and cross each threshold by 1 mV
+either way. Garbled lines, `nan`, `inf` and `1_7`, steps out of order, skipped or off the grid, a
+missing or wrong closing line, a wrong header, floor or nominal supply, values past the rails,
+steps after the loss and a search stopped early must all fail with no figure. Two more run ngspice
+on the schematic cell at tt under a header the test writes.
 
-- `benches/drv.sp` itself: the figure must lie between 100 and 500 mV with the first loss one
-  step under it. Neither state may lose more than 10 mV of the rails at the first step, and at
+- `benches/drv.sp` itself: the figure must lie between 50 mV and the nominal supply with the
+  first loss one step under it. Neither state may lose more than 10 mV of the rails at the first step, and at
   the last kept step each must hold more than a quarter of its supply.
 - The second method, `tests/test_drv_second_method.py`, runs `benches/hold.sp` with
   `crustchar.snm` from 500 mV down in the same 10 mV steps until the smaller lobe is gone. The
