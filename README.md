@@ -18,11 +18,11 @@ what covers each are in `doc/design_review.rst`.
 Built: the core (geometry on the 5 nm grid, the kit's layers and rules, the SPICE, GDS and LEF
 writers, the `crustcell` command), the primitives `DiffRow`, `TapStrap`, `DummyEdge` and
 `GuardRing` with their sample cells `cc_s_*`, the device table (`char/`) and the sizing routine,
-the 8T cell `cc_bit8t` and the 2 x 2 sample `cc_s_bit8t_2x2`, the hold, read, write and
-write-read benches (`benches/`) with their post scripts, the write-margin study
-(`char/studies/`), and the guard ring check (`checks/`). The cell is clean in DRC and LVS and
-meets cell_area, hold_snm, read_snm, mc_read_snm, write_trip and mc_write_read on its extracted
-netlist.
+the 8T cell `cc_bit8t` and the 2 x 2 sample `cc_s_bit8t_2x2`, the hold, read, write,
+write-read, leak and drv benches (`benches/`) with their post scripts, the write-margin study
+(`char/studies/`), the leakage report (`doc/leakage.md`), and the guard ring check (`checks/`).
+The cell is clean in DRC and LVS and meets cell_area, hold_snm, read_snm, mc_read_snm,
+write_trip and mc_write_read on its extracted netlist, and the stretch rows hold_leak and drv.
 Everything of the specification not built or not met yet is a row of `signoff/pending`, which CI
 prints.
 
@@ -57,9 +57,9 @@ The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed
 | `checks/` | `guard_ring.py`, the guard ring check, and its tests |
 | `benches/` | ngspice decks, one per bench, run by signoff on the extracted cells |
 | `views/` | committed SPICE and LEF of every cell, written by `crustcell build` and copied by `make update-views` |
-| `signoff/` | `sram8t.toml` (cells, views, benches, faults), `sram8t.limits.toml` (an unchanged copy of the locked specification), `pending` (the one list of what is open) |
+| `signoff/` | `sram8t.toml` (cells, views, benches, faults, the project's own rows), `sram8t.limits.toml` (an unchanged copy of the locked specification), `sram8t_crossings.toml` (the crossing run, by hand only), `pending` (the one list of what is open) |
 | `tests/` | cargo integration tests, and `faults/` with the planted faults, each a deliberate test bug |
-| `doc/` | `datasheet.md` and `design_review.rst` |
+| `doc/` | `datasheet.md`, `design_review.rst` and `leakage.md` (generated) |
 
 `make views` writes build/ only. After a source change, `make update-views` copies the built
 SPICE and LEF into views/. CI never runs it, so signoff's `rebuilt` check fails on a change

@@ -243,7 +243,18 @@ mc_write_read runs the bench at 40 fixed-seed mismatch samples at tt. From the r
 | RBL at the read of the 1 (mV) | 0.018 | 0.096 | 0.224 |
 | read current (uA) | 88.09 | 101.09 | 123.28 |
 
-The read current's standard deviation over the samples is 6.68 uA. The Q figures sit at the rails
+The project's own row write_read runs the same bench without mismatch at every corner, and each
+corner writes and reads both values back (same run):
+
+| corner | read current (uA) | RBL at the read of the 1 (mV) |
+|---|---|---|
+| tt | 100.14 | 0.089 |
+| ss | 77.96 | 0.786 |
+| ff | 124.24 | 0.012 |
+| sf | 118.70 | 0.022 |
+| fs | 82.70 | 0.397 |
+
+Over the 40 mismatch samples the read current's standard deviation is 6.68 uA. The Q figures sit at the rails
 and do not show the mismatch. The RBL figures and the read current do, and they let signoff judge
 the row. RBL is strobed about 2 ns into the read, so this row checks the read's value and
 rbl_fall its speed. On the schematic cell at tt the bench's read current is 108.00 uA, against 108.44 uA
@@ -274,6 +285,60 @@ hold_leak (stretch, at most 200 pA) is met. Q = 1 is the worse state by a gap 6.
 resolution. PU1 or PU2 carries 14.525 pA of either state. Summing each off device solved alone on
 the schematic cell at tt agrees with the bench within 0.01 % per state
 (`char/tests/test_leak_second_method.py`, pytest, 2026-12-24).
+
+## Data retention
+
+The drv bench `benches/drv.sp` starts one extracted cell at Q = 1 and another at Q = 0 with
+`.ic`, word lines at 0 and bitlines at the cell's supply. Each step lowers the supply from VDD in
+10 mV steps (at most 179, down to 20 mV), holds it, and returns to VDD. Each phase lasts 100 ms,
+more than ten times the slowest decay measured near the collapse (about 8 ms at sf, 60 mV). A
+state counts as lost when it comes back wrong, undecided, or within 10 mV of the other state at
+the end of the hold. The post script `crustchar.drv` prints the lowest supply at which both came
+back as `drv_mv` and the first failing supply as `lost_mv`.
+
+From `signoff run signoff/sram8t.toml` (signoff 1.6c, 2026-12-24), drv (stretch, at most 500 mV):
+
+| corner | drv.drv_mv | drv.lost_mv |
+|---|---|---|
+| tt | 230 | 220 |
+| ss | 250 | 240 |
+| ff | 230 | 220 |
+| sf | 70 | 60 |
+| fs | 460 | 450 |
+
+Both states are lost at the same step at every corner, since the core is symmetric in DC. fs,
+with the fast pfet and the slow nfet, needs the highest supply. On the schematic cell at tt the
+bench gives 230 mV, and the hold butterfly (`benches/hold.sp` with `crustchar.snm`) keeps two
+lobes down to 230 mV (4.28 mV) and has one stable state at 210 mV
+(`char/tests/test_drv_second_method.py`, pytest, 2026-12-24). At 220 mV `crustchar.snm` gives no
+figure, since the curves cross more than three times within the sweep's interpolation error.
+
+## Crossings
+
+The specification fixes 27 C and 1.8 V, so its ranges leave process against passives.
+`signoff/sram8t_crossings.toml` adds ss and ff, each with res and cap both high and both low, to
+the five corners, and runs the leak bench at every corner. It is run by hand, never by CI, with
+`signoff run signoff/sram8t_crossings.toml --only spec`. Its verdict is FAIL, since rbl_fall and
+pattern_8x8 have no bench yet and the open list names them for sram8t only.
+
+In the run of 2026-12-24 every figure at a crossing equals the figure at its process corner to
+the last printed digit: hold and read SNM, write trip, drv, the write-read run (written, read
+back, the same read current) and the leakage. The res and cap keys select the kit's resistor and
+capacitor parameters, which no device of the cell uses. The extracted wire resistance and
+capacitance are one netlist for every corner.
+
+The same run gives the hold leakage at every corner, in pA:
+
+| corner | Q = 0 | Q = 1 | gap | resolution |
+|---|---|---|---|---|
+| tt | 14.603557 | 14.633050 | 0.029493 | 0.004442 |
+| ss | 3.141226 | 3.141322 | 0.000097 | 0.003643 |
+| ff | 172.982393 | 173.364101 | 0.381708 | 0.002525 |
+| sf | 2.948507 | 3.628965 | 0.680458 | 0.003494 |
+| fs | 376.355330 | 376.357699 | 0.002369 | 0.003791 |
+
+At ss and fs the gap lies inside the resolution, so no state is the worse there. At fs the cell
+leaks 376 pA, above the 200 pA that hold_leak allows at tt, the one corner that row names.
 
 ## Primitive sample cells
 
