@@ -330,7 +330,7 @@ The cell is symmetric in dc, so its two states decay together and both are lost 
 step. Which one the return brings back is decided by the solver, which is why the floor and not
 the return names the loss.
 
-The hold length was measured by hand on the extracted netlists that `signoff run --only spec`
+The hold length was measured in separate ngspice runs on the extracted netlists that `signoff run --only spec`
 writes, and is not part of a test. With 0.1 ms steps the slowest decay at the step under the
 collapse was at sf, 60 mV, with a time constant of about 8 ms, so the 100 ms hold lasts more than
 ten of them. The search run again with every phase ten times longer, and again with 0.1 ms steps
