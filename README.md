@@ -58,7 +58,7 @@ The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed
 | `benches/` | ngspice decks, one per bench, run by signoff on the extracted cells |
 | `views/` | committed SPICE and LEF of every cell, written by `crustcell build` and copied by `make update-views` |
 | `signoff/` | `sram8t.toml` (cells, views, benches, faults, the project's own rows), `sram8t.limits.toml` (an unchanged copy of the locked specification), `sram8t_crossings.toml` (the crossing run, by hand only), `pending` (the one list of what is open) |
-| `tests/` | cargo integration tests, and `faults/` with the planted faults, each a deliberate test bug |
+| `tests/` | cargo integration tests, `cases/` with the netlists they read, and `faults/` with the planted faults, each a deliberate test bug |
 | `doc/` | `datasheet.md`, `design_review.rst` and `leakage.md` (generated) |
 
 `make views` writes build/ only. After a source change, `make update-views` copies the built
@@ -75,6 +75,14 @@ committed without its views.
 Every named cell is built in memory before the first file is written, and each file is written
 under a temporary name and renamed. An unknown cell or a refused parameter exits non-zero with a
 one-line reason and leaves no file behind.
+
+## The no-column-mux test
+
+`tests/no_column_mux.rs` reads the SPICE of every array and block and fails when any device other
+than a cell's pass gate or a `cc_write_driver` output touches a write bitline, when a word line or
+write-driver control opens only some columns, or when a name reads as a column select. Its
+netlists that must fail are in `tests/cases/no_column_mux/`. A select that pulls one column's
+DIN and DIN_B low still passes, and stays as an ignored test listed in `signoff/pending`.
 
 ## The guard ring check
 
