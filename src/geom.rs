@@ -164,6 +164,11 @@ impl Place {
         }
         Rect { x0: x0 + self.dx, y0: y0 + self.dy, x1: x1 + self.dx, y1: y1 + self.dy }
     }
+    /// `inner` first, then this one
+    pub fn after(&self, inner: &Place) -> Place {
+        let turned = self.point(&Point::new(inner.dx, inner.dy));
+        Place { mirror_y: self.mirror_y != inner.mirror_y, mirror_x: self.mirror_x != inner.mirror_x, dx: turned.x, dy: turned.y }
+    }
     pub fn point(&self, point: &Point) -> Point {
         let x = if self.mirror_x { -point.x } else { point.x };
         let y = if self.mirror_y { -point.y } else { point.y };
@@ -205,6 +210,15 @@ mod tests {
         let rect = Rect::new(0, 10, 20, 40);
         let place = Place { mirror_y: true, mirror_x: false, dx: 5, dy: 100 };
         assert_eq!(place.rect(&rect), Rect::new(5, 60, 25, 90));
+    }
+
+    #[test]
+    fn after_applies_the_inner_place_first() {
+        let rect = Rect::new(0, 10, 20, 40);
+        let inner = Place { mirror_y: true, mirror_x: false, dx: 5, dy: 100 };
+        for outer in [Place::at(-30, 7), Place { mirror_y: true, mirror_x: false, dx: 3, dy: 50 }, Place { mirror_y: false, mirror_x: true, dx: 0, dy: -5 }] {
+            assert_eq!(outer.after(&inner).rect(&rect), outer.rect(&inner.rect(&rect)), "{outer:?}");
+        }
     }
 
     #[test]
