@@ -66,12 +66,12 @@ const INNER_JOG: Nm = tech::POLY_7.nm + tech::POLY_4.nm;
 // contacts and pads
 /// li.5 (0.08) with 5 nm to spare, so that li.6 holds
 const LI_END: Nm = 85;
-const PAD_W: Nm = tech::LICON_1.nm + 2 * tech::LICON_8.nm;
-const PAD_ENC_Y: Nm = tech::LICON_8A.nm;
-const GATE_LI_W: Nm = tech::LICON_1.nm + 2 * LI_END;
+pub(crate) const PAD_W: Nm = tech::LICON_1.nm + 2 * tech::LICON_8.nm;
+pub(crate) const PAD_ENC_Y: Nm = tech::LICON_8A.nm;
+pub(crate) const GATE_LI_W: Nm = tech::LICON_1.nm + 2 * LI_END;
 /// The junction li1 may reach 45 nm past the diffusion (licon.5a inside, li.5 + 5 nm beyond),
 /// so the poly licon sits that far plus li.3 from the tallest diffusion edge.
-const PAD_OFFSET: Nm = (LI_END - tech::LICON_5A.nm) + tech::LI_3.nm;
+pub(crate) const PAD_OFFSET: Nm = (LI_END - tech::LICON_5A.nm) + tech::LI_3.nm;
 /// Beside an uncontacted junction the neighbour's end cap (poly.8) is only poly.2 - 0.06 away
 /// across, so the pad rises above it by poly.2.
 const PAD_OFFSET_RAISED: Nm = tech::POLY_8.nm + tech::POLY_2.nm + tech::LICON_8A.nm;
@@ -248,6 +248,23 @@ impl DiffRow {
 
     pub fn gate_w(&self, i: usize) -> Nm {
         self.gates[i].w_nm
+    }
+
+    pub fn gate_l(&self, i: usize) -> Nm {
+        self.gates[i].l_nm
+    }
+
+    pub fn gate_count(&self) -> usize {
+        self.gates.len()
+    }
+
+    /// the junction's extent along x
+    pub fn junction_span(&self, j: usize) -> (Nm, Nm) {
+        self.junction_x[j]
+    }
+
+    pub fn junction_contacted(&self, j: usize) -> bool {
+        self.junctions[j].contacted
     }
 
     /// Panics for a gate with `Side::None`, which has no poly licon.
