@@ -150,6 +150,25 @@ impl Component for Bit8t {
     }
 
     fn build(&self) -> Result<View, ParamError> {
+        Ok(self.draw()?.0)
+    }
+}
+
+/// The cell's three diffusion strips and where each stands in the cell's own frame (the view's
+/// layout, its lower left corner on the origin).
+#[derive(Clone, Debug)]
+pub struct Strips {
+    pub n_strip: (DiffRow, Place),
+    pub p_strip: (DiffRow, Place),
+    pub read_stack: (DiffRow, Place),
+}
+
+impl Bit8t {
+    pub fn strips(&self) -> Result<Strips, ParamError> {
+        Ok(self.draw()?.1)
+    }
+
+    fn draw(&self) -> Result<(View, Strips), ParamError> {
         let (n_strip, p_strip, read_stack) = self.rows()?;
         let mut layout = Layout::new();
         let same = |s: &str| s.to_string();
@@ -342,6 +361,13 @@ impl Component for Bit8t {
 
         let mut netlist = Subckt::new(self.name.clone(), &PORTS);
         netlist.devices = [n_strip.devices(), p_strip.devices(), read_stack.devices()].concat();
-        Ok(View { netlist, layout: layout.finish() })
+        let origin = layout.bbox().expect("the cell draws shapes");
+        let at = |x: Nm, y: Nm| Place::at(x - origin.x0, y - origin.y0);
+        let strips = Strips {
+            n_strip: (n_strip, at(0, 0)),
+            p_strip: (p_strip, at(p_x, p_bottom)),
+            read_stack: (read_stack, at(read_x, read_bottom)),
+        };
+        Ok((View { netlist, layout: layout.finish() }, strips))
     }
 }
