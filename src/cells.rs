@@ -1,4 +1,4 @@
-use crate::array::Array;
+use crate::array::{Array, ArrayOptions};
 use crate::bitcell::Bit8t;
 use crate::component::Component;
 use crate::netlist::MosKind;
@@ -10,7 +10,9 @@ pub fn all() -> Vec<Box<dyn Component>> {
     vec![
         // bit cell and array
         Box::new(Bit8t::designed("cc_bit8t")),
-        Box::new(Array::new("cc_s_bit8t_2x2", 2, 2, Box::new(Bit8t::designed("cc_bit8t"))).expect("2 x 2 is a valid size")),
+        Box::new(Array::new("cc_s_bit8t_2x2", 2, 2, Bit8t::designed("cc_bit8t"), ArrayOptions::BARE).expect("2 x 2 is a valid size")),
+        Box::new(Array::new("cc_array8x8", 8, 8, Bit8t::designed("cc_bit8t"), ArrayOptions::EDGED).expect("8 x 8 is a valid size")),
+        Box::new(Array::new("cc_array16x16", 16, 16, Bit8t::designed("cc_bit8t"), ArrayOptions::EDGED).expect("16 x 16 is a valid size")),
         // DiffRow samples
         Box::new(DiffRowSample::new("cc_s_diffrow_nmin", Nfet, &[(420, 150)], &[true, true])),
         Box::new(DiffRowSample::new("cc_s_diffrow_pmin", Pfet, &[(420, 150)], &[true, true])),

@@ -74,13 +74,19 @@ fn a_size_under_the_kit_minimum_is_refused() {
 fn the_2x2_sample_has_32_devices_and_per_row_and_column_ports() {
     let cell = crustcell::cells::by_name("cc_s_bit8t_2x2").unwrap();
     let view = cell.build().unwrap();
-    assert_eq!(view.netlist.devices.len(), 32);
+    let devices = view.netlist.flat_devices();
+    assert_eq!(devices.len(), 32);
     for port in ["WWL0", "RWL0", "WWL1", "RWL1", "WBL0", "WBLB0", "RBL0", "WBL1", "WBLB1", "RBL1", "VDD", "VSS"] {
         assert!(view.netlist.ports.iter().any(|p| p == port), "no port {port}");
     }
     // one Q net per cell
     let q_nets: std::collections::BTreeSet<_> =
-        view.netlist.devices.iter().filter(|m| m.name.ends_with("_PD2")).map(|m| m.gate.clone()).collect();
+        devices.iter().filter(|m| m.name.ends_with("_PD2")).map(|m| m.gate.clone()).collect();
+    // the names and nets of the flat netlist the tiler wrote before it wrote instances
+    let lines: Vec<String> = devices.iter().map(|m| format!("X{} {} {} {} {}", m.name, m.drain, m.gate, m.source, m.body)).collect();
+    for line in ["Xr0c0_PG1 r0c0_Q WWL0 WBL0 VSS", "Xr0c1_PU1 VDD r0c1_QB r0c1_Q VDD", "Xr1c0_PG2 WBLB0 WWL1 r1c0_QB VSS", "Xr1c1_RA RBL1 RWL1 r1c1_m VSS"] {
+        assert!(lines.iter().any(|l| l == line), "no {line} in {lines:?}");
+    }
     assert_eq!(q_nets.len(), 4, "{q_nets:?}");
 }
 

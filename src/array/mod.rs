@@ -1,3 +1,3 @@
 pub mod tiler;
 
-pub use tiler::Array;
+pub use tiler::{Array, ArrayOptions};
