@@ -132,8 +132,10 @@ fn every_dummy_is_off() {
         let view = edged(rows, cols).build().unwrap();
         let dummies = &view.netlist.devices;
         // an n-strip of four gates a column below, and above an even last row, or a p-strip and
-        // a read stack of two each above an odd one; a read stack left and an n-strip right a row
-        assert_eq!(dummies.len(), 8 * cols + 6 * rows, "{rows} x {cols}");
+        // a read stack of two each above an odd one; a read stack left and an n-strip right a
+        // row; n-strips at the right corners, or below right and a read stack above left
+        let corners = if rows % 2 == 0 { 8 } else { 6 };
+        assert_eq!(dummies.len(), 8 * cols + 6 * rows + corners, "{rows} x {cols}");
         for device in dummies {
             let rail = match device.kind {
                 MosKind::Nfet => "VSS",
@@ -298,6 +300,77 @@ fn every_band_of_gates_repeats_the_cell_at_its_pitch_dummies_included() {
             right += ks.contains(&(cols as i64)) as usize;
             assert!(ks[0] >= -1 && *ks.last().unwrap() <= cols as i64);
         }
-        assert_eq!((left, right), (rows, rows), "{rows} x {cols}: a dummy left and right of every row");
+        // every row, and the corners
+        let corners = if rows % 2 == 0 { (0, 2) } else { (1, 1) };
+        assert_eq!((left, right), (rows + corners.0, rows + corners.1), "{rows} x {cols}");
+    }
+}
+
+/// Diffusion and gates (poly over diffusion) within `reach` of cell (r, c)'s outline, clipped,
+/// relative to the cell's WWL wire, as sorted rectangles of each kind.
+fn context(view: &View, bit: &View, r: usize, c: usize, reach: i64) -> (Vec<Rect>, Vec<Rect>) {
+    let pitch = bit.layout.boundary().width();
+    let cell_height = bit.layout.boundary().height();
+    let wwl_in_cell = bit.layout.pins.iter().find(|p| p.net == "WWL").unwrap().rect;
+    let wire = view.layout.pins.iter().find(|p| p.net == format!("WWL{r}")).unwrap().rect;
+    let (x, y) = (wire.x0 + c as i64 * pitch, wire.y0);
+    let (y0, y1) = if r % 2 == 0 { (-wwl_in_cell.y0, cell_height - wwl_in_cell.y0) } else { (wwl_in_cell.y1 - cell_height - wire.height(), wwl_in_cell.y1 - wire.height()) };
+    let window = Rect::new(x - reach, y + y0 - reach, x + pitch + reach, y + y1 + reach);
+    let clip = |a: &Rect| -> Option<Rect> {
+        let (x0, y0, x1, y1) = (a.x0.max(window.x0), a.y0.max(window.y0), a.x1.min(window.x1), a.y1.min(window.y1));
+        (x0 < x1 && y0 < y1).then(|| Rect::new(x0 - x, y0 - y, x1 - x, y1 - y))
+    };
+    let diffs: Vec<Rect> = view.layout.on(Layer::Diff).copied().collect();
+    let mut diff: Vec<Rect> = diffs.iter().filter_map(clip).collect();
+    let mut gates = vec![];
+    for poly in view.layout.on(Layer::Poly) {
+        for d in &diffs {
+            let (x0, y0, x1, y1) = (poly.x0.max(d.x0), poly.y0.max(d.y0), poly.x1.min(d.x1), poly.y1.min(d.y1));
+            if x0 < x1 && y0 < y1 {
+                gates.extend(clip(&Rect::new(x0, y0, x1, y1)));
+            }
+        }
+    }
+    diff.sort();
+    diff.dedup();
+    gates.sort();
+    gates.dedup();
+    (diff, gates)
+}
+
+fn cells_whose_context_differs(rows: usize, cols: usize, reach: i64) -> Vec<(usize, usize)> {
+    let (_, bit) = listed("cc_bit8t");
+    let view = edged(rows, cols).build().unwrap();
+    let interior = Array::new("cc_t_interior", 8, 8, Bit8t::designed("cc_bit8t"), ArrayOptions::BARE).unwrap().build().unwrap();
+    let mut differs = vec![];
+    for r in 0..rows {
+        for c in 0..cols {
+            if context(&view, &bit, r, c, reach) != context(&interior, &bit, 2 + r % 2, 3, reach) {
+                differs.push((r, c));
+            }
+        }
+    }
+    differs
+}
+
+const SIZES: [(usize, usize); 4] = [(4, 4), (3, 3), (1, 1), (2, 5)];
+
+#[test]
+fn within_0_555_um_every_cell_sees_the_interiors_diffusion_and_gates() {
+    for (rows, cols) in SIZES {
+        let differs = cells_whose_context_differs(rows, cols, 555);
+        assert!(differs.is_empty(), "{rows} x {cols}: context differs at {differs:?}");
+    }
+}
+
+/// Listed miss `miss:test:edge_context_reaches_the_next_p_strip`: the p-strip of the cell after
+/// the last column stands 0.555 um right of its outline and no dummy repeats it, so the last
+/// column differs from the interior from 0.56 um on.
+#[test]
+#[should_panic(expected = "context differs")]
+fn edge_context_reaches_the_next_p_strip() {
+    for (rows, cols) in SIZES {
+        let differs = cells_whose_context_differs(rows, cols, 560);
+        assert!(differs.is_empty(), "{rows} x {cols}: context differs at {differs:?}");
     }
 }

@@ -39,7 +39,12 @@ impl ArrayOptions {
 /// stack of the cell before; right of the last column the n-strip of the cell after. The dummies
 /// put their poly contacts on the side away from the array, and li1 ties each to the tap of its
 /// kind under the nearest rail of the array. The read stacks above an odd last row have no ptap
-/// near, so mcons tie them to a met1 rail across the top. The corners hold no dummy.
+/// near, so mcons tie them to a met1 rail across the top. The corners hold the strips that stand
+/// near the corner cells: the n-strips at the right corners, and above an odd last row the read
+/// stack at the left one. So within 0.555 um of its outline every cell sees the interior's
+/// diffusion and gates. Just past that stands the p-strip of the cell after the last column,
+/// which is not repeated: its poly end caps would stand 0.045 um from the n-strip dummy's
+/// contacts.
 ///
 /// Every cell holds a ptap and an ntap under its rails, so that no diffusion lies more than about
 /// 3 um from a tap of the other kind (LU.2 and LU.3 allow 15 um), and met2 VSS and VDD straps,
@@ -206,21 +211,27 @@ impl Array {
         let mut edge = Edge::default();
         let mut bands = vec![];
 
-        // below and above
-        for c in 0..cols {
+        // below and above, the right corners with them: their ties meet the right column's
+        for c in 0..=cols {
             let at = grid.place(-1, c).after(&strips.n_strip.1);
             edge.put(&n_dummy, at, &format!("dummy_b{c}"));
-            edge.tie(&n_dummy, at, grid.place(0, c).rect(&vss_li));
+            edge.tie(&n_dummy, at, grid.place(0, c.min(cols - 1)).rect(&vss_li));
         }
         let top_reads: Vec<Rect> = if rows % 2 == 0 {
-            for c in 0..cols {
+            for c in 0..=cols {
                 let at = grid.place(rows, c).after(&strips.n_strip.1);
                 edge.put(&n_dummy, at, &format!("dummy_t{c}"));
-                edge.tie(&n_dummy, at, grid.place(rows - 1, c).rect(&vss_li));
+                edge.tie(&n_dummy, at, grid.place(rows - 1, c.min(cols - 1)).rect(&vss_li));
             }
             vec![]
         } else {
-            let mut bars = vec![];
+            // the top left corner's read stack joins the others on their rail
+            let at = grid.place(rows, -1).after(&strips.read_stack.1);
+            edge.put(&read_dummy, at, "dummy_trl");
+            let mut bars = vec![at.rect(&read_dummy.bar())];
+            for licon in read_dummy.pad_licons() {
+                edge.layout.add_net(Layer::Mcon, at.rect(&licon), "VSS");
+            }
             for c in 0..cols {
                 let at = grid.place(rows, c).after(&strips.p_strip.1);
                 let placed = edge.put(&p_dummy, at, &format!("dummy_tp{c}"));
