@@ -46,9 +46,10 @@ impl ArrayOptions {
 /// which is not repeated: its poly end caps would stand 0.045 um from the n-strip dummy's
 /// contacts.
 ///
-/// Every cell holds a ptap and an ntap under its rails, so that no diffusion lies more than about
-/// 3 um from a tap of the other kind (LU.2 and LU.3 allow 15 um), and met2 VSS and VDD straps,
-/// so that the supplies are a mesh at the cell's pitch: the tiler adds no tap or power strap.
+/// Every cell holds a ptap and an ntap under its rails, and every dummy stands within a cell's
+/// height of a tap of the other kind, far inside the 15 um of LU.2 and LU.3; every cell also holds
+/// a met2 VSS and VDD strap, so that the supplies are a mesh at the cell's pitch. So the tiler
+/// adds no tap or power strap.
 /// With dummies, a met1 VSS spine at each side joins the rows' VSS rails; the guard ring joins
 /// them on met1 only and keeps its gap to every tap inside.
 pub struct Array {
