@@ -18,7 +18,8 @@ what covers each are in `doc/design_review.rst`.
 Built: the core (geometry on the 5 nm grid, the kit's layers and rules, the SPICE, GDS and LEF
 writers, the `crustcell` command), the primitives `DiffRow`, `TapStrap`, `DummyEdge` and
 `GuardRing` with their sample cells `cc_s_*`, the device table (`char/`) and the sizing routine,
-the 8T cell `cc_bit8t` and the 2 x 2 sample `cc_s_bit8t_2x2`, the hold, read, write,
+the 8T cell `cc_bit8t`, the tiler with the 2 x 2 sample `cc_s_bit8t_2x2` and the arrays
+`cc_array8x8` and `cc_array16x16` (dummies and guard ring), the hold, read, write,
 write-read, leak and drv benches (`benches/`) with their post scripts, the write-margin study
 (`char/studies/`), the leakage report (`doc/leakage.md`), and the guard ring check (`checks/`).
 The cell is clean in DRC and LVS and meets cell_area, hold_snm, read_snm, mc_read_snm,
@@ -70,6 +71,7 @@ committed without its views.
     crustcell list                         # the cell names
     crustcell build [--out DIR] [CELL...]  # DIR/spice, DIR/gds, DIR/lef (DIR defaults to build)
     crustcell sizing                       # the 8T cell's sizes and the margins they were designed to
+    crustcell array ROWS COLS [--name NAME] [--out DIR]  # an array of any size
     crustcell --help                       # the usage
 
 Every named cell is built in memory before the first file is written, and each file is written
@@ -88,8 +90,10 @@ DIN and DIN_B low still passes, and stays as an ignored test listed in `signoff/
 
 `make check-layout` runs `checks/guard_ring.py` on `build/gds/CELL.gds` of every cell in the
 Makefile's `GUARD_RING_CELLS`, after `make views`. The list holds the GuardRing samples
-`cc_s_guardring_pmin` and `cc_s_guardring_pn`, and each array and block joins it when it is
-built. A listed cell whose layout was not built fails. `make` and `.ci/run` run the check
+`cc_s_guardring_pmin` and `cc_s_guardring_pn` and the arrays `cc_array8x8` and `cc_array16x16`,
+and each block joins it when it is built. A listed cell whose layout was not built fails. The
+planted fault `removed_tap_ring` builds `cc_array8x8` without its ring, and signoff's faults
+check expects this command to fail on it. `make` and `.ci/run` run the check
 between `make views` and the sign-off.
 
 The check imports `klayout.db` from the `klayout` package of PyPI, pinned in

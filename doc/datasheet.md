@@ -72,6 +72,40 @@ with this datasheet):
 
 Both cells are clean in DRC (the kit's KLayout deck and Magic's full rules) and LVS in that run.
 
+## Arrays
+
+The tiler (`src/array/tiler.rs`) places cells in rows mirrored about the shared rails and in
+abutting columns. The arrays `cc_array8x8` and `cc_array16x16` add dummies round the cells and a
+ptap guard ring. Each edge carries the strips that a neighbouring cell would turn towards it, as
+off dummies on that cell's poly lines, so that within 0.555 um of its outline every cell sees the
+interior's diffusion and gates. The ring is joined to VSS on met1 and keeps at least 0.505 um from
+every tap inside. No strap is added, because every cell carries a ptap and an ntap under its rails
+and met2 VSS and VDD straps, which puts every diffusion far inside the 15 um of LU.2 and LU.3 and
+meshes the supplies at the cell pitch. The SPICE instantiates `cc_bit8t` once a cell and holds its
+definition. `crustcell array ROWS COLS` writes any size.
+
+| port | one per |
+|---|---|
+| WWL{i}, RWL{i} | row i |
+| WBL{j}, WBLB{j}, RBL{j} | column j |
+| VDD, VSS | array |
+
+From `signoff run signoff/sram8t.toml` (signoff 1.6c, 2026-12-24), both clean in DRC and LVS and
+passing the guard ring check (`make check-layout`):
+
+| array | area (um2) | per bit (um2) | wiring_fF (parasitics "c") |
+|---|---|---|---|
+| cc_array8x8 | 885.04 | 13.83 | 316.96 |
+| cc_array16x16 | 2945.24 | 11.50 | 1259.58 |
+
+The whole run's drc, lvs and pex took 8, 6 and 6 s over all 19 cells. In a configuration that
+held cc_array16x16 alone, drc took 6.6 to 7.1 s, lvs 5.2 to 5.6 s and pex 5.2 to 5.7 s over three
+runs. `crustcell array 64 64` took 2.44 to 3.77 s wall and 198.8 MB at peak over three runs
+(`/usr/bin/time -v`) and wrote 36.9 MB of GDS. The p-strip of the cell beyond the last column is
+not repeated as a dummy, since its end caps would stand 0.045 um from the n-strip dummy's
+contacts, so from 0.56 um out the last column's surroundings differ from the interior's
+(`miss:test:edge_context_reaches_the_next_p_strip`).
+
 ## Operating rules
 
 - Supply 1.8 V, 27 C, process corners tt, ss, ff, sf and fs.
