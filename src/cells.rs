@@ -1,7 +1,8 @@
 use crate::array::{Array, ArrayOptions};
-use crate::bitcell::Bit8t;
+use crate::bitcell::{Bit8t, DeviceTable};
 use crate::component::Component;
 use crate::netlist::MosKind;
+use crate::periph::{Inverter, Precharge};
 use crate::prim::{RingKind, TapKind};
 use crate::sample::{DiffRowSample, DummyEdgeSample, GuardRingSample, TapStrapSample};
 
@@ -13,6 +14,13 @@ pub fn all() -> Vec<Box<dyn Component>> {
         Box::new(Array::new("cc_s_bit8t_2x2", 2, 2, Bit8t::designed("cc_bit8t"), ArrayOptions::BARE).expect("2 x 2 is a valid size")),
         Box::new(Array::new("cc_array8x8", 8, 8, Bit8t::designed("cc_bit8t"), ArrayOptions::EDGED).expect("8 x 8 is a valid size")),
         Box::new(Array::new("cc_array16x16", 16, 16, Bit8t::designed("cc_bit8t"), ArrayOptions::EDGED).expect("16 x 16 is a valid size")),
+        // periphery
+        Box::new(Inverter::new("cc_inv", 420, 150, 840, 150).expect("0.42 / 0.84 um is a valid inverter")),
+        Box::new(
+            Inverter::sense("cc_sense", 420, 150, 2000, 150, &DeviceTable::committed().expect("the committed table reads"))
+                .expect("0.42 / 2 um is a valid sense inverter"),
+        ),
+        Box::new(Precharge::designed("cc_rbl_precharge").expect("the keeper rule holds for the committed table")),
         // DiffRow samples
         Box::new(DiffRowSample::new("cc_s_diffrow_nmin", Nfet, &[(420, 150)], &[true, true])),
         Box::new(DiffRowSample::new("cc_s_diffrow_pmin", Pfet, &[(420, 150)], &[true, true])),

@@ -6,6 +6,7 @@ pub mod error;
 pub mod geom;
 pub mod layout;
 pub mod netlist;
+pub mod periph;
 pub mod prim;
 pub mod sample;
 pub mod tech;

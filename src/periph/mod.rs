@@ -1,0 +1,8 @@
+pub mod inverter;
+pub mod keeper;
+pub mod pair;
+pub mod precharge;
+
+pub use inverter::Inverter;
+pub use keeper::{keeper_length, KeeperInputs, KeeperReport};
+pub use precharge::Precharge;
