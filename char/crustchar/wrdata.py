@@ -9,8 +9,6 @@ import numpy as np
 # allow values past the rails, which an ngspice node overshoots by microvolts
 RAIL_MARGIN_V = 0.1
 MIN_POINTS = 10
-# scale, value, scale, value
-COLUMNS = 4
 
 # match numbers first, since Python's float() also takes nan, inf and 1_0
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
@@ -29,8 +27,10 @@ def parse_number(text: str) -> float | None:
     return value if math.isfinite(value) else None
 
 
-def read_rows(path: Path, vdd_v: float) -> np.ndarray:
-    """The file's lines as rows of four volts, one sweep with both scale columns equal."""
+def read_rows(path: Path, vdd_v: float, vectors: int = 2) -> np.ndarray:
+    """The file's lines as rows of a scale and a value for each vector, one sweep with every
+    scale column equal."""
+    columns = 2 * vectors
     path = Path(path)
     if not path.is_file():
         raise WrdataError(f"{path}: missing")
@@ -41,15 +41,16 @@ def read_rows(path: Path, vdd_v: float) -> np.ndarray:
     rows = []
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
-        if len(fields) != COLUMNS or not all(NUMBER.fullmatch(field) for field in fields):
-            raise WrdataError(f"{path}:{number}: expected {COLUMNS} numbers (wrdata of two "
-                              f"vectors, no header), read {line.strip()[:60]!r}")
+        if len(fields) != columns or not all(NUMBER.fullmatch(field) for field in fields):
+            raise WrdataError(f"{path}:{number}: expected {columns} numbers (wrdata of "
+                              f"{vectors} vectors, no header), read {line.strip()[:60]!r}")
         values = [float(field) for field in fields]
         if not all(math.isfinite(value) for value in values):
             raise WrdataError(f"{path}:{number}: a number is not finite: {line.strip()[:60]!r}")
-        if values[0] != values[2]:
-            raise WrdataError(f"{path}:{number}: the two scale columns differ ({fields[0]} and "
-                              f"{fields[2]}): not one sweep written by wrdata")
+        differing = [field for field in fields[2::2] if float(field) != values[0]]
+        if differing:
+            raise WrdataError(f"{path}:{number}: the scale columns differ ({fields[0]} and "
+                              f"{differing[0]}): not one sweep written by wrdata")
         outside = [value for value in values if not low_v <= value <= high_v]
         if outside:
             raise WrdataError(f"{path}:{number}: {outside[0]:g} V lies outside {low_v:g} .. "
