@@ -221,3 +221,11 @@ def test_bench_on_the_schematic_column_at_ss(tmp_path, models, capsys):
     assert set(found) == {"fall_ns", "read_ua"}
     hand_ns = RBL_CAP_F * rbl.FALL_V / (found["read_ua"] * 1e-6) * 1e9
     assert HAND_LOW < found["fall_ns"] / hand_ns < HAND_HIGH, (found, hand_ns)
+
+
+@pytest.mark.xfail(strict=True, reason="the columns carry no names, so a DOUT near 0 V in the "
+                                       "current's place reads as a tiny read current")
+def test_dout_in_the_current_column_is_refused(tmp_path, capsys):
+    data = curves(read_a=lambda time_s: np.full_like(time_s, 1e-6))
+    status, out, _ = run(write(tmp_path, data), capsys)
+    assert status != 0 and out == ""

@@ -1,10 +1,10 @@
 # char: ngspice characterisation for crustcell
 
 `crustchar` runs ngspice on the SKY130 kit's models and writes the figures that the cell's sizing
-routine reads. It also holds the post scripts of the hold, read and write benches and the
-datasheet's butterfly plot, and `studies/` holds the write-margin study. It needs Python 3.11
-or later (tomllib), numpy, spicelib and matplotlib (for the plot), ngspice on PATH and the kit
-under `$PDK_ROOT`. Every simulation here uses the kit's combined library,
+routine reads. It also holds the post scripts of the hold, read, write and rbl benches and the
+datasheet's butterfly plot, and `studies/` holds the write-margin and RBL margin studies. It
+needs Python 3.11 or later (tomllib), numpy, spicelib and matplotlib (for the plot), ngspice on
+PATH and the kit under `$PDK_ROOT`. Every simulation here uses the kit's combined library,
 `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, which is also the one signoff simulates
 with.
 
@@ -367,3 +367,58 @@ on the schematic cell at tt under a header the test writes.
   step of `lost_mv`. The smaller lobe was 4.28 mV at 230 mV; at 220 mV the two curves lay within
   2.5 mV of each other and `crustchar.snm` refused them as crossing more than three times; at
   210 mV they crossed once. The bench gave 230 mV, lost at 220 mV.
+
+## The rbl post script
+
+`python3 -m crustchar.rbl [FOLDER] [--vdd V]` is the post script of the read-bitline bench
+`benches/rbl.sp`. It reads `rbl.txt` in the run folder, written by `wrdata` without a header:
+time and RWL, time and RBL, then optionally time and the current into the read row's RBL pin,
+then optionally time and DOUT (4, 6 or 8 columns, DOUT only with the current). Time must rise
+strictly and every scale column must match the first. FOLDER defaults to `$SIGNOFF_DIR` and the
+supply to `$SIGNOFF_VDD`, else 1.8 V.
+
+| Figure | Meaning |
+|---|---|
+| `fall_ns` | RWL rising through VDD/2 to RBL 200 mV under its precharged level |
+| `read_ua` | the largest read current from that crossing to the fall, where the file has it |
+| `dout_ns` | RWL rising through VDD/2 to DOUT rising through VDD/2, where the file has it |
+
+The precharged level is the RBL sample just before RWL passes a tenth of the supply. The script
+prints the fall as measured, on either side of the 3 ns limit, and leaves the verdict to
+signoff. It exits 3 with no figure when RBL is not above VDD/2 as RWL rises, has already sagged
+more than 20 mV under its highest value by then (a fall that starts before the read, as from a
+swapped edge), never falls 200 mV, or is 200 mV down before RWL crosses VDD/2, and when DOUT is
+not low before the read or never rises. It exits 1 on a missing file, a line that is not the
+expected count of finite numbers, a value more than 0.1 V outside the rails, a time that does
+not rise, an RWL that does not start low or never crosses VDD/2, or a read current outside
+0 to 1 mA, and 2 on bad arguments.
+
+Until cc_col16 exists the bench runs on a schematic column: 16 cc_bit8t on one RBL with 30 fF,
+row 15 storing 1 and reading, rows 0 to 14 storing 0 with RWL low, and an ideal precharge switch
+released 0.1 ns before RWL rises. The keeper and the sense inverter are left out, so the file
+has no DOUT. `tests/test_rbl.py` runs it at ss on the schematic cell and holds the fall against
+C x dV / I with the 30 fF, 200 mV and the measured read current: the ratio must lie between 0.9
+and 1.6. That run gave 0.0934 ns and 83.24 uA, a ratio of 1.30, since the peak current
+overstates the mean and the RWL edge adds its own time. The sizing routine models 0.0828 ns.
+
+## RBL margin study
+
+`studies/rbl_margin.py` measures the fall of the schematic column at ss against the read
+stack's strength. RD and RA stay at 0.42 um, the kit's minimum width, so their W/L is divided
+by lengthening both in every cell by a factor: 1, 2, 4, 8, 16, then 24 to 64 in steps of 8,
+then 96 and 128, the bound (19.2 um). It stops at the first fall over 3 ns.
+
+    cd char && ../build/venv/bin/python -m studies.rbl_margin --out /tmp/rbl_margin_runs
+
+It writes `studies/rbl_margin.md`, a table of factor, length, fall, read current and pass or
+fail against 3 ns. A run that ngspice or the post script refuses is a row with its reason. The
+study exits 1 when no factor fails or a refused run lies below the first failing factor.
+
+A read stack halved in width would be 0.21 um, which the cell's constructor refuses and which
+has no model bin, so the halved_read_stack fault cannot be built. The study's row at factor 2
+(length doubled) stands for it.
+
+The study's run on this machine (ngspice-45, `studies/rbl_margin.md`) found no failing factor.
+The fall was 0.1200 ns at factor 2 and 2.4738 ns at factor 32 (4.8 um), the last to pass. From
+factor 40 (6 um) on, RBL rose more than 0.1 V over the supply after RWL rose and the post script
+refused every run, so the margin past factor 32 is not measured.
