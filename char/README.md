@@ -393,6 +393,10 @@ expected count of finite numbers, a value more than 0.1 V outside the rails, a t
 not rise, an RWL that does not start low or never crosses VDD/2, or a read current outside
 0 to 1 mA, and 2 on bad arguments.
 
+The columns carry no names, so a file with DOUT where the current belongs is read as a read
+current. Where DOUT sits near 0 V with a small positive offset it passes as a tiny `read_ua`;
+`test_dout_in_the_current_column_is_refused` holds that case as a strict xfail.
+
 Until cc_col16 exists the bench runs on a schematic column: 16 cc_bit8t on one RBL with 30 fF,
 row 15 storing 1 and reading, rows 0 to 14 storing 0 with RWL low, and an ideal precharge switch
 released 0.1 ns before RWL rises. The keeper and the sense inverter are left out, so the file
