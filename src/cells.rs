@@ -2,7 +2,7 @@ use crate::array::{Array, ArrayOptions};
 use crate::bitcell::{Bit8t, DeviceTable};
 use crate::component::Component;
 use crate::netlist::MosKind;
-use crate::periph::{Inverter, Precharge};
+use crate::periph::{Column, Inverter, Precharge};
 use crate::prim::{RingKind, TapKind};
 use crate::sample::{DiffRowSample, DummyEdgeSample, GuardRingSample, TapStrapSample};
 
@@ -16,11 +16,9 @@ pub fn all() -> Vec<Box<dyn Component>> {
         Box::new(Array::new("cc_array16x16", 16, 16, Bit8t::designed("cc_bit8t"), ArrayOptions::EDGED).expect("16 x 16 is a valid size")),
         // periphery
         Box::new(Inverter::new("cc_inv", 420, 150, 840, 150).expect("0.42 / 0.84 um is a valid inverter")),
-        Box::new(
-            Inverter::sense("cc_sense", 420, 150, 2000, 150, &DeviceTable::committed().expect("the committed table reads"))
-                .expect("0.42 / 2 um is a valid sense inverter"),
-        ),
+        Box::new(sense()),
         Box::new(Precharge::designed("cc_rbl_precharge").expect("the keeper rule holds for the committed table")),
+        Box::new(column("cc_col16", 16)),
         // DiffRow samples
         Box::new(DiffRowSample::new("cc_s_diffrow_nmin", Nfet, &[(420, 150)], &[true, true])),
         Box::new(DiffRowSample::new("cc_s_diffrow_pmin", Pfet, &[(420, 150)], &[true, true])),
@@ -41,6 +39,15 @@ pub fn all() -> Vec<Box<dyn Component>> {
         Box::new(GuardRingSample::new("cc_s_guardring_pmin", RingKind::Ptap, crate::prim::guard_ring::MIN_WIDTH_NM, &[(420, 150)])),
         Box::new(GuardRingSample::new("cc_s_guardring_pn", RingKind::PtapNtap, 600, &[(1000, 150); 3])),
     ]
+}
+
+fn sense() -> Inverter {
+    Inverter::sense("cc_sense", 420, 150, 2000, 150, &DeviceTable::committed().expect("the committed table reads")).expect("0.42 / 2 um is a valid sense inverter")
+}
+
+fn column(name: &str, rows: usize) -> Column {
+    let table = DeviceTable::committed().expect("the committed table reads");
+    Column::new(name, rows, Bit8t::designed("cc_bit8t"), sense(), &table).expect("the keeper rule holds for the column")
 }
 
 pub fn by_name(name: &str) -> Option<Box<dyn Component>> {

@@ -302,6 +302,41 @@ impl Component for Array {
     }
 
     fn build(&self) -> Result<View, ParamError> {
+        let mut drawn = self.draw()?;
+        if let Some(width) = self.options.guard_ring {
+            drawn.ring(width)?;
+        }
+        Ok(View { netlist: drawn.netlist, layout: drawn.layout.finish() })
+    }
+}
+
+/// An array before its guard ring, in the frame of the cell at row 0 and column 0.
+pub(crate) struct Drawn {
+    pub netlist: Subckt,
+    pub layout: Layout,
+    /// the met1 VSS bands that a ring joins
+    pub bands: Vec<(Nm, Nm)>,
+    /// the x span inside the bands' joins
+    pub inside: (Nm, Nm),
+}
+
+impl Drawn {
+    /// Draws a ptap ring round everything, joined to the VSS bands on met1. Returns the ring's hole.
+    pub(crate) fn ring(&mut self, width: Nm) -> Result<Rect, ParamError> {
+        let guard = GuardRing::new(self.layout.bbox().expect("cells draw shapes"), RingKind::Ptap, width)?;
+        self.layout.place(&guard.layout(), Place::default(), &|n| n.to_string());
+        let hole = guard.rings()[0].hole();
+        for (y0, y1) in &self.bands {
+            self.layout.add_net(Layer::Met1, Rect::new(hole.x0, *y0, self.inside.0, *y1), "VSS");
+            self.layout.add_net(Layer::Met1, Rect::new(self.inside.1, *y0, hole.x1, *y1), "VSS");
+        }
+        Ok(hole)
+    }
+}
+
+impl Array {
+    /// Everything but the guard ring, unfinished.
+    pub(crate) fn draw(&self) -> Result<Drawn, ParamError> {
         let cell = self.cell.build()?;
         let pin_y = |net: &str| -> Nm {
             let pin = cell.layout.pins.iter().find(|p| p.net == net).expect("the cell has VDD and VSS rails");
@@ -356,23 +391,12 @@ impl Component for Array {
             }
         }
 
-        // guard ring, joined to the VSS bands on met1
-        if let Some(width) = self.options.guard_ring {
-            let guard = GuardRing::new(layout.bbox().expect("cells draw shapes"), RingKind::Ptap, width)?;
-            layout.place(&guard.layout(), Place::default(), &|n| n.to_string());
-            let hole = guard.rings()[0].hole();
-            for (y0, y1) in bands {
-                layout.add_net(Layer::Met1, Rect::new(hole.x0, y0, inside.0, y1), "VSS");
-                layout.add_net(Layer::Met1, Rect::new(inside.1, y0, hole.x1, y1), "VSS");
-            }
-        }
-
         let ports = self.ports();
         let port_refs: Vec<&str> = ports.iter().map(|s| s.as_str()).collect();
         let mut netlist = Subckt::new(self.name.clone(), &port_refs);
         netlist.devices = devices;
         netlist.instances = instances;
-        Ok(View { netlist, layout: layout.finish() })
+        Ok(Drawn { netlist, layout, bands, inside })
     }
 }
 
