@@ -51,11 +51,13 @@ could not be built, judged or run inside the budget, and *low* for an estimate o
      - ``DiffRow`` takes a width and length per gate and jogs the diffusion between neighbours
        of different width (``cc_s_diffrow_njog``: 0.84 um beside 0.42 um). The cell's n-strip
        gives PD and PG their own widths. The read stack is at the 0.42 um minimum, so its
-       halving stays listed as unbuildable and the RBL margin study will measure the margin.
+       halving stays listed as unbuildable and the RBL margin study measures the margin.
      - ``cc_s_diffrow_njog`` clean in drc and lvs in ``signoff run signoff/sram8t.toml``. The
        ``widened_pulldown`` fault (PD1 and PD2 at 28 um) fails spec:write_trip in the same run,
        past the 13 um at which the write-margin study (``char/studies/write_margin.md``) first
-       fails. ``halved_read_stack`` is not built yet (``todo:fault:halved_read_stack``).
+       fails. ``halved_read_stack`` (RD and RA at half the sized width) is in the configuration,
+       its build is refused under difftap.2 and signoff counts it as no catch; it stays open as
+       ``sram8t:faults:halved_read_stack`` with the study's figure.
    * - R4
      - The write-read transient passes without a real 0-to-1 write: with no initial state the
        operating point sat at Q = QB = 0.83 V and settled to 1 before the first write.
