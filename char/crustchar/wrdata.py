@@ -59,3 +59,42 @@ def read_rows(path: Path, vdd_v: float, vectors: int = 2) -> np.ndarray:
     if len(rows) < MIN_POINTS:
         raise WrdataError(f"{path}: {len(rows)} points, at least {MIN_POINTS} needed")
     return np.array(rows)
+
+
+def read_named(path: Path, vdd_v: float, names: tuple[str, ...],
+               voltages: tuple[str, ...]) -> dict[str, np.ndarray]:
+    """Columns of a file written by wrdata with wr_vecnames and wr_singlescale, by name. The
+    header must name exactly `names` in order, the first being the scale; only the columns in
+    `voltages` are held to the rails."""
+    path = Path(path)
+    if not path.is_file():
+        raise WrdataError(f"{path}: missing")
+    lines = path.read_text(encoding="ascii", errors="replace").splitlines()
+    if not lines or not lines[0].strip():
+        raise WrdataError(f"{path}: empty")
+    header = tuple(lines[0].split())
+    if header != tuple(names):
+        raise WrdataError(f"{path}:1: columns named {' '.join(header)[:120]!r}, expected "
+                          f"{' '.join(names)!r} (wrdata with wr_vecnames and wr_singlescale)")
+    low_v, high_v = -RAIL_MARGIN_V, vdd_v + RAIL_MARGIN_V
+    checked = [names.index(name) for name in voltages]
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names) or not all(NUMBER.fullmatch(field) for field in fields):
+            raise WrdataError(f"{path}:{number}: expected {len(names)} numbers, read "
+                              f"{line.strip()[:60]!r}")
+        values = [float(field) for field in fields]
+        if not all(math.isfinite(value) for value in values):
+            raise WrdataError(f"{path}:{number}: a number is not finite: {line.strip()[:60]!r}")
+        outside = [(names[index], values[index]) for index in checked
+                   if not low_v <= values[index] <= high_v]
+        if outside:
+            name, value = outside[0]
+            raise WrdataError(f"{path}:{number}: {name} {value:g} V lies outside {low_v:g} .. "
+                              f"{high_v:g} V (VDD {vdd_v:g} V)")
+        rows.append(values)
+    if len(rows) < MIN_POINTS:
+        raise WrdataError(f"{path}: {len(rows)} points, at least {MIN_POINTS} needed")
+    data = np.array(rows)
+    return {name: data[:, index] for index, name in enumerate(names)}
