@@ -1,73 +1,79 @@
-* rbl: the farthest of 16 cc_bit8t rows on one RBL reads its 1; curves in rbl.txt
+* rbl: row 15 of cc_col16, the farthest from the sense inverter, reads its 1; curves in rbl.txt
 
-* Schematic column for now: 16 cc_bit8t instances share RBL, 30 fF stands for the column's
-* wire and junctions (src/bitcell/sizing.rs), and an ideal switch precharges RBL. The keeper
-* and the sense inverter are left out until cc_rbl_precharge and cc_sense exist, so rbl.txt
-* carries no DOUT; the extracted cc_col16 replaces all of this.
+* Three copies of the column take the same writes. xfall reads with RBL free. xread reads with
+* its RBL held at VDD, so the current of vread is row 15's read stack plus the leakage of the
+* other 15 rows; keeper and precharge carry none at Vds = 0. xcap keeps every RWL low and its
+* RBL follows a triangle 200 mV down from VDD and back: (I_up - I_down) / (2 dV/dt) is then the
+* whole capacitance on RBL, wire, junctions and gates, while the keeper's and the rows' DC
+* currents cancel.
 
-* Timing, in ns. Edges take 50 ps.
-*   0.90  precharge released
-*   1.00  RWL of row 15 rises
-*   9.00  end, long enough for a fall of about twice the 3 ns limit
+* Cell states are written, since the extracted column is flat and its inner nets carry other
+* names. Rows 0 to 14 are written together.
+
+* Timing, in ns. Edges take 50 ps. PRE_B is low through the writes, so RBL stays precharged.
+*   0.5   WWL of rows 0 to 14 rises, WBL low, WBLB high
+*   3.5   WWL of rows 0 to 14 falls
+*   4.0   WBL rises, WBLB falls
+*   4.5   WWL of row 15 rises
+*   7.5   WWL of row 15 falls
+*   8.0   WBLB rises, both write bitlines high from here; PRE_B rises, precharge released
+*   9.0   RWL of row 15 rises in xfall and xread; xcap's triangle starts down
+*  10.0   the triangle turns, 200 mV under VDD
+*  11.0   the triangle is back at VDD
+*  16.0   end, long enough for a fall of about twice the 3 ns limit
+
+* Releasing PRE_B lifts RBL through the precharge device's gate, so RWL rises 1 ns later, once
+* the keeper has brought RBL back to VDD.
 
 * supplies
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 
-* write side idle: both write bitlines high, every WWL low
-vwbl wbl 0 {vdd}
-vwblb wblb 0 {vdd}
-vwwl wwl 0 0
+* write bitlines
+vwbl wbl 0 pwl(0 0 4n 0 4.05n {vdd})
+vwblb wblb 0 pwl(0 {vdd} 4n {vdd} 4.05n 0 8n 0 8.05n {vdd})
 
-* read word lines: row 15 reads, rows 0 to 14 stay off
-vrwl rwl 0 pwl(0 0 1n 0 1.05n {vdd})
+* word lines, RWL of rows 0 to 14 low throughout
+vwwl_rows wwl_rows 0 pwl(0 0 0.5n 0 0.55n {vdd} 3.5n {vdd} 3.55n 0)
+vwwl15 wwl15 0 pwl(0 0 4.5n 0 4.55n {vdd} 7.5n {vdd} 7.55n 0)
+vrwl15 rwl15 0 pwl(0 0 9n 0 9.05n {vdd})
 vrwl_off rwl_off 0 0
 
-* RBL with its load and an ideal precharge, on while pre is high
-crbl rbl 0 30f
-vprecharge rbl_precharge 0 {vdd}
-vpre pre 0 pwl(0 {vdd} 0.9n {vdd} 0.95n 0)
-sprecharge rbl rbl_precharge pre 0 precharge_switch
-.model precharge_switch sw vt={vdd/2} vh=0 ron=100 roff=1e12
+* precharge, on while PRE_B is low
+vpre_b pre_b 0 pwl(0 0 8n 0 8.05n {vdd})
 
-* read current into row 15's RBL pin
-vrbl_sense rbl rbl_read 0
+* xread's RBL held at VDD, xcap's driven by the triangle
+vread vdd rbl_read 0
+vtriangle rbl_cap 0 pwl(0 {vdd} 9n {vdd} 10n {vdd - 0.2} 11n {vdd})
 
-* rows 0 to 14 hold Q = 0
-xrow0 wwl rwl_off wbl wblb rbl vdd vss cc_bit8t
-xrow1 wwl rwl_off wbl wblb rbl vdd vss cc_bit8t
-xrow2 wwl rwl_off wbl wblb rbl vdd vss cc_bit8t
-xrow3 wwl rwl_off wbl wblb rbl vdd vss cc_bit8t
-xrow4 wwl rwl_off wbl wblb rbl vdd vss cc_bit8t
-xrow5 wwl rwl_off wbl wblb rbl vdd vss cc_bit8t
-xrow6 wwl rwl_off wbl wblb rbl vdd vss cc_bit8t
-xrow7 wwl rwl_off wbl wblb rbl vdd vss cc_bit8t
-xrow8 wwl rwl_off wbl wblb rbl vdd vss cc_bit8t
-xrow9 wwl rwl_off wbl wblb rbl vdd vss cc_bit8t
-xrow10 wwl rwl_off wbl wblb rbl vdd vss cc_bit8t
-xrow11 wwl rwl_off wbl wblb rbl vdd vss cc_bit8t
-xrow12 wwl rwl_off wbl wblb rbl vdd vss cc_bit8t
-xrow13 wwl rwl_off wbl wblb rbl vdd vss cc_bit8t
-xrow14 wwl rwl_off wbl wblb rbl vdd vss cc_bit8t
+xfall wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off
++ wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off
++ wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off
++ wwl15 rwl15 wbl wblb rbl_fall pre_b dout_fall vdd vss cc_col16
 
-* row 15 holds Q = 1
-xrow15 wwl rwl wbl wblb rbl_read vdd vss cc_bit8t
+xread wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off
++ wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off
++ wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off
++ wwl15 rwl15 wbl wblb rbl_read pre_b dout_read vdd vss cc_col16
 
-* states through the operating point, as in rw.sp
-.ic v(xrow15.q)={vdd} v(xrow15.qb)=0
-.ic v(xrow0.q)=0 v(xrow0.qb)={vdd} v(xrow1.q)=0 v(xrow1.qb)={vdd} v(xrow2.q)=0 v(xrow2.qb)={vdd}
-.ic v(xrow3.q)=0 v(xrow3.qb)={vdd} v(xrow4.q)=0 v(xrow4.qb)={vdd} v(xrow5.q)=0 v(xrow5.qb)={vdd}
-.ic v(xrow6.q)=0 v(xrow6.qb)={vdd} v(xrow7.q)=0 v(xrow7.qb)={vdd} v(xrow8.q)=0 v(xrow8.qb)={vdd}
-.ic v(xrow9.q)=0 v(xrow9.qb)={vdd} v(xrow10.q)=0 v(xrow10.qb)={vdd} v(xrow11.q)=0 v(xrow11.qb)={vdd}
-.ic v(xrow12.q)=0 v(xrow12.qb)={vdd} v(xrow13.q)=0 v(xrow13.qb)={vdd} v(xrow14.q)=0 v(xrow14.qb)={vdd}
+xcap wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off
++ wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off
++ wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off
++ wwl15 rwl_off wbl wblb rbl_cap pre_b dout_cap vdd vss cc_col16
 
 .control
-tran 1p 9n
+tran 1p 16n
 * uniform 1 ps steps, so that each crossing is interpolated between close points
-linearize v(rwl) v(rbl) i(vrbl_sense)
-let rwl_v = v(rwl)
-let rbl_v = v(rbl)
-let read_a = i(vrbl_sense)
-wrdata rbl.txt rwl_v rbl_v read_a
+linearize v(rwl15) v(rbl_fall) v(dout_fall) i(vread) v(rbl_cap) i(vtriangle)
+let rwl_v = v(rwl15)
+let rbl_v = v(rbl_fall)
+let dout_v = v(dout_fall)
+let read_a = i(vread)
+let cap_v = v(rbl_cap)
+let cap_a = -i(vtriangle)
+* a header of vector names over one time column, which crustchar.rbl checks
+set wr_vecnames
+set wr_singlescale
+wrdata rbl.txt rwl_v rbl_v dout_v read_a cap_v cap_a
 .endc
 .end
