@@ -11,16 +11,21 @@ from crustchar import wrdata
 from crustchar.post import DEFAULT_VDD_V, PostError, run_folder, supply
 
 FILE_NAME = "rbl.txt"
-# RWL, RBL, then the read current, then DOUT
-VECTOR_COUNTS = (2, 3, 4)
+NAMES = ("time", "rwl_v", "rbl_v", "dout_v", "read_a", "cap_v", "cap_a")
+VOLTAGES = ("rwl_v", "rbl_v", "dout_v", "cap_v")
 FALL_V = 0.2
 # RWL has started to rise once it passes a tenth of the supply
 RISE_START_FRACTION = 0.1
-# RBL may sag this much under its highest value before RWL rises; more is a fall that has
-# already started, as from a swapped edge or a leaking row
+# RBL may sit this much under VDD as RWL rises; more is a fall that has already started, as
+# from a swapped edge or a leaking row
 SAG_V = 0.02
 # a read stack that fits the cell passes well under 1 mA
 READ_CURRENT_HIGH_A = 1e-3
+# the triangle on xcap's RBL must go at least this far down from where it starts
+TRIANGLE_DEPTH_MIN_V = 0.1
+# currents and slopes come from the middle half of each side of the triangle
+SIDE_LOW, SIDE_HIGH = 0.25, 0.75
+SIDE_POINTS_MIN = 10
 
 EXIT_NO_FALL = 3
 
@@ -37,31 +42,32 @@ class NoFall(RblError):
 class Fall:
     fall_ns: float
     precharged_v: float
-    read_ua: float | None = None
-    dout_ns: float | None = None
+    read_ua: float
+    dout_ns: float
+    cap_ff: float
+
+    @property
+    def estimate_ns(self) -> float:
+        return self.cap_ff * 1e-15 * FALL_V / (self.read_ua * 1e-6) * 1e9
+
+    @property
+    def estimate_ratio(self) -> float:
+        return self.fall_ns / self.estimate_ns
 
 
-def read_curves(path: Path, vdd_v: float) -> np.ndarray:
-    """Time, RWL, RBL and, where given, the read current and DOUT, one column each."""
-    path = Path(path)
-    if not path.is_file():
-        raise RblError(f"{path}: missing")
-    first = path.read_text(encoding="ascii", errors="replace").split("\n", 1)[0].split()
-    vectors = len(first) // 2
-    if len(first) % 2 or vectors not in VECTOR_COUNTS:
-        raise RblError(f"{path}:1: {len(first)} columns, expected 4, 6 or 8 (wrdata of RWL, "
-                       f"RBL, the read current and DOUT, the last two optional)")
+def read_curves(path: Path, vdd_v: float) -> dict[str, np.ndarray]:
+    """The named columns of rbl.txt, time rising strictly."""
     try:
-        data = wrdata.read_rows(path, vdd_v, vectors)
+        curves = wrdata.read_named(path, vdd_v, NAMES, VOLTAGES)
     except wrdata.WrdataError as error:
         raise RblError(str(error)) from None
-    time_s = data[:, 0]
+    time_s = curves["time"]
     stalled = np.nonzero(np.diff(time_s) <= 0)[0]
     if stalled.size:
-        line = int(stalled[0]) + 2
-        raise RblError(f"{path}:{line}: time does not rise strictly ({time_s[line - 2]:g} s "
-                       f"then {time_s[line - 1]:g} s)")
-    return np.column_stack([time_s, data[:, 1::2]])
+        line = int(stalled[0]) + 3
+        raise RblError(f"{path}:{line}: time does not rise strictly ({time_s[line - 3]:g} s "
+                       f"then {time_s[line - 2]:g} s)")
+    return curves
 
 
 def crossing_s(time_s: np.ndarray, value: np.ndarray, level: float, rising: bool,
@@ -78,30 +84,65 @@ def crossing_s(time_s: np.ndarray, value: np.ndarray, level: float, rising: bool
     return float(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
 
 
+def capacitance_f(path: Path, time_s: np.ndarray, cap_v: np.ndarray,
+                  cap_a: np.ndarray) -> float:
+    """C = (I_up - I_down) / (dV/dt up + |dV/dt| down) over the middle half of each side of
+    the triangle, where a current that depends on the voltage alone cancels."""
+    bottom = int(np.argmin(cap_v))
+    depth_v = float(cap_v[0] - cap_v[bottom])
+    if depth_v < TRIANGLE_DEPTH_MIN_V:
+        raise RblError(f"{path}: cap_v goes {depth_v * 1e3:.1f} mV under its first value, not "
+                       f"the {TRIANGLE_DEPTH_MIN_V * 1e3:g} mV or more of a triangle down from "
+                       f"the precharged level and back")
+    low_v = cap_v[bottom] + SIDE_LOW * depth_v
+    high_v = cap_v[bottom] + SIDE_HIGH * depth_v
+    index = np.arange(cap_v.size)
+    middle = (cap_v >= low_v) & (cap_v <= high_v)
+    sides = {"falling": middle & (index < bottom), "rising": middle & (index > bottom)}
+    slopes, currents = {}, {}
+    for name, side in sides.items():
+        if side.sum() < SIDE_POINTS_MIN:
+            raise RblError(f"{path}: the triangle on cap_v has {int(side.sum())} points on its "
+                           f"{name} side between {low_v:g} and {high_v:g} V, at least "
+                           f"{SIDE_POINTS_MIN} needed")
+        slopes[name] = float(np.polyfit(time_s[side], cap_v[side], 1)[0])
+        currents[name] = float(cap_a[side].mean())
+    if not (slopes["falling"] < 0 < slopes["rising"]):
+        raise RblError(f"{path}: the triangle on cap_v moves at {slopes['falling']:g} V/s on "
+                       f"its falling side and {slopes['rising']:g} V/s on its rising side")
+    cap_f = (currents["rising"] - currents["falling"]) / (slopes["rising"] - slopes["falling"])
+    if not cap_f > 0:
+        raise RblError(f"{path}: the triangle gives {cap_f * 1e15:g} fF: cap_a is "
+                       f"{currents['falling']:g} A falling and {currents['rising']:g} A rising, "
+                       f"so it is not the current into RBL")
+    return cap_f
+
+
 def measure(path: Path, vdd_v: float) -> Fall:
     curves = read_curves(path, vdd_v)
-    time_s, rwl_v, rbl_v = curves[:, 0], curves[:, 1], curves[:, 2]
+    time_s, rwl_v, rbl_v = curves["time"], curves["rwl_v"], curves["rbl_v"]
     half_v = vdd_v / 2
     start_v = RISE_START_FRACTION * vdd_v
 
     if not rwl_v[0] < start_v:
-        raise RblError(f"{path}:1: RWL starts at {rwl_v[0]:g} V, not low: the read edge must "
+        raise RblError(f"{path}:2: RWL starts at {rwl_v[0]:g} V, not low: the read edge must "
                        f"rise in the file")
     rising = np.nonzero(rwl_v >= start_v)[0]
     rwl_s = crossing_s(time_s, rwl_v, half_v, True)
     if not rising.size or rwl_s is None:
         raise RblError(f"{path}: RWL never crosses VDD/2 ({half_v:g} V)")
     rise_start = int(rising[0])
+    line = rise_start + 1
 
     # the precharged level, the last RBL sample before RWL rises
     precharged_v = float(rbl_v[rise_start - 1])
     if not precharged_v > half_v:
-        raise NoFall(f"{path}:{rise_start}: RBL is {precharged_v:g} V as RWL rises, not "
-                     f"precharged above VDD/2")
-    sag_v = float(rbl_v[:rise_start].max()) - precharged_v
+        raise NoFall(f"{path}:{line}: RBL is {precharged_v:g} V as RWL rises, not precharged "
+                     f"above VDD/2")
+    sag_v = vdd_v - precharged_v
     if sag_v > SAG_V:
-        raise NoFall(f"{path}:{rise_start}: RBL has fallen {sag_v * 1e3:.1f} mV before RWL "
-                     f"rises, more than {SAG_V * 1e3:g} mV: the fall starts before the read")
+        raise NoFall(f"{path}:{line}: RBL is {sag_v * 1e3:.1f} mV under VDD as RWL rises, more "
+                     f"than {SAG_V * 1e3:g} mV: the fall starts before the read")
 
     target_v = precharged_v - FALL_V
     fallen_s = crossing_s(time_s, rbl_v, target_v, False, rise_start)
@@ -113,59 +154,66 @@ def measure(path: Path, vdd_v: float) -> Fall:
         raise NoFall(f"{path}: RBL is {FALL_V * 1e3:g} mV down at {fallen_s * 1e9:g} ns, "
                      f"before RWL crosses VDD/2 at {rwl_s * 1e9:g} ns")
 
-    read_ua = None
-    if curves.shape[1] > 3:
-        window = (time_s >= rwl_s) & (time_s <= fallen_s)
-        read_a = float(curves[window, 3].max()) if window.any() else \
-            float(np.interp(rwl_s, time_s, curves[:, 3]))
-        if not 0 < read_a <= READ_CURRENT_HIGH_A:
-            raise RblError(f"{path}: read current {read_a:g} A while RBL falls, outside "
-                           f"0 .. {READ_CURRENT_HIGH_A:g} A")
-        read_ua = read_a * 1e6
+    window = (time_s >= rwl_s) & (time_s <= fallen_s)
+    read_a = float(curves["read_a"][window].max()) if window.any() else \
+        float(np.interp(rwl_s, time_s, curves["read_a"]))
+    if not 0 < read_a <= READ_CURRENT_HIGH_A:
+        raise RblError(f"{path}: read current {read_a:g} A while RBL falls, outside "
+                       f"0 .. {READ_CURRENT_HIGH_A:g} A")
 
-    dout_ns = None
-    if curves.shape[1] > 4:
-        dout_v = curves[:, 4]
-        if not dout_v[rise_start - 1] < half_v:
-            raise NoFall(f"{path}:{rise_start}: DOUT is {dout_v[rise_start - 1]:g} V as RWL "
-                         f"rises, not low")
-        dout_s = crossing_s(time_s, dout_v, half_v, True, rise_start)
-        if dout_s is None:
-            raise NoFall(f"{path}: DOUT never rises through VDD/2 after RWL rises")
-        if dout_s < rwl_s:
-            raise NoFall(f"{path}: DOUT crosses VDD/2 at {dout_s * 1e9:g} ns, before RWL does "
-                         f"at {rwl_s * 1e9:g} ns")
-        dout_ns = (dout_s - rwl_s) * 1e9
-    return Fall((fallen_s - rwl_s) * 1e9, precharged_v, read_ua, dout_ns)
+    dout_v = curves["dout_v"]
+    if not dout_v[rise_start - 1] < half_v:
+        raise NoFall(f"{path}:{line}: DOUT is {dout_v[rise_start - 1]:g} V as RWL rises, not "
+                     f"low")
+    dout_s = crossing_s(time_s, dout_v, half_v, True, rise_start)
+    if dout_s is None:
+        raise NoFall(f"{path}: DOUT never rises through VDD/2 after RWL rises")
+    if dout_s < rwl_s:
+        raise NoFall(f"{path}: DOUT crosses VDD/2 at {dout_s * 1e9:g} ns, before RWL does at "
+                     f"{rwl_s * 1e9:g} ns")
+
+    cap_f = capacitance_f(path, time_s, curves["cap_v"], curves["cap_a"])
+    return Fall((fallen_s - rwl_s) * 1e9, precharged_v, read_a * 1e6, (dout_s - rwl_s) * 1e9,
+                cap_f * 1e15)
 
 
 def figure_lines(fall: Fall) -> list[str]:
-    lines = [f"fall_ns = {fall.fall_ns:.4f}"]
-    if fall.read_ua is not None:
-        lines.append(f"read_ua = {fall.read_ua:.3f}")
-    if fall.dout_ns is not None:
-        lines.append(f"dout_ns = {fall.dout_ns:.4f}")
-    return lines
+    return [
+        f"fall_ns = {fall.fall_ns:.4f}",
+        f"read_ua = {fall.read_ua:.3f}",
+        f"dout_ns = {fall.dout_ns:.4f}",
+        f"cap_ff = {fall.cap_ff:.3f}",
+        f"estimate_ns = {fall.estimate_ns:.4f}",
+        f"estimate_ratio = {fall.estimate_ratio:.3f}",
+    ]
 
 
 EPILOG = f"""\
-reads FOLDER/{FILE_NAME}, written by wrdata without a header from one transient: time and RWL,
-time and RBL, then optionally time and the current into the read row's RBL pin (A), then
-optionally time and DOUT; DOUT comes only with the current (4, 6 or 8 columns)
+reads FOLDER/{FILE_NAME}, written by wrdata with wr_vecnames and wr_singlescale, its first
+line naming the columns {' '.join(NAMES)}:
+  rwl_v, rbl_v, dout_v   RWL, RBL and DOUT of the column that reads with RBL free (V)
+  read_a                 the current into the RBL of the column whose RBL is held at VDD (A)
+  cap_v, cap_a           RBL of the column with every RWL low, driven by a triangle from the
+                         precharged level down and back, and the current into it (V, A)
 
 printed:
-  fall_ns   RWL rising through VDD/2 to RBL {FALL_V * 1e3:g} mV under its precharged level, the
-            RBL sample just before RWL passes {RISE_START_FRACTION:g} x VDD
-  read_ua   the largest read current from that crossing to the fall, where given
-  dout_ns   RWL rising through VDD/2 to DOUT rising through VDD/2, where given
+  fall_ns          RWL rising through VDD/2 to RBL {FALL_V * 1e3:g} mV under its precharged level,
+                   the RBL sample just before RWL passes {RISE_START_FRACTION:g} x VDD
+  read_ua          the largest read current from that crossing to the fall
+  dout_ns          RWL rising through VDD/2 to DOUT rising through VDD/2
+  cap_ff           RBL's capacitance, (I_up - I_down) / (dV/dt up + |dV/dt| down) over the
+                   middle half of each side of the triangle
+  estimate_ns      cap_ff x {FALL_V:g} V / read_ua
+  estimate_ratio   fall_ns / estimate_ns
 
 exit status:
   0   figures printed
-  1   no figure: no folder or supply, a missing file, a garbled or non-finite line, a value
-      past the rails, time not rising, RWL not starting low or not crossing VDD/2, or a read
-      current outside 0 .. {READ_CURRENT_HIGH_A:g} A
+  1   no figure: no folder or supply, a missing file, other column names, a garbled or
+      non-finite line, a voltage past the rails, time not rising, RWL not starting low or not
+      crossing VDD/2, a read current outside 0 .. {READ_CURRENT_HIGH_A:g} A, or no triangle
+      {TRIANGLE_DEPTH_MIN_V * 1e3:g} mV deep with both sides giving a positive capacitance
   2   bad arguments
-  3   no figure: RBL not precharged, sagging more than {SAG_V * 1e3:g} mV before RWL rises,
+  3   no figure: RBL not precharged or more than {SAG_V * 1e3:g} mV under VDD as RWL rises,
       never {FALL_V * 1e3:g} mV down, or down before RWL crosses VDD/2; DOUT not low before
       the read or never rising
 """
@@ -174,8 +222,8 @@ exit status:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         prog="python3 -m crustchar.rbl",
-        description="RBL fall time of the rbl bench, with the read current and the DOUT delay\n"
-                    "where the curves carry them.",
+        description="RBL fall time of the rbl bench, with the read current, the DOUT delay,\n"
+                    "the RBL capacitance and the fall it predicts.",
         epilog=EPILOG, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("folder", nargs="?", type=Path,
                         help=f"run folder holding {FILE_NAME} (default: $SIGNOFF_DIR)")
