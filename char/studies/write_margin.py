@@ -9,6 +9,7 @@ from typing import Callable, Iterable
 
 from crustchar import device_table as dt
 from crustchar import write_trip
+from studies import stepping
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "write.sp"
@@ -108,31 +109,21 @@ def measure(out: Path, models: Path, width_um: float) -> Row:
                trip.flipped_v * 1e3)
 
 
+def width(row: Row) -> float:
+    return row.width_um
+
+
 def step(widths: Iterable[float], run: Callable[[float], Row], beyond: int = BEYOND) -> list[Row]:
     """Rows from the narrowest width up, stopping `beyond` widths past the first failing one."""
-    rows: list[Row] = []
-    left = None
-    for width_um in sorted(widths):
-        if left == 0:
-            break
-        row = run(width_um)
-        rows.append(row)
-        if left is not None:
-            left -= 1
-        elif row.verdict == "fail":
-            left = beyond
-    return rows
+    return stepping.step(widths, run, beyond)
 
 
 def first_failing(rows: Iterable[Row]) -> Row | None:
-    failing = [row for row in rows if row.verdict == "fail"]
-    return min(failing, key=lambda row: row.width_um) if failing else None
+    return stepping.first_failing(rows, width)
 
 
 def refused_before(rows: Iterable[Row], failing: Row | None) -> list[Row]:
-    return sorted((row for row in rows if row.verdict == "refused"
-                   and (failing is None or row.width_um < failing.width_um)),
-                  key=lambda row: row.width_um)
+    return stepping.refused_before(rows, failing, width)
 
 
 def number_text(value: float | None) -> str:
