@@ -62,8 +62,9 @@ xcap wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_row
 + wwl15 rwl_off wbl wblb rbl_cap pre_b dout_cap vdd vss cc_col16
 
 .control
-tran 1p 16n
-* uniform 1 ps steps, so that each crossing is interpolated between close points
+tran 2p 16n
+* uniform 2 ps steps; on the schematic column at ss, 1 ps moved no figure by 0.3 % and took
+* twice as long
 linearize v(rwl15) v(rbl_fall) v(dout_fall) i(vread) v(rbl_cap) i(vtriangle)
 let rwl_v = v(rwl15)
 let rbl_v = v(rbl_fall)

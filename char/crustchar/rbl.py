@@ -38,6 +38,10 @@ class NoFall(RblError):
     exit_status = EXIT_NO_FALL
 
 
+class NeverFalls(NoFall):
+    pass
+
+
 @dataclass(frozen=True)
 class Fall:
     fall_ns: float
@@ -147,7 +151,7 @@ def measure(path: Path, vdd_v: float) -> Fall:
     target_v = precharged_v - FALL_V
     fallen_s = crossing_s(time_s, rbl_v, target_v, False, rise_start)
     if fallen_s is None:
-        raise NoFall(f"{path}: RBL never falls {FALL_V * 1e3:g} mV under its precharged "
+        raise NeverFalls(f"{path}: RBL never falls {FALL_V * 1e3:g} mV under its precharged "
                      f"{precharged_v:g} V (lowest {rbl_v[rise_start:].min():g} V by "
                      f"{time_s[-1] * 1e9:g} ns)")
     if fallen_s < rwl_s:
