@@ -38,7 +38,8 @@ class NoFall(RblError):
     exit_status = EXIT_NO_FALL
 
 
-class NeverFalls(NoFall):
+# the column does not read: RBL stops short of the fall, or DOUT never rises
+class ReadFails(NoFall):
     pass
 
 
@@ -151,7 +152,7 @@ def measure(path: Path, vdd_v: float) -> Fall:
     target_v = precharged_v - FALL_V
     fallen_s = crossing_s(time_s, rbl_v, target_v, False, rise_start)
     if fallen_s is None:
-        raise NeverFalls(f"{path}: RBL never falls {FALL_V * 1e3:g} mV under its precharged "
+        raise ReadFails(f"{path}: RBL never falls {FALL_V * 1e3:g} mV under its precharged "
                      f"{precharged_v:g} V (lowest {rbl_v[rise_start:].min():g} V by "
                      f"{time_s[-1] * 1e9:g} ns)")
     if fallen_s < rwl_s:
@@ -171,7 +172,8 @@ def measure(path: Path, vdd_v: float) -> Fall:
                      f"low")
     dout_s = crossing_s(time_s, dout_v, half_v, True, rise_start)
     if dout_s is None:
-        raise NoFall(f"{path}: DOUT never rises through VDD/2 after RWL rises")
+        raise ReadFails(f"{path}: DOUT never rises through VDD/2 after RWL rises (RBL "
+                        f"lowest {rbl_v[rise_start:].min():g} V by {time_s[-1] * 1e9:g} ns)")
     if dout_s < rwl_s:
         raise NoFall(f"{path}: DOUT crosses VDD/2 at {dout_s * 1e9:g} ns, before RWL does at "
                      f"{rwl_s * 1e9:g} ns")

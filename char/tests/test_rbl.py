@@ -343,3 +343,20 @@ def test_bench_on_the_schematic_column_at_ss(tmp_path, models, capsys):
     # the added 30 fF and the column's gate overlaps, under 10 fF
     assert WIRE_CAP_F * 1e15 < found["cap_ff"] < WIRE_CAP_F * 1e15 + 10, found
     assert RATIO_LOW < found["estimate_ratio"] < RATIO_HIGH, found
+
+
+@pytest.mark.parametrize("case, reads", [("short", False), ("dout", False), ("early", True),
+                                         ("sound", True)])
+def test_a_column_that_does_not_read_is_told_apart(tmp_path, case, reads):
+    # the margin study counts a column that does not read as a failing row
+    columns = curves(drop_v=0.199 if case == "short" else 0.4,
+                     rbl_start_s=0.8e-9 if case == "early" else None)
+    if case == "dout":
+        columns["dout_v"][:] = 0.0
+    path = write(tmp_path, columns) / rbl.FILE_NAME
+    if case == "sound":
+        assert rbl.measure(path, VDD_V).fall_ns == pytest.approx(0.1, abs=1e-4)
+        return
+    with pytest.raises(rbl.NoFall) as raised:
+        rbl.measure(path, VDD_V)
+    assert isinstance(raised.value, rbl.ReadFails) is not reads
