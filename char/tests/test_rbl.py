@@ -360,3 +360,13 @@ def test_a_column_that_does_not_read_is_told_apart(tmp_path, case, reads):
     with pytest.raises(rbl.NoFall) as raised:
         rbl.measure(path, VDD_V)
     assert isinstance(raised.value, rbl.ReadFails) is not reads
+
+
+@pytest.mark.xfail(strict=True, reason="a name says what the deck wrote, not what it holds: "
+                                       "DOUT a few uV over 0 V under the name read_a reads as "
+                                       "a few uA of read current")
+def test_dout_under_the_read_current_name_is_refused(tmp_path, capsys):
+    columns = curves()
+    columns["read_a"] = np.clip(columns["dout_v"], 0, None) + 3e-6
+    status, out, _ = run(write(tmp_path, columns), capsys)
+    assert status != 0 and out == ""
