@@ -247,9 +247,20 @@ def report(rows: list[Row], models_name: str, ngspice: str) -> str:
                 f"({length_text(last.length_um)} um, {last.fall_ns:.4f} ns)."
             lines.append(f"The runs at factor {factors} gave no figure, so the margin past "
                          f"them is not measured.{held}")
+    if any(row.read_fails for row in rows):
+        lines.extend(["", "Where the column does not read, RBL settles where the read stack's "
+                      "current meets the keeper's, whose gate DOUT holds low until RBL falls "
+                      "past the sense inverter's threshold."])
+    peaks = [row.peak_mv for row in rows if row.peak_mv is not None]
     if any("lies outside" in row.reason for row in rows):
         lines.extend(["", "In the runs refused for a value past the rails, RBL rose more "
                       "than 0.1 V over the supply after RWL rose."])
+    elif peaks and max(peaks) > 0:
+        lines.extend(["", f"RBL rises over the supply as RWL rises, by up to "
+                      f"{max(peaks):.1f} mV here, more as the stack lengthens, and no run "
+                      f"passed the post script's 0.1 V margin. The likely source is the "
+                      f"channel charge that RA draws from RBL as RWL turns it on, which grows "
+                      f"with its gate area, while the keeper returns RBL to VDD."])
     return "\n".join(lines) + "\n"
 
 

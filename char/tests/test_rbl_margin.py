@@ -88,6 +88,8 @@ def test_run_in_which_the_column_does_not_read_is_a_fail(order):
     lines = rm.report(rows, MODELS_NAME, "ngspice-45").splitlines()
     assert f"| 24 | 3.6 |  |  |  |  |  | 72.0 | fail: {NEVER} |" in lines
     assert "The first failing factor is 24 (3.6 um), where the column does not read." in lines
+    assert lines[-3].startswith("Where the column does not read, RBL settles where")
+    assert lines[-1].startswith("RBL rises over the supply as RWL rises, by up to 72.0 mV")
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -132,14 +134,15 @@ def test_report_says_it_is_generated_and_names_the_failing_factor():
                         "ngspice runs; do not edit.")
     assert "| 1 | 0.15 | 0.0934 | 85.65 | 35.60 | 1.250 | 0.5000 | 9.1 | pass |" in lines
     assert "| 4 | 0.6 | 3.2000 | 2.50 | 35.60 | 1.250 | 0.5000 | 9.1 | fail |" in lines
-    assert lines[-1] == "The first failing factor is 4 (0.6 um, 3.2000 ns)."
+    assert "The first failing factor is 4 (0.6 um, 3.2000 ns)." in lines
+    assert lines[-1].startswith("RBL rises over the supply as RWL rises, by up to 9.1 mV")
 
 
 def test_report_without_a_failing_factor_says_so():
     falls = {1: 0.09, 2: 0.12}
     run, _ = stub(falls)
     text = rm.report(rm.step(falls, run), MODELS_NAME, "ngspice-45")
-    assert text.splitlines()[-1] == "No factor up to 2 gives a fall over 3 ns."
+    assert "No factor up to 2 gives a fall over 3 ns." in text.splitlines()
 
 
 def test_missing_kit_writes_no_report(tmp_path, capsys):
