@@ -371,58 +371,87 @@ on the schematic cell at tt under a header the test writes.
 ## The rbl post script
 
 `python3 -m crustchar.rbl [FOLDER] [--vdd V]` is the post script of the read-bitline bench
-`benches/rbl.sp`. It reads `rbl.txt` in the run folder, written by `wrdata` without a header:
-time and RWL, time and RBL, then optionally time and the current into the read row's RBL pin,
-then optionally time and DOUT (4, 6 or 8 columns, DOUT only with the current). Time must rise
-strictly and every scale column must match the first. FOLDER defaults to `$SIGNOFF_DIR` and the
-supply to `$SIGNOFF_VDD`, else 1.8 V.
+`benches/rbl.sp`, which drives three copies of `cc_col16` at once. Each writes rows 0 to 14 to
+Q = 0 and row 15, the farthest from the sense inverter, to Q = 1 through WWL, WBL and WBLB while
+PRE_B holds RBL precharged, then releases PRE_B. One second later RWL of row 15 rises.
+
+| Instance | RBL | Use |
+|---|---|---|
+| `xfall` | free | the fall of RBL and the rise of DOUT |
+| `xread` | held at VDD by a source | the read current, row 15's read stack plus the other rows' leakage |
+| `xcap` | a triangle from VDD 200 mV down and back, 1 ns each way, every RWL low | the capacitance on RBL |
+
+The capacitance is the whole load on RBL: the extracted wire with every junction and gate on it,
+the precharge device, the keeper and the sense inverter's input among them. On the triangle,
+C = (I_up - I_down) / (dV/dt up + |dV/dt| down), so that the keeper's and the rows' currents,
+which depend on the voltage alone, cancel. Currents and slopes are taken over the middle half of
+each side.
+
+The bench writes `rbl.txt` with `wrdata` under `set wr_vecnames` and `set wr_singlescale`, a
+first line of vector names over one time column. The script refuses a file whose names are not
+`time rwl_v rbl_v dout_v read_a cap_v cap_a` in that order, so a deck that writes DOUT where the
+current belongs fails. A name says what the deck wrote, not what the vector holds: a DOUT curve
+written under the name `read_a` reads as a read current of a few uA, and
+`test_dout_under_the_read_current_name_is_refused` holds that case as a strict xfail. FOLDER
+defaults to `$SIGNOFF_DIR` and the supply to `$SIGNOFF_VDD`, else 1.8 V.
 
 | Figure | Meaning |
 |---|---|
 | `fall_ns` | RWL rising through VDD/2 to RBL 200 mV under its precharged level |
-| `read_ua` | the largest read current from that crossing to the fall, where the file has it |
-| `dout_ns` | RWL rising through VDD/2 to DOUT rising through VDD/2, where the file has it |
+| `read_ua` | the largest current of `xread` from that crossing to the fall |
+| `dout_ns` | RWL rising through VDD/2 to DOUT rising through VDD/2 |
+| `cap_ff` | the capacitance on RBL from the triangle |
+| `estimate_ns` | `cap_ff` x 200 mV / `read_ua` |
+| `estimate_ratio` | `fall_ns` / `estimate_ns` |
 
 The precharged level is the RBL sample just before RWL passes a tenth of the supply. The script
 prints the fall as measured, on either side of the 3 ns limit, and leaves the verdict to
-signoff. It exits 3 with no figure when RBL is not above VDD/2 as RWL rises, has already sagged
-more than 20 mV under its highest value by then (a fall that starts before the read, as from a
-swapped edge), never falls 200 mV, or is 200 mV down before RWL crosses VDD/2, and when DOUT is
-not low before the read or never rises. It exits 1 on a missing file, a line that is not the
-expected count of finite numbers, a value more than 0.1 V outside the rails, a time that does
-not rise, an RWL that does not start low or never crosses VDD/2, or a read current outside
-0 to 1 mA, and 2 on bad arguments.
+signoff. It exits 3 with no figure when RBL is not above VDD/2 as RWL rises or is more than
+20 mV under VDD by then (a fall that starts before the read, as from a swapped edge), never falls
+200 mV, or is 200 mV down before RWL crosses VDD/2, and when DOUT is not low before the read or
+never rises. RBL over VDD before the read is no sag: releasing PRE_B lifts it through the
+precharge device's gate until the keeper brings it back. The script exits 1 on a missing file,
+other column names, a line that is not seven finite numbers, a voltage more than 0.1 V outside
+the rails, a time that does not rise, an RWL that does not start low or never crosses VDD/2, a
+read current outside 0 to 1 mA, or a triangle less than 100 mV deep, without both sides or giving
+a capacitance that is not positive, and 2 on bad arguments.
 
-The columns carry no names, so a file with DOUT where the current belongs is read as a read
-current. Where DOUT sits near 0 V with a small positive offset it passes as a tiny `read_ua`;
-`test_dout_in_the_current_column_is_refused` holds that case as a strict xfail.
-
-Until cc_col16 exists the bench runs on a schematic column: 16 cc_bit8t on one RBL with 30 fF,
-row 15 storing 1 and reading, rows 0 to 14 storing 0 with RWL low, and an ideal precharge switch
-released 0.1 ns before RWL rises. The keeper and the sense inverter are left out, so the file
-has no DOUT. `tests/test_rbl.py` runs it at ss on the schematic cell and holds the fall against
-C x dV / I with the 30 fF, 200 mV and the measured read current: the ratio must lie between 0.9
-and 1.6. That run gave 0.0934 ns and 83.24 uA, a ratio of 1.30, since the peak current
-overstates the mean and the RWL edge adds its own time. The sizing routine models 0.0828 ns.
+`tests/test_rbl.py` runs the bench at ss on the schematic `views/spice/cc_col16.spice`, which has
+no wire and whose devices carry no junction area, with 30 fF added on the RBL of `xfall` and
+`xcap`. The capacitance must lie between 30 and 40 fF and `estimate_ratio` between 0.67 and 1.5.
+The ratio lies over 1 because the read current is the peak, at the full RBL voltage, while the
+keeper takes part of it as RBL falls and the RWL edge adds its own time.
 
 ## RBL margin study
 
-`studies/rbl_margin.py` measures the fall of the schematic column at ss against the read
-stack's strength. RD and RA stay at 0.42 um, the kit's minimum width, so their W/L is divided
-by lengthening both in every cell by a factor: 1, 2, 4, 8, 16, then 24 to 64 in steps of 8,
-then 96 and 128, the bound (19.2 um). It stops at the first fall over 3 ns.
+`studies/rbl_margin.py` runs the rbl bench on the schematic `views/spice/cc_col16.spice` at ss
+against the read stack's strength. RD and RA stay at 0.42 um, the kit's minimum width, so their
+W/L is divided by lengthening both in every cell by a factor: 1, 2, 4, 8, 16, then 24 to 64 in
+steps of 8, then 96 and 128, the bound (19.2 um). The schematic has no wire and its devices carry
+no junction area, so each run adds 30 fF on RBL in their place, on `xfall` and `xcap`. The study
+stops two factors past the first that fails.
 
     cd char && ../build/venv/bin/python -m studies.rbl_margin --out /tmp/rbl_margin_runs
 
-It writes `studies/rbl_margin.md`, a table of factor, length, fall, read current and pass or
-fail against 3 ns. A run that ngspice or the post script refuses is a row with its reason. The
+It writes `studies/rbl_margin.md`, a table of factor, length, the post script's figures, the
+highest RBL over VDD once RWL rises, and pass or fail against 3 ns. A run fails when its fall is
+over 3 ns, and also when the column does not read (RBL never 200 mV down in the run, or DOUT
+never rising), since the post script then prints no figure and signoff counts the row as missed.
+A run that ngspice or the post script refuses for another reason is a row with its reason. The
 study exits 1 when no factor fails or a refused run lies below the first failing factor.
+`studies/stepping.py` holds the stepping and the choice of the first failing row, shared with
+the write-margin study.
 
 A read stack halved in width would be 0.21 um, which the cell's constructor refuses and which
 has no model bin, so the halved_read_stack fault cannot be built. The study's row at factor 2
 (length doubled) stands for it.
 
-The study's run on this machine (ngspice-45, `studies/rbl_margin.md`) found no failing factor.
-The fall was 0.1200 ns at factor 2 and 2.4738 ns at factor 32 (4.8 um), the last to pass. From
-factor 40 (6 um) on, RBL rose more than 0.1 V over the supply after RWL rose and the post script
-refused every run, so the margin past factor 32 is not measured.
+The study's run on this machine (ngspice-45, `studies/rbl_margin.md`) gave a fall of 0.1050 ns at
+factor 1 and 0.1370 ns at factor 2, and 0.5368 ns at factor 8, the last to pass, with DOUT
+rising 6.87 ns after RWL. The first failing factor is 16 (2.4 um): RBL falls 200 mV but settles at
+1.53 V against the keeper, so DOUT never rises. At factors 24 and 32 RBL never falls 200 mV. The
+fall itself never came near 3 ns: the keeper stops the read first. RBL still rises over the supply
+as RWL rises, by 9 mV at factor 1 and 72 mV at factor 32, but no run reached the post script's
+0.1 V margin. With the earlier bench every run from factor 40 on went past it. That bench let RBL
+float on 30 fF once an ideal switch opened, and the likely difference is the keeper, whose gate
+DOUT holds low, returning RBL towards VDD here.
