@@ -22,8 +22,9 @@
 *  11.0   the triangle is back at VDD
 *  16.0   end, long enough for a fall of about twice the 3 ns limit
 
-* Releasing PRE_B lifts RBL through the precharge device's gate, so RWL rises 1 ns later, once
-* the keeper has brought RBL back to VDD.
+* Releasing PRE_B lifts RBL through the precharge device and the wiring, by about 0.2 V on the
+* extracted column at ss. RWL rises 1 ns later, once the keeper has brought RBL back to within
+* about 20 mV of VDD.
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -62,9 +63,10 @@ xcap wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_row
 + wwl15 rwl_off wbl wblb rbl_cap pre_b dout_cap vdd vss cc_col16
 
 .control
-tran 2p 16n
-* uniform 2 ps steps; on the schematic column at ss, 1 ps moved no figure by 0.3 % and took
-* twice as long
+* Solver steps of up to 20 ps, read out every 2 ps: against steps held to 2 ps they moved no
+* figure of the schematic column at ss by more than 1 %, and the extracted column runs in
+* minutes rather than half an hour.
+tran 2p 16n 0 20p
 linearize v(rwl15) v(rbl_fall) v(dout_fall) i(vread) v(rbl_cap) i(vtriangle)
 let rwl_v = v(rwl15)
 let rbl_v = v(rbl_fall)

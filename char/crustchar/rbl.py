@@ -12,7 +12,12 @@ from crustchar.post import DEFAULT_VDD_V, PostError, run_folder, supply
 
 FILE_NAME = "rbl.txt"
 NAMES = ("time", "rwl_v", "rbl_v", "dout_v", "read_a", "cap_v", "cap_a")
-VOLTAGES = ("rwl_v", "rbl_v", "dout_v", "cap_v")
+# held to the rails by the reader; RBL has a bound of its own
+VOLTAGES = ("rwl_v", "dout_v", "cap_v")
+# RBL rises over VDD as PRE_B releases it and as RWL turns RA on, by about 0.2 V on the
+# extracted column at ss; the bound stays under the 0.6 V or so that would forward-bias the
+# precharge device's drain junction
+RBL_OVER_V = 0.4
 FALL_V = 0.2
 # RWL has started to rise once it passes a tenth of the supply
 RISE_START_FRACTION = 0.1
@@ -72,6 +77,13 @@ def read_curves(path: Path, vdd_v: float) -> dict[str, np.ndarray]:
         line = int(stalled[0]) + 3
         raise RblError(f"{path}:{line}: time does not rise strictly ({time_s[line - 3]:g} s "
                        f"then {time_s[line - 2]:g} s)")
+    rbl_v = curves["rbl_v"]
+    low_v, high_v = -wrdata.RAIL_MARGIN_V, vdd_v + RBL_OVER_V
+    outside = np.nonzero((rbl_v < low_v) | (rbl_v > high_v))[0]
+    if outside.size:
+        index = int(outside[0])
+        raise RblError(f"{path}:{index + 2}: rbl_v {rbl_v[index]:g} V lies outside {low_v:g} .. "
+                       f"{high_v:g} V (VDD {vdd_v:g} V)")
     return curves
 
 
@@ -215,7 +227,8 @@ printed:
 exit status:
   0   figures printed
   1   no figure: no folder or supply, a missing file, other column names, a garbled or
-      non-finite line, a voltage past the rails, time not rising, RWL not starting low or not
+      non-finite line, a voltage more than {wrdata.RAIL_MARGIN_V:g} V past the rails or RBL
+      more than {RBL_OVER_V:g} V over VDD, time not rising, RWL not starting low or not
       crossing VDD/2, a read current outside 0 .. {READ_CURRENT_HIGH_A:g} A, or no triangle
       {TRIANGLE_DEPTH_MIN_V * 1e3:g} mV deep with both sides giving a positive capacitance
   2   bad arguments

@@ -33,8 +33,8 @@ VDD_V = 1.8
 TEMPERATURE_C = 27
 # the rbl_fall row's limit
 FALL_MAX_NS = 3.0
-# W/L divided by each factor, halving first, then finer steps past 16 where the fall nears
-# the limit; 128 (19.2 um) is the bound
+# W/L divided by each factor, halving first, then steps of 8 past 16 and wider ones past 64;
+# 128 (19.2 um) is the bound
 FACTORS = (1, 2, 4, 8, 16, 24, 32, 40, 48, 56, 64, 96, 128)
 # factors measured past the first failing one, to show the trend holds
 BEYOND = 2

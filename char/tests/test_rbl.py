@@ -155,6 +155,17 @@ def test_bump_over_vdd_from_the_precharge_release_is_no_sag(tmp_path, capsys):
     assert figures(out)["fall_ns"] == pytest.approx(0.1, abs=1e-4)
 
 
+@pytest.mark.parametrize("over_v, status", [(0.39, 0), (0.41, 1)])
+def test_rbl_over_vdd_before_the_read(tmp_path, capsys, over_v, status):
+    # PRE_B's release lifts RBL about 0.2 V on the extracted column at ss
+    columns = curves()
+    columns["rbl_v"][300] = VDD_V + over_v
+    got, out, err = run(write(tmp_path, columns), capsys)
+    assert got == status
+    if status:
+        assert out == "" and f"{rbl.FILE_NAME}:302: rbl_v" in err
+
+
 def test_unprecharged_rbl_is_refused(tmp_path, capsys):
     columns = curves()
     columns["rbl_v"][:] = 0.5
@@ -269,7 +280,9 @@ def test_missing_file_fails(tmp_path, capsys):
 @pytest.mark.parametrize("line, reason", [
     ("1.0e-09 0.0 1.8 0.0 8.0e-05 1.8 1.0e-6x", "expected 7 numbers"),
     ("1.0e-09 nan 1.8 0.0 8.0e-05 1.8 1.0e-6", "expected 7 numbers"),
-    ("1.0e-09 0.0 2.5 0.0 8.0e-05 1.8 1.0e-6", "rbl_v 2.5 V lies outside"),
+    ("4.99e-10 0.0 2.5 0.0 8.0e-05 1.8 1.0e-6", "rbl_v 2.5 V lies outside -0.1 .. 2.2 V"),
+    ("1.0e-09 0.0 1.8 1.95 8.0e-05 1.8 1.0e-6", "dout_v 1.95 V lies outside -0.1 .. 1.9 V"),
+    ("1.0e-09 0.0 1.8 0.0 8.0e-05 -0.15 1.0e-6", "cap_v -0.15 V lies outside"),
     ("1.0e-09 0.0 1.8 0.0 8.0e-05 1.8", "expected 7 numbers"),
     ("", "expected 7 numbers"),
 ])

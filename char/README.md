@@ -409,9 +409,10 @@ prints the fall as measured, on either side of the 3 ns limit, and leaves the ve
 signoff. It exits 3 with no figure when RBL is not above VDD/2 as RWL rises or is more than
 20 mV under VDD by then (a fall that starts before the read, as from a swapped edge), never falls
 200 mV, or is 200 mV down before RWL crosses VDD/2, and when DOUT is not low before the read or
-never rises. RBL over VDD before the read is no sag: releasing PRE_B lifts it through the
-precharge device's gate until the keeper brings it back. The script exits 1 on a missing file,
-other column names, a line that is not seven finite numbers, a voltage more than 0.1 V outside
+never rises. RBL over VDD is no sag: releasing PRE_B lifts it through the precharge device and
+the wiring, and RWL turning RA on lifts it again, so RBL may rise up to 0.4 V over VDD, under the
+drain junction's forward bias. The script exits 1 on a missing file, other column names, a line
+that is not seven finite numbers, RBL past that bound or another voltage more than 0.1 V outside
 the rails, a time that does not rise, an RWL that does not start low or never crosses VDD/2, a
 read current outside 0 to 1 mA, or a triangle less than 100 mV deep, without both sides or giving
 a capacitance that is not positive, and 2 on bad arguments.
