@@ -252,13 +252,14 @@ def report(rows: list[Row], models_name: str, ngspice: str) -> str:
                       "current meets the keeper's, whose gate DOUT holds low until RBL falls "
                       "past the sense inverter's threshold."])
     peaks = [row.peak_mv for row in rows if row.peak_mv is not None]
-    if any("lies outside" in row.reason for row in rows):
-        lines.extend(["", "In the runs refused for a value past the rails, RBL rose more "
-                      "than 0.1 V over the supply after RWL rose."])
+    if any("rbl_v" in row.reason and "lies outside" in row.reason for row in rows):
+        lines.extend(["", f"In the runs refused for a value past the rails, RBL rose more "
+                      f"than {rbl.RBL_OVER_V:g} V over the supply."])
     elif peaks and max(peaks) > 0:
         lines.extend(["", f"RBL rises over the supply as RWL rises, by up to "
                       f"{max(peaks):.1f} mV here, more as the stack lengthens, and no run "
-                      f"passed the post script's 0.1 V margin. The likely source is the "
+                      f"reached the post script's bound of {rbl.RBL_OVER_V:g} V. The likely "
+                      f"source is the "
                       f"channel charge that RA draws from RBL as RWL turns it on, which grows "
                       f"with its gate area, while the keeper returns RBL to VDD."])
     return "\n".join(lines) + "\n"

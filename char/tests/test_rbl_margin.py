@@ -13,7 +13,7 @@ XRA RBL RWL m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends cc_bit8t
 """
 MODELS_NAME = "libs.tech/combined/sky130.lib.spice"
-REFUSED = "rbl.txt:1175: rbl_v 1.90001 V lies outside -0.1 .. 1.9 V (VDD 1.8 V)"
+REFUSED = "rbl.txt:1175: rbl_v 2.20001 V lies outside -0.1 .. 2.2 V (VDD 1.8 V)"
 NEVER = "rbl.txt: RBL never falls 200 mV under its precharged 1.80807 V (lowest 1.67457 V by 16 ns)"
 
 
@@ -122,7 +122,7 @@ def test_refusals_without_a_failing_factor_name_the_last_pass():
     assert ("The runs at factor 40, 64 gave no figure, so the margin past them is not "
             "measured. The weakest stack measured to hold the limit is factor 32 (4.8 um, "
             "2.4700 ns).") in lines
-    assert "RBL rose more than 0.1 V over the supply" in lines[-1]
+    assert "RBL rose more than 0.4 V over the supply" in lines[-1]
 
 
 def test_report_says_it_is_generated_and_names_the_failing_factor():

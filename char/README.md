@@ -267,6 +267,9 @@ and `tests/test_leakage.py` holds the report's.
 - The write-read bench runs on the schematic cell at tt, and its read current must lie within
   5 % of RD and RA in series at a DC operating point.
 - The study's tests run one width through the write bench.
+- The rbl bench runs on the schematic column at ss with 30 fF added on RBL. The capacitance it
+  measures must lie between 30 and 40 fF and `estimate_ratio` between 0.67 and 1.5. The RBL
+  margin study's tests run factor 2 through it.
 - The leak bench runs on the schematic cell at tt, and its two states must agree within 1 % with
   the off devices solved apart, the gap within 5 %.
 
