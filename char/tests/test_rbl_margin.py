@@ -199,8 +199,8 @@ def test_halved_stack_through_ngspice_and_the_post_script(tmp_path, models):
     column = (tmp_path / "l_0.3um" / "cc_col16.spice").read_text()
     assert "XRA RBL RWL m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3" in column.splitlines()
     assert row.verdict == "pass", row
-    # slower than the full stack's schematic fall, 0.1050 ns in the study's report
-    assert 0.1050 < row.fall_ns < rm.FALL_MAX_NS, row
+    # slower than the full stack's schematic fall, 0.1042 ns in the study's report
+    assert 0.1042 < row.fall_ns < rm.FALL_MAX_NS, row
     # the added 30 fF and the column's own, under 10 fF
     assert 30 < row.cap_ff < 40, row
 

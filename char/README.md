@@ -420,6 +420,11 @@ the rails, a time that does not rise, an RWL that does not start low or never cr
 read current outside 0 to 1 mA, or a triangle less than 100 mV deep, without both sides or giving
 a capacitance that is not positive, and 2 on bad arguments.
 
+`signoff sim signoff/sram8t.toml rbl --corner ss` on the extracted column (ngspice-45) printed
+`fall_ns` 0.0605, `read_ua` 81.329, `dout_ns` 0.3712, `cap_ff` 17.339, `estimate_ns` 0.0426 and
+`estimate_ratio` 1.419, in 200 s. In the same deck RBL rose 205 mV over VDD as PRE_B was
+released and was back to 20 mV over VDD when RWL rose.
+
 `tests/test_rbl.py` runs the bench at ss on the schematic `views/spice/cc_col16.spice`, which has
 no wire and whose devices carry no junction area, with 30 fF added on the RBL of `xfall` and
 `xcap`. The capacitance must lie between 30 and 40 fF and `estimate_ratio` between 0.67 and 1.5.
@@ -450,12 +455,12 @@ A read stack halved in width would be 0.21 um, which the cell's constructor refu
 has no model bin, so the halved_read_stack fault cannot be built. The study's row at factor 2
 (length doubled) stands for it.
 
-The study's run on this machine (ngspice-45, `studies/rbl_margin.md`) gave a fall of 0.1050 ns at
-factor 1 and 0.1370 ns at factor 2, and 0.5368 ns at factor 8, the last to pass, with DOUT
-rising 6.87 ns after RWL. The first failing factor is 16 (2.4 um): RBL falls 200 mV but settles at
+The study's run on this machine (ngspice-45, `studies/rbl_margin.md`) gave a fall of 0.1042 ns at
+factor 1, 0.1361 ns at factor 2 and 0.5364 ns at factor 8, the last to pass, with DOUT rising
+6.87 ns after RWL. The first failing factor is 16 (2.4 um): RBL falls 200 mV but settles at
 1.53 V against the keeper, so DOUT never rises. At factors 24 and 32 RBL never falls 200 mV. The
-fall itself never came near 3 ns: the keeper stops the read first. RBL still rises over the supply
-as RWL rises, by 9 mV at factor 1 and 72 mV at factor 32, but no run reached the post script's
-0.1 V margin. With the earlier bench every run from factor 40 on went past it. That bench let RBL
-float on 30 fF once an ideal switch opened, and the likely difference is the keeper, whose gate
-DOUT holds low, returning RBL towards VDD here.
+fall itself never came near 3 ns, since the keeper stops the read first. RBL still rises over
+the supply as RWL rises, by 8 mV at factor 1 and 72 mV at factor 32, under the post script's
+0.4 V bound for RBL. With the earlier bench every run from factor 40 on rose more than 0.1 V.
+That bench let RBL float on 30 fF once an ideal switch opened, and the likely difference is the
+keeper, whose gate DOUT holds low, returning RBL towards VDD here.
