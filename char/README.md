@@ -422,8 +422,8 @@ a capacitance that is not positive, and 2 on bad arguments.
 
 `signoff sim signoff/sram8t.toml rbl --corner ss` on the extracted column (ngspice-45) printed
 `fall_ns` 0.0605, `read_ua` 81.329, `dout_ns` 0.3712, `cap_ff` 17.339, `estimate_ns` 0.0426 and
-`estimate_ratio` 1.419, in 200 s. In the same deck RBL rose 205 mV over VDD as PRE_B was
-released and was back to 20 mV over VDD when RWL rose.
+`estimate_ratio` 1.419, in 200 s. In that run RBL rose 205 mV over VDD as PRE_B was
+released and was back to 21 mV over VDD when RWL rose.
 
 `tests/test_rbl.py` runs the bench at ss on the schematic `views/spice/cc_col16.spice`, which has
 no wire and whose devices carry no junction area, with 30 fF added on the RBL of `xfall` and
