@@ -63,9 +63,8 @@ xcap wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_rows rwl_off wwl_row
 + wwl15 rwl_off wbl wblb rbl_cap pre_b dout_cap vdd vss cc_col16
 
 .control
-* Solver steps of up to 20 ps, read out every 2 ps: against steps held to 2 ps they moved no
-* figure of the schematic column at ss by more than 1 %, and the extracted column runs in
-* minutes rather than half an hour.
+* Solver steps of up to 20 ps, read out every 2 ps. Against steps of up to 5 ps they moved no
+* figure of the extracted column at ss by more than 1 %, in about 3 minutes instead of 12.
 tran 2p 16n 0 20p
 linearize v(rwl15) v(rbl_fall) v(dout_fall) i(vread) v(rbl_cap) i(vtriangle)
 let rwl_v = v(rwl15)
