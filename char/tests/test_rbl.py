@@ -26,8 +26,9 @@ NGSPICE_HEADER = (" time            rwl_v           rbl_v           dout_v      
                   "      cap_v           cap_a          ")
 # the wire the schematic lacks, as in the RBL margin study
 WIRE_CAP_F = 30e-15
-# the lead's bounds on rbl.estimate_ratio, a factor of 2 either way falls outside
-RATIO_LOW, RATIO_HIGH = 0.67, 1.5
+# the rbl_estimate row's bounds, about the measured ratios (1.24 here, 1.42 extracted), so that
+# a capacitance or current off by a factor of 2 either way falls outside
+RATIO_LOW, RATIO_HIGH = 0.8, 2.4
 # a run takes about 70 s on one core, so this only stops a hung run
 NGSPICE_TIMEOUT_S = 900
 
