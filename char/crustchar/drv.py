@@ -1,12 +1,12 @@
 from __future__ import annotations
 
-import argparse
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from crustchar.post import DEFAULT_VDD_V, PostError, run_folder, supply
+from crustchar import post
+from crustchar.post import PostError
 from crustchar.wrdata import RAIL_MARGIN_V, parse_number
 
 STEP_FILE = "drv_steps.txt"
@@ -249,30 +249,18 @@ exit status:
 """
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(
-        prog="python3 -m crustchar.drv",
-        description="Data-retention voltage of the drv bench: the lowest supply of its search\n"
-                    "at which both stored states survived the hold and came back.",
-        epilog=EPILOG, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("folder", nargs="?", type=Path,
-                        help=f"run folder holding {STEP_FILE} (default: $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", default=None,
-                        help=f"supply in V (default: $SIGNOFF_VDD, else {DEFAULT_VDD_V})")
-    arguments = parser.parse_args(argv)
-    try:
-        folder = run_folder(arguments.folder)
-        vdd_v = supply(arguments.vdd)
-        path = Path(folder) / STEP_FILE
-        result = retention(read_steps(path, vdd_v), str(path))
-    except PostError as error:
-        print(f"crustchar.drv: {error}", file=sys.stderr)
-        return error.exit_status
-    for line in report_lines(result):
-        print(f"crustchar.drv: {line}", file=sys.stderr)
-    print("\n".join(figure_lines(result)))
-    return 0
+def measure(folder: Path, vdd_v: float) -> tuple[list[str], list[str]]:
+    path = Path(folder) / STEP_FILE
+    result = retention(read_steps(path, vdd_v), str(path))
+    return figure_lines(result), report_lines(result)
 
+
+def main(argv=None) -> int:
+    return post.main(
+        "drv",
+        "Data-retention voltage of the drv bench: the lowest supply of its search\n"
+        "at which both stored states survived the hold and came back.",
+        EPILOG, STEP_FILE, measure, argv)
 
 if __name__ == "__main__":
     sys.exit(main())

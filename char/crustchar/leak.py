@@ -1,12 +1,12 @@
 from __future__ import annotations
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from crustchar.post import DEFAULT_VDD_V, PostError, run_folder, supply
+from crustchar import post
+from crustchar.post import PostError
 from crustchar.wrdata import NUMBER, RAIL_MARGIN_V
 
 LEAK_FILE = "leak.txt"
@@ -259,31 +259,21 @@ exit status:
 """
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(
-        prog="python3 -m crustchar.leak",
-        description="Hold leakage of the leak bench in each data state, the worse state, the\n"
-                    "gap between the states and the solver's resolution of that gap.",
-        epilog=EPILOG, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("folder", nargs="?", type=Path,
-                        help=f"run folder holding {LEAK_FILE} (default: $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", default=None,
-                        help=f"supply in V (default: $SIGNOFF_VDD, else {DEFAULT_VDD_V})")
-    arguments = parser.parse_args(argv)
-    try:
-        folder = run_folder(arguments.folder)
-        vdd_v = supply(arguments.vdd)
-        result = leakage(read_values(folder / LEAK_FILE, vdd_v), vdd_v)
-    except PostError as error:
-        print(f"crustchar.leak: {error}", file=sys.stderr)
-        return error.exit_status
+def measure(folder: Path, vdd_v: float) -> tuple[list[str], list[str]]:
+    result = leakage(read_values(Path(folder) / LEAK_FILE, vdd_v), vdd_v)
+    notes = []
     if not result.decided:
-        print(f"crustchar.leak: the gap {result.gap_a * PICOAMPERES:.6f} pA lies inside the "
-              f"resolution {result.resolution_a * PICOAMPERES:.6f} pA: the worse state is not "
-              f"decided", file=sys.stderr)
-    print("\n".join(figure_lines(result)))
-    return 0
+        notes.append(f"the gap {result.gap_a * PICOAMPERES:.6f} pA lies inside the resolution "
+                     f"{result.resolution_a * PICOAMPERES:.6f} pA: the worse state is not decided")
+    return figure_lines(result), notes
 
+
+def main(argv=None) -> int:
+    return post.main(
+        "leak",
+        "Hold leakage of the leak bench in each data state, the worse state, the\n"
+        "gap between the states and the solver's resolution of that gap.",
+        EPILOG, LEAK_FILE, measure, argv)
 
 if __name__ == "__main__":
     sys.exit(main())

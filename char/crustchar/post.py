@@ -1,7 +1,10 @@
 from __future__ import annotations
 
+import argparse
 import os
+import sys
 from pathlib import Path
+from typing import Callable
 
 from crustchar.wrdata import parse_number
 
@@ -35,3 +38,26 @@ def supply(option: str | None) -> float:
     if value is None or value <= 0:
         raise PostError(f"{where} {text!r} is not a positive supply in V")
     return value
+
+
+def main(name: str, description: str, epilog: str, holding: str,
+         measure: Callable[[Path, float], tuple[list[str], list[str]]], argv=None) -> int:
+    """The command line of a post script: measure(folder, vdd) gives the figure lines and the
+    notes for stderr, or raises PostError for no figure."""
+    parser = argparse.ArgumentParser(
+        prog=f"python3 -m crustchar.{name}", description=description, epilog=epilog,
+        formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("folder", nargs="?", type=Path,
+                        help=f"run folder holding {holding} (default: $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", default=None,
+                        help=f"supply in V (default: $SIGNOFF_VDD, else {DEFAULT_VDD_V})")
+    arguments = parser.parse_args(argv)
+    try:
+        lines, notes = measure(run_folder(arguments.folder), supply(arguments.vdd))
+    except PostError as error:
+        print(f"crustchar.{name}: {error}", file=sys.stderr)
+        return error.exit_status
+    for note in notes:
+        print(f"crustchar.{name}: {note}", file=sys.stderr)
+    print("\n".join(lines))
+    return 0

@@ -1,14 +1,13 @@
 from __future__ import annotations
 
-import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from crustchar import wrdata
-from crustchar.post import DEFAULT_VDD_V, PostError, run_folder, supply
+from crustchar import post, wrdata
+from crustchar.post import PostError
 
 FILE_NAME = "rbl.txt"
 NAMES = ("time", "rwl_v", "rbl_v", "dout_v", "read_a", "cap_v", "cap_a")
@@ -239,26 +238,12 @@ exit status:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(
-        prog="python3 -m crustchar.rbl",
-        description="RBL fall time of the rbl bench, with the read current, the DOUT delay,\n"
-                    "the RBL capacitance and the fall it predicts.",
-        epilog=EPILOG, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("folder", nargs="?", type=Path,
-                        help=f"run folder holding {FILE_NAME} (default: $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", default=None,
-                        help=f"supply in V (default: $SIGNOFF_VDD, else {DEFAULT_VDD_V})")
-    arguments = parser.parse_args(argv)
-    try:
-        folder = run_folder(arguments.folder)
-        vdd_v = supply(arguments.vdd)
-        fall = measure(Path(folder) / FILE_NAME, vdd_v)
-    except PostError as error:
-        print(f"crustchar.rbl: {error}", file=sys.stderr)
-        return error.exit_status
-    print("\n".join(figure_lines(fall)))
-    return 0
-
+    return post.main(
+        "rbl",
+        "RBL fall time of the rbl bench, with the read current, the DOUT delay,\n"
+        "the RBL capacitance and the fall it predicts.",
+        EPILOG, FILE_NAME,
+        lambda folder, vdd_v: (figure_lines(measure(Path(folder) / FILE_NAME, vdd_v)), []), argv)
 
 if __name__ == "__main__":
     sys.exit(main())

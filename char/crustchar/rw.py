@@ -1,12 +1,12 @@
 from __future__ import annotations
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from crustchar.post import DEFAULT_VDD_V, PostError, run_folder, supply
+from crustchar import post
+from crustchar.post import PostError
 from crustchar.wrdata import NUMBER, RAIL_MARGIN_V
 
 STROBE_FILE = "rw_strobes.txt"
@@ -144,31 +144,19 @@ exit status:
 """
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(
-        prog="python3 -m crustchar.rw",
-        description="Write-read figures of the rw bench: 1 where the cell took both writes and\n"
-                    "read each value back on RBL, with the analog figures beside it.",
-        epilog=EPILOG, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("folder", nargs="?", type=Path,
-                        help=f"run folder holding {STROBE_FILE} (default: $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", default=None,
-                        help=f"supply in V (default: $SIGNOFF_VDD, else {DEFAULT_VDD_V})")
-    arguments = parser.parse_args(argv)
-    try:
-        folder = run_folder(arguments.folder)
-        vdd_v = supply(arguments.vdd)
-        strobes = read_strobes(Path(folder) / STROBE_FILE, vdd_v)
-    except PostError as error:
-        print(f"crustchar.rw: {error}", file=sys.stderr)
-        return error.exit_status
+def measure(folder: Path, vdd_v: float) -> tuple[list[str], list[str]]:
+    strobes = read_strobes(Path(folder) / STROBE_FILE, vdd_v)
     results = checks(strobes, vdd_v)
-    for check in results:
-        if not check.passed:
-            print(f"crustchar.rw: {check.name} failed: {check.reading}", file=sys.stderr)
-    print("\n".join(figure_lines(strobes, all(check.passed for check in results))))
-    return 0
+    notes = [f"{check.name} failed: {check.reading}" for check in results if not check.passed]
+    return figure_lines(strobes, all(check.passed for check in results)), notes
 
+
+def main(argv=None) -> int:
+    return post.main(
+        "rw",
+        "Write-read figures of the rw bench: 1 where the cell took both writes and\n"
+        "read each value back on RBL, with the analog figures beside it.",
+        EPILOG, STROBE_FILE, measure, argv)
 
 if __name__ == "__main__":
     sys.exit(main())

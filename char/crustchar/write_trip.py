@@ -1,14 +1,13 @@
 from __future__ import annotations
 
-import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from crustchar import wrdata
-from crustchar.post import DEFAULT_VDD_V, EXIT_BAD_INPUT, PostError, run_folder, supply
+from crustchar import post, wrdata
+from crustchar.post import DEFAULT_VDD_V, PostError
 
 FILE_NAME = "write.txt"
 # the dc sweep starts at the supply it read from v(vdd), which ngspice prints to 9 digits
@@ -138,26 +137,11 @@ exit status:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(
-        prog="python3 -m crustchar.write_trip",
-        description="Write trip of the write bench: the WBL voltage at which Q - QB changes\n"
-                    "sign as WBL falls from VDD with WWL and WBLB at VDD.",
-        epilog=EPILOG, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("folder", nargs="?", type=Path,
-                        help=f"run folder holding {FILE_NAME} (default: $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", default=None,
-                        help=f"supply in V (default: $SIGNOFF_VDD, else {DEFAULT_VDD_V})")
-    arguments = parser.parse_args(argv)
-    try:
-        folder = run_folder(arguments.folder)
-        vdd_v = supply(arguments.vdd)
-        lines = figure_lines(write_trip(folder, vdd_v))
-    except PostError as error:
-        print(f"crustchar.write_trip: {error}", file=sys.stderr)
-        return error.exit_status
-    print("\n".join(lines))
-    return 0
-
+    return post.main(
+        "write_trip",
+        "Write trip of the write bench: the WBL voltage at which Q - QB changes\n"
+        "sign as WBL falls from VDD with WWL and WBLB at VDD.",
+        EPILOG, FILE_NAME, lambda folder, vdd_v: (figure_lines(write_trip(folder, vdd_v)), []), argv)
 
 if __name__ == "__main__":
     sys.exit(main())

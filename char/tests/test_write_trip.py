@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from crustchar import write_trip
+from crustchar import post, write_trip
 
 VDD_V = 1.8
 CHAR_FOLDER = Path(__file__).resolve().parents[1]
@@ -241,13 +241,13 @@ def test_written_state_just_either_side_of_vdd_over_2(tmp_path, capsys, written_
 
 
 def test_missing_file_is_refused(tmp_path, capsys):
-    assert_refused(capsys, tmp_path, write_trip.EXIT_BAD_INPUT,
+    assert_refused(capsys, tmp_path, post.EXIT_BAD_INPUT,
                    f"{tmp_path / 'write.txt'}: missing")
 
 
 def test_empty_file_is_refused(tmp_path, capsys):
     (tmp_path / "write.txt").write_text("")
-    assert_refused(capsys, tmp_path, write_trip.EXIT_BAD_INPUT, "write.txt: empty")
+    assert_refused(capsys, tmp_path, post.EXIT_BAD_INPUT, "write.txt: empty")
 
 
 @pytest.mark.parametrize("garbled", [
@@ -263,14 +263,14 @@ def test_empty_file_is_refused(tmp_path, capsys):
 def test_garbled_line_is_refused(tmp_path, capsys, garbled):
     clean_sweep(tmp_path, 0.555)
     replace_line(tmp_path / "write.txt", 11, garbled)
-    assert_refused(capsys, tmp_path, write_trip.EXIT_BAD_INPUT, "write.txt:11:")
+    assert_refused(capsys, tmp_path, post.EXIT_BAD_INPUT, "write.txt:11:")
 
 
 def test_scale_columns_that_differ_are_refused(tmp_path, capsys):
     clean_sweep(tmp_path, 0.555)
     replace_line(tmp_path / "write.txt", 5, " 1.78000000e+00  1.79000000e+00  1.78100000e+00 "
                                             " 3.00000000e-01 \n")
-    assert_refused(capsys, tmp_path, write_trip.EXIT_BAD_INPUT, "write.txt:5:",
+    assert_refused(capsys, tmp_path, post.EXIT_BAD_INPUT, "write.txt:5:",
                    "scale columns differ")
 
 
@@ -286,14 +286,14 @@ def test_ten_points_are_the_least(tmp_path, capsys, points):
         fraction = DV_BEFORE_V / (DV_BEFORE_V - DV_AFTER_V)
         assert figures(stdout)["trip_mv"] == round((0.8 - 0.2 * fraction) * 1e3, 1)
     else:
-        assert_refused(capsys, tmp_path, write_trip.EXIT_BAD_INPUT, "9 points")
+        assert_refused(capsys, tmp_path, post.EXIT_BAD_INPUT, "9 points")
 
 
 def test_value_outside_the_rails_is_refused(tmp_path, capsys):
     wbl_v, q_v, qb_v, _ = clean_sweep(tmp_path, 0.555)
     q_v[3] = 1.91
     write_sweep(tmp_path, wbl_v, q_v, qb_v)
-    assert_refused(capsys, tmp_path, write_trip.EXIT_BAD_INPUT, "write.txt:4:", "outside")
+    assert_refused(capsys, tmp_path, post.EXIT_BAD_INPUT, "write.txt:4:", "outside")
 
 
 @pytest.mark.parametrize("start_v, holds", [(VDD_V - 0.0009, True), (VDD_V - 0.0011, False)])
@@ -305,7 +305,7 @@ def test_wbl_starts_at_vdd(tmp_path, capsys, start_v, holds):
         status, stdout, stderr = run_main(capsys, str(tmp_path))
         assert status == 0, stderr
     else:
-        assert_refused(capsys, tmp_path, write_trip.EXIT_BAD_INPUT, "write.txt:1:",
+        assert_refused(capsys, tmp_path, post.EXIT_BAD_INPUT, "write.txt:1:",
                        "not at VDD")
 
 
@@ -313,14 +313,14 @@ def test_wbl_that_does_not_fall_strictly_is_refused(tmp_path, capsys):
     wbl_v, q_v, qb_v, _ = clean_sweep(tmp_path, 0.555)
     wbl_v[21] = wbl_v[20]
     write_sweep(tmp_path, wbl_v, q_v, qb_v)
-    assert_refused(capsys, tmp_path, write_trip.EXIT_BAD_INPUT, "write.txt:22:",
+    assert_refused(capsys, tmp_path, post.EXIT_BAD_INPUT, "write.txt:22:",
                    "does not fall strictly")
 
 
 def test_sweep_upwards_is_refused(tmp_path, capsys):
     wbl_v, q_v, qb_v, _ = clean_sweep(tmp_path, 0.555)
     write_sweep(tmp_path, wbl_v[::-1], q_v[::-1], qb_v[::-1])
-    assert_refused(capsys, tmp_path, write_trip.EXIT_BAD_INPUT, "write.txt:1:", "not at VDD")
+    assert_refused(capsys, tmp_path, post.EXIT_BAD_INPUT, "write.txt:1:", "not at VDD")
 
 
 def test_appended_second_block_is_refused(tmp_path, capsys):
@@ -328,14 +328,14 @@ def test_appended_second_block_is_refused(tmp_path, capsys):
     path = tmp_path / "write.txt"
     text = path.read_text()
     path.write_text(text + text)
-    assert_refused(capsys, tmp_path, write_trip.EXIT_BAD_INPUT,
+    assert_refused(capsys, tmp_path, post.EXIT_BAD_INPUT,
                    f"write.txt:{len(text.splitlines()) + 1}:", "does not fall strictly")
 
 
 def test_vdd_from_the_environment_bounds_the_values(tmp_path, capsys, monkeypatch):
     clean_sweep(tmp_path, 0.555)
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert_refused(capsys, tmp_path, write_trip.EXIT_BAD_INPUT, "write.txt:1:", "VDD 1.2 V")
+    assert_refused(capsys, tmp_path, post.EXIT_BAD_INPUT, "write.txt:1:", "VDD 1.2 V")
     status, stdout, _ = run_main(capsys, str(tmp_path), "--vdd", "1.8")
     assert status == 0 and figures(stdout)["trip_mv"] == 555.0
 
@@ -344,10 +344,10 @@ def test_vdd_from_the_environment_bounds_the_values(tmp_path, capsys, monkeypatc
 def test_supply_that_is_not_a_positive_number_is_refused(tmp_path, capsys, monkeypatch, text):
     clean_sweep(tmp_path, 0.555)
     monkeypatch.setenv("SIGNOFF_VDD", text)
-    assert_refused(capsys, tmp_path, write_trip.EXIT_BAD_INPUT, "SIGNOFF_VDD",
+    assert_refused(capsys, tmp_path, post.EXIT_BAD_INPUT, "SIGNOFF_VDD",
                    "not a positive supply")
     monkeypatch.delenv("SIGNOFF_VDD")
-    assert_refused(capsys, tmp_path, write_trip.EXIT_BAD_INPUT, "--vdd",
+    assert_refused(capsys, tmp_path, post.EXIT_BAD_INPUT, "--vdd",
                    "not a positive supply", argv=(f"--vdd={text}",))
 
 
@@ -355,7 +355,7 @@ def test_folder_from_signoff_dir_or_refused(tmp_path, capsys, monkeypatch):
     clean_sweep(tmp_path, 0.555)
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     status, stdout, stderr = run_main(capsys)
-    assert status == write_trip.EXIT_BAD_INPUT and stdout == "" and "SIGNOFF_DIR" in stderr
+    assert status == post.EXIT_BAD_INPUT and stdout == "" and "SIGNOFF_DIR" in stderr
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     status, stdout, stderr = run_main(capsys)
     assert status == 0, stderr
