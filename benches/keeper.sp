@@ -26,11 +26,10 @@
 .param droop=0.1
 .param settle=1
 .csparam vdd_v={vdd}
-.csparam droop_v={droop}
 .csparam settle_s={settle}
 
 * the stop time lies 18 ns past a 1 s settle, which the control section's $& rounds away
-.tran 10p {settle+18n} 0 {settle/20}
+.tran 10p {settle+18n} 0 {settle/200}
 
 * supplies, precharge off
 vvdd vdd 0 {vdd}
@@ -130,17 +129,20 @@ set numdgt=15
 save v(rbl_sense) v(dout_sense) v(dout_leak1) v(dout_leak0) i(vrbl_leak1) i(vrbl_leak0)
 + i(vrbl_keep_on) i(vrbl_keep_off) i(vrbl_read1) i(vrbl_read0) i(vrbl_read_off)
 
-* sense threshold, where DOUT equals RBL: a coarse sweep, then 1 mV steps across its crossing
-dc vrbl_sense 0 $&vdd_v 10m
+* sense threshold, where DOUT equals RBL: 100 mV steps, then 10 mV and 1 mV steps across
+* the crossing, since each point solves all eight columns
+dc vrbl_sense 0 $&vdd_v 100m
 let sense_dout_at_0_v = v(dout_sense)[0]
 let sense_dout_at_vdd_v = v(dout_sense)[length(v(dout_sense)) - 1]
 print sense_dout_at_0_v sense_dout_at_vdd_v > keeper.txt
-let difference = v(dout_sense) - v(rbl_sense)
-let later = difference le 0
-let index = floor(length(difference) - mean(later) * length(difference) + 0.5)
-let below_v = v(rbl_sense)[index - 1]
-let above_v = v(rbl_sense)[index]
-dc vrbl_sense $&below_v $&above_v 1m
+foreach step 10m 1m
+  let difference = v(dout_sense) - v(rbl_sense)
+  let later = difference le 0
+  let index = floor(length(difference) - mean(later) * length(difference) + 0.5)
+  let below_v = v(rbl_sense)[index - 1]
+  let above_v = v(rbl_sense)[index]
+  dc vrbl_sense $&below_v $&above_v $step
+end
 let difference = v(dout_sense) - v(rbl_sense)
 let later = difference le 0
 let index = floor(length(difference) - mean(later) * length(difference) + 0.5)
