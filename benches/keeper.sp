@@ -151,10 +151,12 @@ let step_v = v(rbl_sense)[index] - v(rbl_sense)[before]
 let fall = difference[before] - difference[index]
 let threshold_v = v(rbl_sense)[before] + difference[before] / fall * step_v
 
-* The option command overrides signoff's header. gmin and abstol as in leak.sp, since the
-* leakage is a few pA; gear, since the settle takes steps far longer than the cells' time
-* constants, where the trapezoidal rule rings.
-option gmin=1e-15 abstol=1e-15 reltol=1e-5 method=gear
+* The option command overrides signoff's header. The leakage at ss is under 0.1 pA, of which
+* gmin = 1e-15 would carry about 0.03 pA; at 1e-17 it carries under 1 fA. An abstol under
+* 1e-15 stalls the first steps, where rounding in the capacitors' companion currents exceeds
+* it. gear, since the settle takes steps far longer than the cells' time constants, where the
+* trapezoidal rule rings.
+option gmin=1e-17 abstol=1e-15 reltol=1e-5 method=gear
 let reltol = $reltol
 let abstol_a = $abstol
 let gmin_s = $gmin
