@@ -206,6 +206,16 @@ def test_threshold_inside_the_supply(tmp_path, capsys, threshold_v, passes):
         assert status == keeper.EXIT_NO_FIGURE and "threshold" in stderr
 
 
+@pytest.mark.xfail(strict=True, reason="keeper.txt carries no point of the sense sweep, so the "
+                   "script takes the threshold that the deck found on trust")
+def test_a_threshold_off_the_sense_crossing_is_refused(tmp_path, capsys):
+    # a sweep whose DOUT - RBL crosses zero more than once leaves the deck's count of points
+    # past the crossing pointing at none of them; here the threshold lands at 0.2 V
+    values = with_values(threshold_v=0.2, rbl_read_v=0.2)
+    status, stdout, stderr = run_values(tmp_path, capsys, values)
+    assert status == keeper.EXIT_NO_FIGURE and stdout == ""
+
+
 @pytest.mark.parametrize("name, level_v", [("rbl_leak_v", VDD_V), ("rbl_keep_v", VDD_V - 0.1),
                                            ("rbl_read_v", 0.9277397)])
 @pytest.mark.parametrize("offset_v, passes", [(0.99e-3, True), (-0.99e-3, True),

@@ -241,6 +241,117 @@ the stacked pair, so Q = 1 leaks more.
 `tests/test_leak.py` holds the post script's tests and runs the bench on the schematic cell at tt,
 and `tests/test_leakage.py` holds the report's.
 
+## The keeper bench and its post script
+
+`benches/keeper.sp` measures the two margins of the keeper rule (`src/periph/keeper.rs`) on
+cc_col16: the keeper's current with RBL 100 mV under VDD against the column's RBL leakage, and row
+15's read current against the keeper's current with RBL at the sense threshold. Both currents flow
+inside the column, so the deck holds eight copies of it, each with RBL on a source of its own, and
+takes each current as the difference between the RBL currents of two copies that differ in one
+thing. PRE_B stays at VDD throughout.
+
+| Column | RBL | Rows 0 to 14 | Row 15 | DOUT |
+|---|---|---|---|---|
+| leak1 | VDD | store 1 | reads a 0 | from the sense |
+| leak0 | VDD | store 0 | reads a 0 | from the sense |
+| keep_on | VDD - 100 mV | store 1 | reads a 0 | held at 0 |
+| keep_off | VDD - 100 mV | store 1 | reads a 0 | held at VDD |
+| read1 | sense threshold | store 0 | reads a 1 | held at 0 |
+| read0 | sense threshold | store 0 | reads a 0 | held at 0 |
+| read_off | sense threshold | store 0 | reads a 0 | held at VDD |
+| sense | swept before the transient | | | from the sense |
+
+The leak columns hold RBL at VDD. There the keeper and the precharge device have no drain voltage
+and carry no channel current, so the RBL source delivers the cells' leakage alone, at the full
+drain voltage that the rule takes. With RBL 100 mV lower, the precharge device's own off current
+(the device table gives the pfet 410 pA/um at ff and 896 pA/um at fs) would hold RBL up and hide
+the cells. The figure counts everything on RBL: the 15 rows, row 15's off RD and every junction,
+so it lies above the rule's 15 cells.
+
+The sense inverter inside the column cannot be driven alone, so its threshold is read at the sense
+column's DOUT port. Three dc sweeps of that column's RBL, in steps of 100 mV, 10 mV and 1 mV,
+each across the crossing found by the one before, give the point where DOUT equals RBL,
+interpolated within the last step. Each point solves all eight columns, which is why the steps are
+coarse first. `alter` then sets the read columns' RBL to it before the transient.
+
+The transient writes every state through WWL, WBL and WBLB. Edges take 50 ps.
+
+| Time | Step |
+|---|---|
+| 1 to 3 ns | every row written to 1, so that each later 0 is a real flip |
+| 4 to 6 ns | rows 0 to 14 written |
+| 7 to 9 ns | row 15 written |
+| 10 ns | RWL of row 15 rises |
+| 0.5 s, 1 s | RBL currents sampled |
+| 1 s + 1 ns | RWL of row 15 falls |
+| 1 s + 2 ns + i ns | RWL of row i high for 0.5 ns, current read 0.45 ns after it rises |
+
+The node between RD and RA of a row storing 0 charges through leakage alone, over milliseconds at
+ss, which is why the columns settle for 1 s. A row read back after the samples shows the state
+that the samples saw, since a read with RBL held disturbs no cell.
+
+| Option | Value | Reason |
+|---|---|---|
+| gmin | 1e-17 S | at 1e-15 gmin's own current is about 0.03 pA of a column's leakage at ss (schematic column: 0.2202 pA at 1e-15, 0.5045 pA at 1e-14, 0.1890 pA at 1e-17, 0.1886 pA at 1e-18) |
+| abstol | 1e-15 A | at 1e-17 the first steps stall, since rounding in the capacitors' companion currents at femtosecond steps exceeds it |
+| reltol | 1e-5 | |
+| method | gear | the settle takes steps far longer than the cells' time constants, where the trapezoidal rule rings |
+| largest step | 5 ms | ngspice's least step is 1e-11 of the largest, and at 50 ms the extracted column stopped at 9.55 ns with "timestep too small" |
+
+The stop time sits in a `.tran` line, since `$&` in the control section keeps six digits and
+rounds the 18 ns past the settle away. The deck writes `keeper.txt` in the run folder, one
+`name = value` a line to 15 digits.
+
+    env PYTHONPATH=char build/venv/bin/python -m crustchar.keeper [FOLDER] [--vdd V]
+
+FOLDER defaults to `$SIGNOFF_DIR` and the supply to `$SIGNOFF_VDD`, else 1.8 V. Each current below
+is the one that a column's RBL source delivers at 1 s.
+
+| Figure | Meaning |
+|---|---|
+| `hold_ratio` | `keeper_ua` over `leak_pa`, the keeper_hold row's figure |
+| `read_ratio` | `read_ua` over `read_keeper_ua`, the keeper_read row's figure |
+| `keeper_ua` | keep_off minus keep_on |
+| `leak_q1_pa`, `leak_q0_pa` | leak1 and leak0 |
+| `leak_pa` | the greater of the two |
+| `leak_value` | the value stored in rows 0 to 14 of the greater, 0 on equal figures |
+| `read_ua` | read1 minus read0 |
+| `read_keeper_ua` | read_off minus read0 |
+| `threshold_mv` | the sense threshold |
+
+Where the two leakages differ by no more than their solver tolerances, the leaking value is not
+decided and the script says so on stderr beside its figures. The solver tolerance of a current
+is reltol x \|I\| + abstol, and of a difference the sum over its two terms.
+
+The script prints no figure and exits 3 when DOUT is not above VDD/2 with RBL at 0 or not under it
+with RBL at VDD, a leak column's DOUT is not under VDD/2, or the threshold lies outside the
+supply. It does the same when a row read back draws between 1 and 10 uA above the baseline or
+reads a value other than the one written, when a column's current moves more than 1 % plus its
+tolerance between 0.5 s and 1 s, and when a leakage or a difference is not above 10 times its
+solver tolerance, a negative one included. It exits 1 on a missing file, a missing, repeated or
+unknown name, a line that is not `name = value`, a value that is not a finite number (`nan`, `inf`
+and `1_8` are refused), a voltage more than 0.1 V outside the rails, an option out of range, an
+RBL more than 1 mV off its level, or samples out of order or past the end of the transient, and 2
+on bad arguments.
+
+The file holds no point of the threshold sweeps, so the script takes the threshold on trust. A
+sense curve that crossed DOUT = RBL more than once would leave the deck's count of points past the
+crossing pointing at none of them; `test_a_threshold_off_the_sense_crossing_is_refused` holds that
+case as a strict xfail.
+
+`tests/test_keeper.py` holds the script's tests. One more runs the bench on the schematic
+cc_col16 (`views/spice/cc_col16.spice`) at sf and at ss, and beside it a deck of the rule's pieces
+apart: the cell's RD and RA as bare devices with RBL at their own sources, cc_rbl_precharge with
+DOUT at 0 and at VDD, and cc_sense swept alone for its threshold. The threshold must agree within
+1 mV, each current within 1 %, the leakage at sf within 1 %, the hold ratio at sf and the read
+ratio at ss within 2 %. In its run (56 s, both corners at once) the bench gave these figures,
+and the pieces apart agreed with each within 0.02 %.
+
+| Corner | `keeper_ua` | `leak_pa` | `hold_ratio` | `read_ua` | `read_keeper_ua` | `read_ratio` | `threshold_mv` |
+|---|---|---|---|---|---|---|---|
+| sf | 4.1204 | 11.932386 | 345308.7 | 115.9896 | 18.2719 | 6.348 | 836.1 |
+| ss | 4.0257 | 0.189015 | 21298179.3 | 75.4966 | 18.5203 | 4.0764 | 929.3 |
+
 ## Other commands
 
 | Command | Use |
@@ -249,6 +360,7 @@ and `tests/test_leakage.py` holds the report's.
 | `python3 -m crustchar.write_trip [FOLDER]` | post script of the write bench, prints `trip_mv` and `first_dv_mv` |
 | `python3 -m crustchar.rw [FOLDER]` | post script of the write-read bench, prints `ok` and its analog figures |
 | `python3 -m crustchar.leak [FOLDER]` | post script of the leak bench, prints both states, the worse, the gap and the resolution |
+| `python3 -m crustchar.keeper [FOLDER]` | post script of the keeper bench, prints both ratios and the currents beside them |
 | `python3 -m crustchar.leakage [RUN] [--out FILE]` | the leakage report from a signoff run, `doc/leakage.md` |
 | `python3 -m crustchar.butterfly_plot FOLDER BENCH OUT.png` | the butterfly of a run with each lobe's largest square, for the datasheet |
 
