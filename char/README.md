@@ -352,6 +352,30 @@ and the pieces apart agreed with each within 0.02 %.
 | sf | 4.1204 | 11.932386 | 345308.7 | 115.9896 | 18.2719 | 6.348 | 836.1 |
 | ss | 4.0257 | 0.189015 | 21298179.3 | 75.4966 | 18.5203 | 4.0764 | 929.3 |
 
+`signoff sim signoff/sram8t.toml keeper --corner X` at each corner, and `signoff sim
+signoff/sram8t_crossings.toml keeper --corner X` at the crossings, on branch wt-keeper with the
+deck and script of commit d4fce5b, gave these figures on the extracted column. A run took 217 to
+408 s on one thread, hence `minutes = 10` on the bench.
+
+| Corner | `keeper_ua` | `leak_pa` | `leak_q0_pa` | `hold_ratio` | `read_ua` | `read_keeper_ua` | `read_ratio` | `threshold_mv` |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.2744 | 0.913158 | 0.427658 | 4680933.1 | 91.8131 | 20.5831 | 4.4606 | 928.1 |
+| ss | 3.8032 | 0.044298 | 0.039302 | 85855090.5 | 71.0702 | 17.8355 | 3.9848 | 929.5 |
+| ff | 4.7536 | 11.142864 | 5.433765 | 426609.2 | 112.4222 | 23.4470 | 4.7947 | 931.6 |
+| sf | 3.8874 | 11.811774 | 1.571410 | 329110.2 | 107.0216 | 17.5754 | 6.0893 | 836.0 |
+| fs | 4.6506 | 2.726375 | 2.707501 | 1705771.6 | 76.1365 | 23.1189 | 3.2933 | 1019.7 |
+
+Rows storing 1 leak more at every corner (`leak_value` 1), decided at each. The keeper_hold row
+holds everywhere, least at sf. The keeper_read row, judged at ss, misses: 3.9848 against 4. The
+schematic column gives 4.0764 there, and the extracted column loses more read current (71.07
+against 75.50 uA) than keeper current (17.84 against 18.52 uA).
+
+The four crossings (ss and ff, res and cap both high or both low) gave the figures of their
+process corner to every digit. The extracted netlist that signoff wrote was the same file at ss
+and at ss_rc_high, and the kit's res and cap sections that the header switches hold only the
+kit's resistor and capacitor devices, of which the column has none. The figures are currents
+after a 1 s settle besides, which no capacitance moves.
+
 ## Other commands
 
 | Command | Use |
