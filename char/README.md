@@ -372,9 +372,10 @@ against 75.50 uA) than keeper current (17.84 against 18.52 uA).
 
 The four crossings (ss and ff, res and cap both high or both low) gave the figures of their
 process corner to every digit. The extracted netlist that signoff wrote was the same file at ss
-and at ss_rc_high, and the kit's res and cap sections that the header switches hold only the
-kit's resistor and capacitor devices, of which the column has none. The figures are currents
-after a 1 s settle besides, which no capacitance moves.
+and at ss_rc_high, so the crossings change only the kit's res and cap parameter files in the
+header. Of their parameters looked up in the kit's fet models (tol_nfom, tol_poly, rdn, rm1,
+sw_fox_cap, sw_li_cap), only rdn appears there, in high-voltage fets that the column does not
+hold. The figures are currents after a 1 s settle besides, which no capacitance moves.
 
 ## Other commands
 
