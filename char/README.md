@@ -366,9 +366,9 @@ deck and script of commit d4fce5b, gave these figures on the extracted column. A
 | fs | 4.6506 | 2.726375 | 2.707501 | 1705771.6 | 76.1365 | 23.1189 | 3.2933 | 1019.7 |
 
 Rows storing 1 leak more at every corner (`leak_value` 1), decided at each. The keeper_hold row
-holds everywhere, least at sf. The keeper_read row, judged at ss, misses: 3.9848 against 4. The
-schematic column gives 4.0764 there, and the extracted column loses more read current (71.07
-against 75.50 uA) than keeper current (17.84 against 18.52 uA).
+holds everywhere, least at sf. The keeper_read row, judged at ss, misses its bound of 4. Against
+the schematic column at ss (the test's table above) the extracted column loses 5.9 % of the read
+current and 3.7 % of the keeper current.
 
 The four crossings (ss and ff, res and cap both high or both low) gave the figures of their
 process corner to every digit. The extracted netlist that signoff wrote was the same file at ss
