@@ -406,6 +406,9 @@ hold. The figures are currents after a 1 s settle besides, which no capacitance 
 - The study's tests run one width through the write bench.
 - The leak bench runs on the schematic cell at tt, and its two states must agree within 1 % with
   the off devices solved apart, the gap within 5 %.
+- The keeper bench runs on the schematic column at sf and ss, and its currents must agree within
+  1 % and its ratios within 2 % with the read stack, the precharge cell and the sense inverter
+  solved apart.
 
 One more runs ngspice on a made-up library without the device and expects its error to fail the
 bench.
