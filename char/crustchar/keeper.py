@@ -1,12 +1,12 @@
 from __future__ import annotations
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from crustchar.post import DEFAULT_VDD_V, PostError, run_folder, supply
+from crustchar import post
+from crustchar.post import PostError
 from crustchar.wrdata import NUMBER, RAIL_MARGIN_V
 
 FILE_NAME = "keeper.txt"
@@ -284,30 +284,20 @@ exit status:
 """
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(
-        prog="python3 -m crustchar.keeper",
-        description="Hold and read margins of the RBL keeper from the keeper bench.",
-        epilog=EPILOG, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("folder", nargs="?", type=Path,
-                        help=f"run folder holding {FILE_NAME} (default: $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", default=None,
-                        help=f"supply in V (default: $SIGNOFF_VDD, else {DEFAULT_VDD_V})")
-    arguments = parser.parse_args(argv)
-    try:
-        folder = run_folder(arguments.folder)
-        vdd_v = supply(arguments.vdd)
-        result = margins(read_values(folder / FILE_NAME, vdd_v), vdd_v)
-    except PostError as error:
-        print(f"crustchar.keeper: {error}", file=sys.stderr)
-        return error.exit_status
+def measure(folder: Path, vdd_v: float) -> tuple[list[str], list[str]]:
+    result = margins(read_values(Path(folder) / FILE_NAME, vdd_v), vdd_v)
+    notes = []
     if not result.leak_decided:
         gap_a = abs(result.leak_q1_a - result.leak_q0_a)
-        print(f"crustchar.keeper: the leakages differ by {gap_a * PICOAMPERES:.6f} pA, inside "
-              f"their tolerance {result.leak_resolution_a * PICOAMPERES:.6f} pA: the leaking "
-              f"value is not decided", file=sys.stderr)
-    print("\n".join(figure_lines(result)))
-    return 0
+        notes.append(f"the leakages differ by {gap_a * PICOAMPERES:.6f} pA, inside their tolerance "
+                     f"{result.leak_resolution_a * PICOAMPERES:.6f} pA: the leaking value is not "
+                     f"decided")
+    return figure_lines(result), notes
+
+
+def main(argv=None) -> int:
+    return post.main("keeper", "Hold and read margins of the RBL keeper from the keeper bench.",
+                     EPILOG, FILE_NAME, measure, argv)
 
 
 if __name__ == "__main__":
