@@ -71,11 +71,11 @@ fn a_missing_read_corner_an_empty_table_or_one_row_is_an_error() {
 }
 
 #[test]
-fn the_committed_table_gives_a_half_micron_keeper_held_worst_at_sf() {
+fn the_committed_table_gives_a_0_55_um_keeper_held_worst_at_sf() {
     let report = keeper_length(&DeviceTable::committed().unwrap(), &KeeperInputs::design()).unwrap();
-    assert_eq!(report.l_nm, 500);
+    assert_eq!(report.l_nm, 550);
     assert_eq!(report.hold_corner, "sf");
-    assert_eq!(Precharge::designed("p").unwrap().keeper(), (420, 500));
+    assert_eq!(Precharge::designed("p").unwrap().keeper(), (420, 550));
 }
 
 #[test]
@@ -131,7 +131,7 @@ fn the_precharge_has_two_pfets_from_vdd_to_rbl() {
     assert_eq!(view.netlist.ports, ["RBL", "PRE_B", "DOUT", "VDD"]);
     let devices = &view.netlist.devices;
     assert_eq!(devices.len(), 2);
-    for (name, gate, w, l) in [("MPRE", "PRE_B", 1000, 150), ("MKEEP", "DOUT", 420, 500)] {
+    for (name, gate, w, l) in [("MPRE", "PRE_B", 1000, 150), ("MKEEP", "DOUT", 420, 550)] {
         let m = devices.iter().find(|m| m.name == name).unwrap();
         let mut ends = [m.source.as_str(), m.drain.as_str()];
         ends.sort();

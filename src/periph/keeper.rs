@@ -29,8 +29,9 @@ pub struct KeeperInputs {
 
 impl KeeperInputs {
     /// The hold margin is large because the keeper current is a linear-region estimate and the
-    /// leakage leaves out the RBL drain junctions. The read margin of 4 covers the keeper's
-    /// current at short length, which runs above the 1 / L scaling of the model.
+    /// leakage leaves out the RBL drain junctions. The read margin stands 10 % over the
+    /// keeper_read row's 4: at 4 the rule chose a 0.50 um keeper, and the extracted column lost
+    /// more read current than keeper current and measured 3.98 at ss.
     pub fn design() -> KeeperInputs {
         KeeperInputs {
             vdd_mv: 1800.0,
@@ -40,7 +41,7 @@ impl KeeperInputs {
             read_w_nm: tech::DIFFTAP_2.nm,
             droop_mv: 100.0,
             hold_margin: 1000.0,
-            read_margin: 4.0,
+            read_margin: 4.4,
             read_corner: "ss".to_string(),
         }
     }
