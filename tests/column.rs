@@ -44,7 +44,7 @@ fn a_plain_inverter_is_refused_as_the_sense() {
 
 #[test]
 fn the_keeper_is_sized_for_the_column_and_refused_when_the_rows_leak_past_its_hold_margin() {
-    assert_eq!(column(16).unwrap().precharge().keeper(), (420, 550));
+    assert_eq!(column(16).unwrap().precharge().keeper(), (420, 850));
     let error = column(100_000).err().unwrap();
     assert_eq!(error.param, "hold_margin", "{error}");
 }

@@ -62,20 +62,32 @@ fn the_leakiest_corner_is_found_in_either_order() {
 }
 
 #[test]
-fn a_missing_read_corner_an_empty_table_or_one_row_is_an_error() {
-    let only_tt = table(vec![corner("tt", 400.0, 100.0, 1.0)]);
-    assert_eq!(keeper_length(&only_tt, &inputs(4.0, 1.0)).unwrap_err().param, "read_corner");
+fn the_weakest_read_is_found_in_either_order() {
+    // the read stack outdrives a 0.15 um keeper 2.0 times at ss and 1.5 times at fs
+    let ss = corner("ss", 400.0, 100.0, 1.0);
+    let fs = corner("fs", 400.0, 133.0, 1.0);
+    for corners in [vec![ss.clone(), fs.clone()], vec![fs, ss]] {
+        let report = keeper_length(&table(corners), &inputs(3.99, 1.0)).unwrap();
+        assert_eq!(report.read_corner, "fs");
+        assert!(report.read_ratio >= 3.99, "{report:?}");
+        assert!(report.l_nm > 300, "{report:?}");
+    }
+}
+
+#[test]
+fn an_empty_table_or_one_row_is_an_error() {
     assert_eq!(keeper_length(&table(vec![]), &inputs(4.0, 1.0)).unwrap_err().param, "device_table");
     let one_row = KeeperInputs { rows: 1, ..inputs(4.0, 1.0) };
     assert_eq!(keeper_length(&table(vec![corner("ss", 400.0, 100.0, 1.0)]), &one_row).unwrap_err().param, "rows");
 }
 
 #[test]
-fn the_committed_table_gives_a_0_55_um_keeper_held_worst_at_sf() {
+fn the_committed_table_gives_a_0_85_um_keeper_read_worst_at_fs_and_held_worst_at_sf() {
     let report = keeper_length(&DeviceTable::committed().unwrap(), &KeeperInputs::design()).unwrap();
-    assert_eq!(report.l_nm, 550);
+    assert_eq!(report.l_nm, 850);
+    assert_eq!(report.read_corner, "fs");
     assert_eq!(report.hold_corner, "sf");
-    assert_eq!(Precharge::designed("p").unwrap().keeper(), (420, 550));
+    assert_eq!(Precharge::designed("p").unwrap().keeper(), (420, 850));
 }
 
 #[test]
@@ -131,7 +143,7 @@ fn the_precharge_has_two_pfets_from_vdd_to_rbl() {
     assert_eq!(view.netlist.ports, ["RBL", "PRE_B", "DOUT", "VDD"]);
     let devices = &view.netlist.devices;
     assert_eq!(devices.len(), 2);
-    for (name, gate, w, l) in [("MPRE", "PRE_B", 1000, 150), ("MKEEP", "DOUT", 420, 550)] {
+    for (name, gate, w, l) in [("MPRE", "PRE_B", 1000, 150), ("MKEEP", "DOUT", 420, 850)] {
         let m = devices.iter().find(|m| m.name == name).unwrap();
         let mut ends = [m.source.as_str(), m.drain.as_str()];
         ends.sort();

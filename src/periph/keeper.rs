@@ -23,15 +23,13 @@ pub struct KeeperInputs {
     pub droop_mv: f64,
     pub hold_margin: f64,
     pub read_margin: f64,
-    /// the corner of the weakest read
-    pub read_corner: String,
 }
 
 impl KeeperInputs {
     /// The hold margin is large because the keeper current is a linear-region estimate and the
     /// leakage leaves out the RBL drain junctions. The read margin stands 10 % over the
-    /// keeper_read row's 4: at 4 the rule chose a 0.50 um keeper, and the extracted column lost
-    /// more read current than keeper current and measured 3.98 at ss.
+    /// keeper_read row's 4, since the extracted column loses more read current than keeper
+    /// current (3.98 measured at ss where the rule at 4 gave 4.04).
     pub fn design() -> KeeperInputs {
         KeeperInputs {
             vdd_mv: 1800.0,
@@ -42,7 +40,6 @@ impl KeeperInputs {
             droop_mv: 100.0,
             hold_margin: 1000.0,
             read_margin: 4.4,
-            read_corner: "ss".to_string(),
         }
     }
 }
@@ -55,6 +52,8 @@ pub struct KeeperReport {
     pub hold_keeper_ua: f64,
     pub hold_leak_pa: f64,
     pub hold_ratio: f64,
+    /// the corner where the read stack least outdrives the keeper
+    pub read_corner: String,
     pub read_current_ua: f64,
     pub read_keeper_ua: f64,
     pub read_ratio: f64,
@@ -68,6 +67,7 @@ impl KeeperReport {
             format!("keeper.hold_keeper_ua = {:.4}", self.hold_keeper_ua),
             format!("keeper.hold_leak_pa = {:.3}", self.hold_leak_pa),
             format!("keeper.hold_ratio = {:.0}", self.hold_ratio),
+            format!("keeper.read_corner = {}", self.read_corner),
             format!("keeper.read_current_ua = {:.2}", self.read_current_ua),
             format!("keeper.read_keeper_ua = {:.2}", self.read_keeper_ua),
             format!("keeper.read_ratio = {:.2}", self.read_ratio),
@@ -86,9 +86,9 @@ fn hold(corner: &CornerFigures, inputs: &KeeperInputs, l_nm: Nm) -> (f64, f64) {
     (keeper_ua, leak_pa)
 }
 
-/// The shortest keeper (in 50 nm steps) whose modelled current at the read corner stays the
-/// read margin under the read stack's; that keeper must then hold RBL against the other cells'
-/// leakage at every corner by the hold margin.
+/// The shortest keeper (in 50 nm steps) whose modelled current stays the read margin under the
+/// read stack's at every corner; that keeper must then hold RBL against the other cells' leakage
+/// at every corner by the hold margin.
 pub fn keeper_length(table: &DeviceTable, inputs: &KeeperInputs) -> Result<KeeperReport, ParamError> {
     if inputs.rows < 2 {
         return Err(ParamError::new("rows", inputs.rows.to_string(), "a bitline with a keeper holds at least two cells"));
@@ -96,9 +96,17 @@ pub fn keeper_length(table: &DeviceTable, inputs: &KeeperInputs) -> Result<Keepe
     if table.corners.is_empty() {
         return Err(ParamError::new("device_table", "no corner", "the keeper rule needs at least one corner"));
     }
-    let read = table.corners.iter().find(|c| c.corner == inputs.read_corner).ok_or_else(|| {
-        ParamError::new("read_corner", inputs.read_corner.clone(), "the device table holds the read corner")
-    })?;
+    // Both currents scale alike with the keeper's length, so one corner is the weakest read
+    // at every length: the one where the read stack least outdrives the keeper.
+    let strength = |corner: &CornerFigures| read_current_model_ua(corner, inputs.read_w_nm) / corner.pfet_idsat_ua_per_um;
+    let read = table
+        .corners
+        .iter()
+        .fold(None, |weakest: Option<&CornerFigures>, c| match weakest {
+            Some(w) if strength(w) <= strength(c) => Some(w),
+            _ => Some(c),
+        })
+        .expect("at least one corner");
     let read_current_ua = read_current_model_ua(read, inputs.read_w_nm);
 
     // read limit
@@ -109,7 +117,7 @@ pub fn keeper_length(table: &DeviceTable, inputs: &KeeperInputs) -> Result<Keepe
             return Err(ParamError::new(
                 "read_margin",
                 inputs.read_margin.to_string(),
-                format!("no keeper up to {} um lets the read at {} through", um_text(MAX_L_NM), inputs.read_corner),
+                format!("no keeper up to {} um lets the read at {} through", um_text(MAX_L_NM), read.corner),
             ));
         }
     }
@@ -138,6 +146,7 @@ pub fn keeper_length(table: &DeviceTable, inputs: &KeeperInputs) -> Result<Keepe
         hold_keeper_ua,
         hold_leak_pa,
         hold_ratio,
+        read_corner: read.corner.clone(),
         read_current_ua,
         read_keeper_ua,
         read_ratio: read_current_ua / read_keeper_ua,
