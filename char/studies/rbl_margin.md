@@ -8,16 +8,16 @@ The rbl bench `benches/rbl.sp` on the schematic `views/spice/cc_col16.spice` at 
 
 | W/L divided by | RD, RA length (um) | fall (ns) | read current (uA) | RBL capacitance (fF) | fall over estimate | DOUT delay (ns) | RBL peak over VDD (mV) | against 3 ns |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 0.15 | 0.1039 | 84.50 | 35.66 | 1.232 | 0.5566 | 8.5 | pass |
-| 2 | 0.3 | 0.1357 | 64.97 | 35.66 | 1.236 | 0.7327 | 9.6 | pass |
-| 4 | 0.6 | 0.2511 | 36.98 | 35.66 | 1.302 | 1.4792 | 14.2 | pass |
-| 8 | 1.2 | 0.5274 | 20.40 | 35.66 | 1.509 | 5.0838 | 28.0 | pass |
-| 16 | 2.4 |  |  |  |  |  | 45.3 | fail: rbl.txt: DOUT never rises through VDD/2 after RWL rises (RBL lowest 1.50051 V by 16 ns) |
-| 24 | 3.6 |  |  |  |  |  | 59.7 | fail: rbl.txt: RBL never falls 200 mV under its precharged 1.80816 V (lowest 1.61289 V by 16 ns) |
-| 32 | 4.8 |  |  |  |  |  | 72.6 | fail: rbl.txt: RBL never falls 200 mV under its precharged 1.80838 V (lowest 1.66382 V by 16 ns) |
+| 1 | 0.15 | 0.1033 | 84.50 | 36.01 | 1.212 | 0.5500 | 11.4 | pass |
+| 2 | 0.3 | 0.1344 | 64.97 | 36.01 | 1.212 | 0.7099 | 12.5 | pass |
+| 4 | 0.6 | 0.2451 | 36.98 | 36.01 | 1.259 | 1.3183 | 17.1 | pass |
+| 8 | 1.2 | 0.4986 | 20.40 | 36.01 | 1.412 | 3.0359 | 30.9 | pass |
+| 16 | 2.4 |  |  |  |  |  | 48.4 | fail: rbl.txt: DOUT never rises through VDD/2 after RWL rises (RBL lowest 1.31462 V by 16 ns) |
+| 24 | 3.6 |  |  |  |  |  | 63.6 | fail: rbl.txt: DOUT never rises through VDD/2 after RWL rises (RBL lowest 1.51373 V by 16 ns) |
+| 32 | 4.8 |  |  |  |  |  | 77.6 | fail: rbl.txt: DOUT never rises through VDD/2 after RWL rises (RBL lowest 1.59697 V by 16 ns) |
 
 The first failing factor is 16 (2.4 um), where the column does not read.
 
 Where the column does not read, RBL settles where the read stack's current meets the keeper's, whose gate DOUT holds low until RBL falls past the sense inverter's threshold.
 
-RBL rises over the supply as RWL rises, by up to 72.6 mV here, more as the stack lengthens, and no run reached the post script's bound of 0.4 V. The likely source is the channel charge that RA draws from RBL as RWL turns it on, which grows with its gate area, while the keeper returns RBL to VDD.
+RBL rises over the supply as RWL rises, by up to 77.6 mV here, more as the stack lengthens, and no run reached the post script's bound of 0.4 V. The likely source is the channel charge that RA draws from RBL as RWL turns it on, which grows with its gate area, while the keeper returns RBL to VDD.
