@@ -19,11 +19,15 @@ Built: the core (geometry on the 5 nm grid, the kit's layers and rules, the SPIC
 writers, the `crustcell` command), the primitives `DiffRow`, `TapStrap`, `DummyEdge` and
 `GuardRing` with their sample cells `cc_s_*`, the device table (`char/`) and the sizing routine,
 the 8T cell `cc_bit8t`, the tiler with the 2 x 2 sample `cc_s_bit8t_2x2` and the arrays
-`cc_array8x8` and `cc_array16x16` (dummies and guard ring), the hold, read, write,
-write-read, leak and drv benches (`benches/`) with their post scripts, the write-margin study
-(`char/studies/`), the leakage report (`doc/leakage.md`), and the guard ring check (`checks/`).
+`cc_array8x8` and `cc_array16x16` (dummies and guard ring), the read periphery `cc_inv`,
+`cc_sense` and `cc_rbl_precharge` with the keeper rule, the 16-row column `cc_col16`, the hold,
+read, write, write-read, leak, drv, rbl and keeper benches (`benches/`) with their post scripts,
+the write-margin and RBL margin studies (`char/studies/`), the leakage report (`doc/leakage.md`),
+and the guard ring check (`checks/`).
 The cell is clean in DRC and LVS and meets cell_area, hold_snm, read_snm, mc_read_snm,
 write_trip and mc_write_read on its extracted netlist, and the stretch rows hold_leak and drv.
+The column meets rbl_fall and the project's rows rbl_estimate, keeper_hold and keeper_read on its
+extracted netlist.
 Everything of the specification not built or not met yet is a row of `signoff/pending`, which CI
 prints.
 
@@ -53,8 +57,8 @@ The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed
 
 | folder | contents |
 |---|---|
-| `src/` | the crate: geom, tech (layers and rules by the kit's names), netlist (SPICE), layout (GDS, LEF), component, `prim/` (DiffRow, TapStrap, DummyEdge, GuardRing), `sample/` (the `cc_s_*` cells), `bitcell/` (device table, sizing routine, cc_bit8t), `array/` (the tiler) |
-| `char/` | crustchar (Python): the device table from ngspice, the post scripts of the hold, read, write and write-read benches, the butterfly plot, `studies/` (the write-margin study and its report), and their tests |
+| `src/` | the crate: geom, tech (layers and rules by the kit's names), netlist (SPICE), layout (GDS, LEF), component, `prim/` (DiffRow, TapStrap, DummyEdge, GuardRing), `sample/` (the `cc_s_*` cells), `bitcell/` (device table, sizing routine, cc_bit8t), `array/` (the tiler), `periph/` (inverters, precharge and keeper, the column) |
+| `char/` | crustchar (Python): the device table from ngspice, the post scripts of the benches, the butterfly plot, the leakage report, `studies/` (the write-margin and RBL margin studies and their reports), and their tests |
 | `checks/` | `guard_ring.py`, the guard ring check, and its tests |
 | `benches/` | ngspice decks, one per bench, run by signoff on the extracted cells |
 | `views/` | committed SPICE and LEF of every cell, written by `crustcell build` and copied by `make update-views` |
@@ -90,10 +94,10 @@ DIN and DIN_B low still passes, and stays as an ignored test listed in `signoff/
 
 `make check-layout` runs `checks/guard_ring.py` on `build/gds/CELL.gds` of every cell in the
 Makefile's `GUARD_RING_CELLS`, after `make views`. The list holds the GuardRing samples
-`cc_s_guardring_pmin` and `cc_s_guardring_pn` and the arrays `cc_array8x8` and `cc_array16x16`,
-and each block joins it when it is built. A listed cell whose layout was not built fails. The
-planted fault `removed_tap_ring` builds `cc_array8x8` without its ring, and signoff's faults
-check expects this command to fail on it. `make` and `.ci/run` run the check
+`cc_s_guardring_pmin` and `cc_s_guardring_pn`, the arrays `cc_array8x8` and `cc_array16x16` and
+the column `cc_col16`, and each block joins it when it is built. A listed cell whose layout was
+not built fails. The planted fault `removed_tap_ring` builds `cc_array8x8` without its ring, and
+signoff's faults check expects this command to fail on it. `make` and `.ci/run` run the check
 between `make views` and the sign-off.
 
 The check imports `klayout.db` from the `klayout` package of PyPI, pinned in

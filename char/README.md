@@ -344,31 +344,24 @@ cc_col16 (`views/spice/cc_col16.spice`) at sf and at ss, and beside it a deck of
 apart: the cell's RD and RA as bare devices with RBL at their own sources, cc_rbl_precharge with
 DOUT at 0 and at VDD, and cc_sense swept alone for its threshold. The threshold must agree within
 1 mV, each current within 1 %, the leakage at sf within 1 %, the hold ratio at sf and the read
-ratio at ss within 2 %. In its run (56 s, both corners at once) the bench gave these figures,
-and the pieces apart agreed with each within 0.02 %.
+ratio at ss within 2 %. In its run with the 0.50 um keeper of that time (56 s, both corners at
+once) the pieces apart agreed with the bench within 0.02 %.
 
-| Corner | `keeper_ua` | `leak_pa` | `hold_ratio` | `read_ua` | `read_keeper_ua` | `read_ratio` | `threshold_mv` |
-|---|---|---|---|---|---|---|---|
-| sf | 4.1204 | 11.932386 | 345308.7 | 115.9896 | 18.2719 | 6.348 | 836.1 |
-| ss | 4.0257 | 0.189015 | 21298179.3 | 75.4966 | 18.5203 | 4.0764 | 929.3 |
-
-`signoff sim signoff/sram8t.toml keeper --corner X` at each corner, and `signoff sim
-signoff/sram8t_crossings.toml keeper --corner X` at the crossings, on branch wt-keeper with the
-deck and script of commit d4fce5b, gave these figures on the extracted column. A run took 217 to
-408 s on one thread, hence `minutes = 10` on the bench.
+`signoff run signoff/sram8t.toml` on main (2026-12-24, the 0.85 um keeper) gave these figures on
+the extracted column. A run takes 217 to 408 s on one thread, hence `minutes = 10` on the bench.
 
 | Corner | `keeper_ua` | `leak_pa` | `leak_q0_pa` | `hold_ratio` | `read_ua` | `read_keeper_ua` | `read_ratio` | `threshold_mv` |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4.2744 | 0.913158 | 0.427658 | 4680933.1 | 91.8131 | 20.5831 | 4.4606 | 928.1 |
-| ss | 3.8032 | 0.044298 | 0.039302 | 85855090.5 | 71.0702 | 17.8355 | 3.9848 | 929.5 |
-| ff | 4.7536 | 11.142864 | 5.433765 | 426609.2 | 112.4222 | 23.4470 | 4.7947 | 931.6 |
-| sf | 3.8874 | 11.811774 | 1.571410 | 329110.2 | 107.0216 | 17.5754 | 6.0893 | 836.0 |
-| fs | 4.6506 | 2.726375 | 2.707501 | 1705771.6 | 76.1365 | 23.1189 | 3.2933 | 1019.7 |
+| tt | 2.7972 | 0.794143 | 0.309974 | 3522286.4 | 91.8141 | 12.6713 | 7.2458 | 928.1 |
+| ss | 2.4790 | 0.035305 | 0.030087 | 70215635.6 | 71.0710 | 10.8501 | 6.5503 | 929.5 |
+| ff | 3.1083 | 9.517942 | 3.809175 | 326575.3 | 112.4235 | 14.3485 | 7.8352 | 931.6 |
+| sf | 2.5633 | 11.795676 | 1.556311 | 217304.8 | 107.0224 | 10.9771 | 9.7496 | 836.0 |
+| fs | 3.0289 | 1.800338 | 1.780798 | 1682416.3 | 76.1376 | 14.1915 | 5.3650 | 1019.7 |
 
 Rows storing 1 leak more at every corner (`leak_value` 1), decided at each. The keeper_hold row
-holds everywhere, least at sf. The keeper_read row, judged at ss, misses its bound of 4. Against
-the schematic column at ss (the test's table above) the extracted column loses 5.9 % of the read
-current and 3.7 % of the keeper current.
+holds everywhere, least at sf, and the keeper_read row everywhere, least at fs. With the 0.50 um
+keeper the same bench gave a read ratio of 3.9848 at ss and 3.2933 at fs, which is why the rule
+now takes a 10 % margin over the row and judges the read at its weakest corner.
 
 The four crossings (ss and ff, res and cap both high or both low) gave the figures of their
 process corner to every digit. The extracted netlist that signoff wrote was the same file at ss
@@ -560,15 +553,17 @@ the rails, a time that does not rise, an RWL that does not start low or never cr
 read current outside 0 to 1 mA, or a triangle less than 100 mV deep, without both sides or giving
 a capacitance that is not positive, and 2 on bad arguments.
 
-`signoff sim signoff/sram8t.toml rbl --corner ss` on the extracted column (ngspice-45) printed
-`fall_ns` 0.0605, `read_ua` 81.329, `dout_ns` 0.3712, `cap_ff` 17.339, `estimate_ns` 0.0426 and
-`estimate_ratio` 1.419, in 200 s. In that run RBL rose 205 mV over VDD as PRE_B was
-released and was back to 21 mV over VDD when RWL rose.
+`signoff run signoff/sram8t.toml` on main (2026-12-24, ngspice-45, the 0.85 um keeper) printed
+`fall_ns` 0.0597, `read_ua` 81.465, `dout_ns` 0.3701, `cap_ff` 17.755, `estimate_ns` 0.0436 and
+`estimate_ratio` 1.370 on the extracted column at ss. A run takes about 200 s. In a
+`signoff sim` run with the earlier 0.50 um keeper RBL rose 205 mV over VDD as PRE_B was released
+and was back to 21 mV over VDD when RWL rose.
 
 `tests/test_rbl.py` runs the bench at ss on the schematic `views/spice/cc_col16.spice`, which has
 no wire and whose devices carry no junction area, with 30 fF added on the RBL of `xfall` and
-`xcap`. The capacitance must lie between 30 and 40 fF and `estimate_ratio` between 0.67 and 1.5.
-The ratio lies over 1 because the read current is the peak, at the full RBL voltage, while the
+`xcap`. The capacitance must lie between 30 and 40 fF and `estimate_ratio` between 0.8 and 2.4,
+the rbl_estimate row's bounds, about the measured ratios so that a capacitance or current off by
+a factor of 2 either way falls outside. The ratio lies over 1 because the read current is the peak, at the full RBL voltage, while the
 keeper takes part of it as RBL falls and the RWL edge adds its own time.
 
 ## RBL margin study
@@ -595,12 +590,13 @@ A read stack halved in width would be 0.21 um, which the cell's constructor refu
 has no model bin, so the halved_read_stack fault cannot be built. The study's row at factor 2
 (length doubled) stands for it.
 
-The study's run on this machine (ngspice-45, `studies/rbl_margin.md`) gave a fall of 0.1042 ns at
-factor 1, 0.1361 ns at factor 2 and 0.5364 ns at factor 8, the last to pass, with DOUT rising
-6.87 ns after RWL. The first failing factor is 16 (2.4 um): RBL falls 200 mV but settles at
-1.53 V against the keeper, so DOUT never rises. At factors 24 and 32 RBL never falls 200 mV. The
-fall itself never came near 3 ns, since the keeper stops the read first. RBL still rises over
-the supply as RWL rises, by 8 mV at factor 1 and 72 mV at factor 32, under the post script's
-0.4 V bound for RBL. With the earlier bench every run from factor 40 on rose more than 0.1 V.
-That bench let RBL float on 30 fF once an ideal switch opened, and the likely difference is the
-keeper, whose gate DOUT holds low, returning RBL towards VDD here.
+The study's run on this machine with the 0.85 um keeper (ngspice-45, `studies/rbl_margin.md`)
+gave a fall of 0.1033 ns at factor 1, 0.1344 ns at factor 2 and 0.4986 ns at factor 8, the last
+to pass, with DOUT rising 3.04 ns after RWL. The first failing factor is 16 (2.4 um): RBL falls
+past 200 mV but settles at 1.31 V against the keeper, above the sense threshold, so DOUT never
+rises. At factors 24 and 32 RBL settles higher still. The fall itself never came near 3 ns,
+since the keeper stops the read first. RBL still rises over the supply as RWL rises, by 11 mV at
+factor 1 and 78 mV at factor 32, under the post script's 0.4 V bound for RBL. The earlier bench,
+with an ideal switch and no keeper, refused every run from factor 40 on for more than 0.1 V over
+the supply; the likely difference is the keeper, whose gate DOUT holds low, returning RBL towards
+VDD.
