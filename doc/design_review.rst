@@ -2,7 +2,7 @@ Design review
 =============
 
 The findings of the architecture's design review (R1 to R10), of the second look at the plan
-(S1, S2) and of the measurements of what landed (M1 to M3). Each row gives the case that fails
+(S1, S2) and of the measurements of what landed (M1 to M4). Each row gives the case that fails
 without the fix, its severity, the fix, and the test or run that covers it now. A part that is
 not built yet is named by its row in ``signoff/pending``.
 
@@ -159,3 +159,14 @@ could not be built, judged or run inside the budget, and *low* for an estimate o
        near zero and QB - Q must then exceed VDD/2 from the crossing to the end.
      - ``char/tests/test_write_trip.py`` takes the floor just past in both directions and
        refuses a collapse.
+   * - M4
+     - The keeper rule judged the read at ss alone and gave a 0.50 um keeper at a modelled
+       read margin of 4.04. On the extracted column the keeper bench measured 3.98 at ss and
+       3.29 at fs, where the read stack is slow and the keeper fast.
+     - high
+     - The rule judges the read at the corner where the read stack least outdrives the keeper
+       (fs in the committed table) and asks 4.4, 10 % over the keeper_read row's 4. It gives a
+       0.85 um keeper. The keeper_read row holds at every corner.
+     - ``tests/periph.rs`` finds the weakest read corner in either order. ``signoff run
+       signoff/sram8t.toml`` on main: read ratio 5.37 at fs, the least, and hold ratio 2.17e5
+       at sf, the least.
