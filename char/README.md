@@ -364,11 +364,14 @@ keeper the same bench gave a read ratio of 3.9848 at ss and 3.2933 at fs, which 
 now takes a 10 % margin over the row and judges the read at its weakest corner.
 
 The four crossings (ss and ff, res and cap both high or both low) gave the figures of their
-process corner to every digit. The extracted netlist that signoff wrote was the same file at ss
-and at ss_rc_high, so the crossings change only the kit's res and cap parameter files in the
-header. Of their parameters looked up in the kit's fet models (tol_nfom, tol_poly, rdn, rm1,
-sw_fox_cap, sw_li_cap), only rdn appears there, in high-voltage fets that the column does not
-hold. The figures are currents after a 1 s settle besides, which no capacitance moves.
+process corner to every digit in `signoff sim` runs with the 0.50 um keeper. The extracted
+netlist that signoff wrote was the same file at ss and at ss_rc_high, so the crossings change
+only the kit's res and cap parameter files in the header. Of their parameters looked up in the
+kit's fet models (tol_nfom, tol_poly, rdn, rm1, sw_fox_cap, sw_li_cap), only rdn appears there,
+in high-voltage fets that the column does not hold. With the 0.85 um keeper, `signoff sim
+signoff/sram8t_crossings.toml keeper --corner ff_rc_low` gave a hold ratio of 326571.5 and a
+leakage of 9.5181 pA against 326575.3 and 9.517942 pA at ff in the run on main, and the read
+ratio 7.8352 of ff.
 
 ## Other commands
 
