@@ -106,6 +106,125 @@ not repeated as a dummy, since its end caps would stand 0.045 um from the n-stri
 contacts, so from 0.56 um out the last column's surroundings differ from the interior's
 (`miss:test:edge_context_reaches_the_next_p_strip`).
 
+## Read column, cc_col16
+
+`cc_col16` (`src/periph/column.rs`) holds 16 cells on one RBL, WBL and WBLB, with the arrays'
+edge dummies, and under row 0 the precharge with its keeper and the sense inverter, all inside
+one ptap guard ring. Row 0 is nearest the sense inverter and row 15 farthest. The periphery
+stands mirrored with its pins facing the cells, the sense inverter on the left and the precharge
+under RBL on the right, their n-wells abutting. RBL comes down on met2 to the precharge drain and
+branches on met1 to the sense inverter's gate. DOUT runs on met1 to the keeper's gate. The cells'
+VDD strap continues down on met2 to the periphery's VDD rails, and the sense inverter's VSS rail
+joins the ring on met1. The constructor sizes the keeper by the keeper rule (below) for the
+column's rows and refuses a column the keeper cannot hold.
+
+| port | use |
+|---|---|
+| WWL{i}, RWL{i} | row i, 0 to 15 |
+| WBL, WBLB | write bitlines |
+| RBL | read bitline, brought out for benches |
+| PRE_B | precharge, active low |
+| DOUT | sense output, equal to the read cell's Q |
+| VDD, VSS | supplies |
+
+The SPICE subcircuit takes the ports in that order and instantiates `cc_bit8t` once a row, the
+precharge as `cc_col16_precharge` and `cc_sense`. The column measures 9.33 by 51.165 um
+(477.37 um2). In `signoff run signoff/sram8t.toml` of 2026-12-24 it is clean in drc, lvs, pex and
+lef, and it passes the guard ring check (`make check-layout`).
+
+### Periphery cells
+
+Each periphery cell is two single-finger devices from DiffRows with their drains joined, the gate
+contacts below and the straps above. Each is clean in drc, lvs, pex and lef alone in the same run.
+
+| cell | devices (W/L in um) | area (um2) |
+|---|---|---|
+| cc_inv | MN 0.42/0.15, MP 0.84/0.15 | 4.95 |
+| cc_sense | MN 0.42/0.15, MP 2.0/0.15 | 7.71 |
+| cc_rbl_precharge | MPRE 1.0/0.15 on PRE_B, MKEEP 0.42/0.85 on DOUT, both from VDD to RBL | 6.22 |
+
+The sense inverter's constructor refuses a pfet that does not outdrive its nfet by 1.5 times at
+tt, so that its threshold stands above VDD/2 there. On the extracted column the threshold is
+928.1 mV at tt, 929.5 mV at ss, 931.6 mV at ff, 1019.7 mV at fs and 836.0 mV at sf (keeper bench,
+run below), so at sf it lies under VDD/2. A wider pfet does not mend that: the sense inverter
+alone at sf switches at 884 mV with a 5 um pfet, the widest single finger (schematic, ngspice).
+
+### Keeper
+
+The keeper rule (`src/periph/keeper.rs`) takes the shortest keeper, in 50 nm steps, whose
+modelled current stays 4.4 times under the read stack's at the corner where the read stack least
+outdrives it, and then requires it to hold RBL at a 100 mV droop against the off current of the
+other 15 cells' read stacks by 1000 times at every corner of the device table. With the committed
+table the read is weakest at fs and the hold at sf, and the rule gives 0.42/0.85 um. The 4.4
+stands 10 % over the keeper_read row's 4, since the extracted column loses more read current than
+keeper current.
+
+The keeper bench (`benches/keeper.sp`, `crustchar.keeper`) measures both margins on the extracted
+column with the currents separated between copies of the column. The hold ratio is the keeper's
+current with RBL 100 mV under VDD over the RBL leakage of the column with 15 rows storing 1, the
+leakier value at every corner. The read ratio is row 15's read current over the keeper's current
+with RBL at the sense threshold. From `signoff run signoff/sram8t.toml` of 2026-12-24:
+
+| corner | keeper at 100 mV droop (uA) | leakage (pA) | keeper_hold (at least 1000) | read (uA) | keeper at the threshold (uA) | keeper_read (at least 4) |
+|---|---|---|---|---|---|---|
+| tt | 2.7972 | 0.794 | 3.52e6 | 91.81 | 12.67 | 7.25 |
+| ss | 2.4790 | 0.035 | 7.02e7 | 71.07 | 10.85 | 6.55 |
+| ff | 3.1083 | 9.518 | 3.27e5 | 112.42 | 14.35 | 7.84 |
+| sf | 2.5633 | 11.796 | 2.17e5 | 107.02 | 10.98 | 9.75 |
+| fs | 3.0289 | 1.800 | 1.68e6 | 76.14 | 14.19 | 5.37 |
+
+The leakage counts everything on RBL, the RBL drain junctions included, which the rule leaves
+out. A 0.50 um keeper, from the rule when it judged the read at ss alone at a margin of 4, gave
+3.98 at ss and 3.29 at fs in the same bench.
+
+### Read timing
+
+The rbl bench (`benches/rbl.sp`, `crustchar.rbl`) writes rows 0 to 14 to 0 and row 15 to 1
+through WWL, releases PRE_B and raises RWL of row 15. A second copy of the column holds RBL at
+VDD for the read current, and a third drives RBL in a 200 mV triangle for its capacitance, which
+counts the wire and every junction and gate on RBL. From `signoff run signoff/sram8t.toml` on the
+extracted column at ss, 2026-12-24:
+
+| figure | value |
+|---|---|
+| rbl.fall_ns, RWL at VDD/2 to RBL 200 mV down | 0.0597 ns (at most 3) |
+| rbl.read_ua | 81.465 uA |
+| rbl.dout_ns, RWL at VDD/2 to DOUT at VDD/2 | 0.3701 ns |
+| rbl.cap_ff | 17.755 fF |
+| rbl.estimate_ns, C x 200 mV / I | 0.0436 ns |
+| rbl.estimate_ratio | 1.370 |
+
+The project's row rbl_estimate holds the ratio between 0.8 and 2.4, so that a capacitance or a
+current off by a factor of 2 either way fails. The ratio lies over 1 because the read current
+is taken at its peak with RBL at VDD and the RWL edge adds its own time. The sizing routine
+assumed 30 fF for RBL, and the extracted column carries 17.8 fF. Releasing PRE_B lifted RBL about
+0.2 V over VDD in a `signoff sim` run with the 0.50 um keeper, through the precharge device's
+channel charge and overlap (PRE_B's wire couples 0.08 fF to RBL in the extraction), and the keeper
+returned RBL to within about 20 mV of VDD before RWL rose 1 ns later.
+
+### RBL margin
+
+The RBL margin study (`char/studies/rbl_margin.py`, report `char/studies/rbl_margin.md`) runs the
+rbl bench at ss on the schematic column with 30 fF on RBL in place of the wire, RD and RA
+lengthened in every cell so that their W/L is divided by a factor.
+
+| W/L divided by | fall (ns) | DOUT delay (ns) | result |
+|---|---|---|---|
+| 1 | 0.1033 | 0.5500 | pass |
+| 2 | 0.1344 | 0.7099 | pass |
+| 4 | 0.2451 | 1.3183 | pass |
+| 8 | 0.4986 | 3.0359 | pass |
+| 16 | | | fail, RBL settles at 1.31 V against the keeper and DOUT never rises |
+| 24, 32 | | | fail, RBL settles higher and DOUT never rises |
+
+The keeper, not the 3 ns limit, ends the read: the fall never nears 3 ns before the read stack
+loses to the keeper. The read stack is at the 0.42 um minimum width, so the `halved_read_stack`
+fault, which halves its width, is refused by the constructor and cannot be built. It stays open
+in `signoff/pending`, and the factor 2 row stands for it.
+
+The crossings ss_rc_high for the rbl bench and ff_rc_low for the keeper bench (`signoff sim
+signoff/sram8t_crossings.toml`, 2026-12-24) gave the figures of ss and ff within 0.002 %.
+
 ## Operating rules
 
 - Supply 1.8 V, 27 C, process corners tt, ss, ff, sf and fs.
@@ -352,8 +471,10 @@ figure, since the curves cross more than three times within the sweep's interpol
 The specification fixes 27 C and 1.8 V, so its ranges leave process against passives.
 `signoff/sram8t_crossings.toml` adds ss and ff, each with res and cap both high and both low, to
 the five corners, and runs the leak bench at every corner. It is run by hand, never by CI, with
-`signoff run signoff/sram8t_crossings.toml --only spec`. Its verdict is FAIL, since rbl_fall and
-pattern_8x8 have no bench yet and the open list names them for sram8t only.
+`signoff run signoff/sram8t_crossings.toml --only spec`. Its verdict in the run of 2026-12-24,
+before the column was built, was FAIL, since rbl_fall and pattern_8x8 had no bench and the open
+list names them for sram8t only. The column's benches at the crossings are in "Read column"
+above.
 
 In the run of 2026-12-24 every figure at a crossing equals the figure at its process corner to
 the last printed digit: hold and read SNM, write trip, drv, the write-read run (written, read
