@@ -1,13 +1,12 @@
 from __future__ import annotations
 
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from crustchar import post
 from crustchar.post import PostError
-from crustchar.wrdata import NUMBER, RAIL_MARGIN_V
+from crustchar.wrdata import RAIL_MARGIN_V
 
 FILE_NAME = "keeper.txt"
 ROWS = 16
@@ -89,43 +88,9 @@ def expected_names() -> tuple[str, ...]:
     return tuple(names)
 
 
-def parse_number(text: str, what: str) -> float:
-    if not NUMBER.fullmatch(text):
-        raise KeeperError(f"{what}: {text!r} is not a number")
-    value = float(text)
-    if not math.isfinite(value):
-        raise KeeperError(f"{what}: {text!r} is not finite")
-    return value
-
-
 def read_values(path: Path, vdd_v: float) -> dict[str, float]:
     """The file's 'name = value' lines, as ngspice's print writes them, every name once."""
-    path = Path(path)
-    if not path.is_file():
-        raise KeeperError(f"{path}: missing")
-    known = expected_names()
-    low_v, high_v = -RAIL_MARGIN_V, vdd_v + RAIL_MARGIN_V
-    values: dict[str, float] = {}
-    text = path.read_text(encoding="ascii", errors="replace")
-    for number, line in enumerate(text.splitlines(), start=1):
-        where = f"{path}:{number}"
-        fields = line.split()
-        if len(fields) != 3 or fields[1] != "=":
-            raise KeeperError(f"{where}: expected 'name = value', read {line.strip()[:60]!r}")
-        name, _, value_text = fields
-        if name not in known:
-            raise KeeperError(f"{where}: unknown name {name!r}")
-        if name in values:
-            raise KeeperError(f"{where}: {name} given twice")
-        value = parse_number(value_text, f"{where}: {name}")
-        if name.endswith("_v") and not low_v <= value <= high_v:
-            raise KeeperError(f"{where}: {name} = {value:g} V lies outside {low_v:g} .. "
-                              f"{high_v:g} V (VDD {vdd_v:g} V)")
-        values[name] = value
-    missing = [name for name in known if name not in values]
-    if missing:
-        raise KeeperError(f"{path}: no {', '.join(missing)}")
-    return values
+    return post.read_values(path, vdd_v, expected_names(), KeeperError)
 
 
 class Tolerance:

@@ -1,12 +1,13 @@
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
 from typing import Callable
 
-from crustchar.wrdata import parse_number
+from crustchar.wrdata import NUMBER, RAIL_MARGIN_V, parse_number
 
 DEFAULT_VDD_V = 1.8
 EXIT_BAD_INPUT = 1
@@ -38,6 +39,47 @@ def supply(option: str | None) -> float:
     if value is None or value <= 0:
         raise PostError(f"{where} {text!r} is not a positive supply in V")
     return value
+
+
+def number(text: str, what: str, error: type[PostError] = PostError) -> float:
+    """A finite plain decimal, else `error` naming `what`."""
+    if not NUMBER.fullmatch(text):
+        raise error(f"{what}: {text!r} is not a number")
+    value = float(text)
+    if not math.isfinite(value):
+        raise error(f"{what}: {text!r} is not finite")
+    return value
+
+
+def read_values(path: Path, vdd_v: float, known: tuple[str, ...],
+                error: type[PostError] = PostError) -> dict[str, float]:
+    """The file's 'name = value' lines, as ngspice's print writes them, every known name once.
+    A name ending in _v is a voltage and must lie within the rails."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: missing")
+    low_v, high_v = -RAIL_MARGIN_V, vdd_v + RAIL_MARGIN_V
+    values: dict[str, float] = {}
+    text = path.read_text(encoding="ascii", errors="replace")
+    for line_number, line in enumerate(text.splitlines(), start=1):
+        where = f"{path}:{line_number}"
+        fields = line.split()
+        if len(fields) != 3 or fields[1] != "=":
+            raise error(f"{where}: expected 'name = value', read {line.strip()[:60]!r}")
+        name, _, value_text = fields
+        if name not in known:
+            raise error(f"{where}: unknown name {name!r}")
+        if name in values:
+            raise error(f"{where}: {name} given twice")
+        value = number(value_text, f"{where}: {name}", error)
+        if name.endswith("_v") and not low_v <= value <= high_v:
+            raise error(f"{where}: {name} = {value:g} V lies outside {low_v:g} .. "
+                        f"{high_v:g} V (VDD {vdd_v:g} V)")
+        values[name] = value
+    missing = [name for name in known if name not in values]
+    if missing:
+        raise error(f"{path}: no {', '.join(missing)}")
+    return values
 
 
 def main(name: str, description: str, epilog: str, holding: str,

@@ -1,13 +1,12 @@
 from __future__ import annotations
 
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from crustchar import post
 from crustchar.post import PostError
-from crustchar.wrdata import NUMBER, RAIL_MARGIN_V
+from crustchar.wrdata import RAIL_MARGIN_V
 
 STROBE_FILE = "rw_strobes.txt"
 VOLTAGE_NAMES = (
@@ -42,12 +41,7 @@ class Check:
 
 
 def parse_number(text: str, what: str) -> float:
-    if not NUMBER.fullmatch(text):
-        raise RwError(f"{what}: {text!r} is not a number")
-    value = float(text)
-    if not math.isfinite(value):
-        raise RwError(f"{what}: {text!r} is not finite")
-    return value
+    return post.number(text, what, RwError)
 
 
 def read_strobes(path: Path, vdd_v: float) -> dict[str, float]:
