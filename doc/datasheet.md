@@ -197,10 +197,10 @@ extracted column at ss, 2026-12-24:
 The project's row rbl_estimate holds the ratio between 0.8 and 2.4, so that a capacitance or a
 current off by a factor of 2 either way fails. The ratio lies over 1 because the read current
 is taken at its peak with RBL at VDD and the RWL edge adds its own time. The sizing routine
-assumed 30 fF for RBL, and the extracted column carries 17.8 fF. Releasing PRE_B lifted RBL about
-0.2 V over VDD in a `signoff sim` run with the 0.50 um keeper, through the precharge device's
-channel charge and overlap (PRE_B's wire couples 0.08 fF to RBL in the extraction), and the keeper
-returned RBL to within about 20 mV of VDD before RWL rose 1 ns later.
+assumed 30 fF for RBL, and the extracted column carries 17.8 fF. Releasing PRE_B lifts RBL
+208 mV over VDD through the precharge device's channel charge and overlap (PRE_B's wire couples
+0.08 fF to RBL in the extraction). The keeper brings it back to 45 mV over VDD by the time RWL
+rises 1 ns later, and the fall is measured from there (`rbl.txt` of the same run).
 
 ### RBL margin
 
