@@ -1,1 +1,0 @@
-set num_threads=1
