@@ -182,25 +182,30 @@ out. A 0.50 um keeper, from the rule when it judged the read at ss alone at a ma
 The rbl bench (`benches/rbl.sp`, `crustchar.rbl`) writes rows 0 to 14 to 0 and row 15 to 1
 through WWL, releases PRE_B and raises RWL of row 15. A second copy of the column holds RBL at
 VDD for the read current, and a third drives RBL in a 200 mV triangle for its capacitance, which
-counts the wire and every junction and gate on RBL. From `signoff run signoff/sram8t.toml` on the
-extracted column at ss, 2026-12-24:
+counts the wire and every junction and gate on RBL. The rbl_fall row judges ss, and the project's
+stretch row rbl_every_corner runs the bench at every corner. From `signoff sim
+signoff/sram8t.toml rbl` on the extracted column, 2026-12-24 (the ss figures equal those of the
+whole `signoff run` on main):
 
-| figure | value |
-|---|---|
-| rbl.fall_ns, RWL at VDD/2 to RBL 200 mV down | 0.0597 ns (at most 3) |
-| rbl.read_ua | 81.465 uA |
-| rbl.dout_ns, RWL at VDD/2 to DOUT at VDD/2 | 0.3701 ns |
-| rbl.cap_ff | 17.755 fF |
-| rbl.estimate_ns, C x 200 mV / I | 0.0436 ns |
-| rbl.estimate_ratio | 1.370 |
+| corner | rbl.fall_ns (at most 3) | rbl.read_ua | rbl.dout_ns | rbl.cap_ff | rbl.estimate_ns | rbl.estimate_ratio |
+|---|---|---|---|---|---|---|
+| tt | 0.0474 | 104.34 | 0.2738 | 17.457 | 0.0335 | 1.415 |
+| ss | 0.0597 | 81.465 | 0.3701 | 17.755 | 0.0436 | 1.370 |
+| ff | 0.0386 | 129.52 | 0.2114 | 17.192 | 0.0265 | 1.455 |
+| sf | 0.0390 | 123.53 | 0.2418 | 16.868 | 0.0273 | 1.428 |
+| fs | 0.0585 | 86.434 | 0.3163 | 18.029 | 0.0417 | 1.403 |
 
-The project's row rbl_estimate holds the ratio between 0.8 and 2.4, so that a capacitance or a
-current off by a factor of 2 either way fails. The ratio lies over 1 because the read current
+The fall runs from RWL at VDD/2 to RBL 200 mV down, the DOUT delay from RWL at VDD/2 to DOUT at
+VDD/2, and the estimate is C x 200 mV / I. At sf the sense threshold lies under VDD/2, yet DOUT
+comes 0.24 ns after RWL, since the read current there is the second largest.
+
+The project's row rbl_estimate holds the ratio between 0.8 and 2.4 at ss, so that a capacitance
+or a current off by a factor of 2 either way fails. The ratio lies over 1 because the read current
 is taken at its peak with RBL at VDD and the RWL edge adds its own time. The sizing routine
 assumed 30 fF for RBL, and the extracted column carries 17.8 fF. Releasing PRE_B lifts RBL
 208 mV over VDD through the precharge device's channel charge and overlap (PRE_B's wire couples
 0.08 fF to RBL in the extraction). The keeper brings it back to 45 mV over VDD by the time RWL
-rises 1 ns later, and the fall is measured from there (`rbl.txt` of the same run).
+rises 1 ns later, and the fall is measured from there (`rbl.txt` of the ss run).
 
 ### RBL margin
 
