@@ -208,11 +208,6 @@ def test_default_folder_and_supply_come_from_signoff(tmp_path, capsys, monkeypat
     assert figures(stdout)["drv_mv"] == 710.0
 
 
-def test_missing_file_fails(tmp_path, capsys):
-    status, stdout, stderr = run_main(capsys, str(tmp_path))
-    assert (status, stdout) == (1, "")
-    assert "drv_steps.txt: missing" in stderr
-
 
 def kept_search() -> str:
     return lost_at(300, one=DECAYED_ONE)
@@ -271,11 +266,6 @@ def test_more_steps_than_the_count_fail(tmp_path, capsys):
 def test_nominal_supply_must_match_the_given_one(tmp_path, capsys):
     assert "the supply given is 1.2 V" in refused(tmp_path, capsys, kept_search(), "--vdd", "1.2")
 
-
-def test_bad_arguments_exit_two(capsys):
-    with pytest.raises(SystemExit) as stop:
-        drv.main(["a", "b"])
-    assert stop.value.code == 2
 
 
 def test_bench_keeps_both_states_down_to_its_figure_at_tt(drv_tt_run, capsys):

@@ -360,11 +360,6 @@ def test_bad_options_print_no_figure(tmp_path, capsys, changes, reason):
     assert reason in stderr
 
 
-def test_missing_file_prints_no_figure(tmp_path, capsys):
-    status, stdout, stderr = run_main(capsys, str(tmp_path))
-    assert status == 1 and stdout == ""
-    assert "missing" in stderr
-
 
 def test_folder_and_supply_come_from_signoff(tmp_path, capsys, monkeypatch):
     write_file(tmp_path, make_values())
@@ -378,15 +373,6 @@ def test_folder_and_supply_come_from_signoff(tmp_path, capsys, monkeypatch):
     assert status == 0 and figures(stdout)["leak_value"] == 1
 
 
-def test_no_folder_prints_no_figure(capsys):
-    status, stdout, stderr = run_main(capsys)
-    assert status == 1 and stdout == "" and "SIGNOFF_DIR" in stderr
-
-
-def test_bad_arguments_exit_two(capsys):
-    with pytest.raises(SystemExit) as stop:
-        keeper.main(["a", "b"])
-    assert stop.value.code == 2
 
 
 def read_stack(netlist: Path) -> dict[str, list[str]]:

@@ -306,11 +306,6 @@ def test_bad_options_or_leakage_print_no_figure(tmp_path, capsys, changes, reaso
     assert reason in stderr
 
 
-def test_missing_file_prints_no_figure(tmp_path, capsys):
-    status, stdout, stderr = run_main(capsys, str(tmp_path))
-    assert status == 1 and stdout == ""
-    assert "missing" in stderr
-
 
 def test_folder_and_supply_come_from_signoff(tmp_path, capsys, monkeypatch):
     write_file(tmp_path, make_values())
@@ -324,15 +319,6 @@ def test_folder_and_supply_come_from_signoff(tmp_path, capsys, monkeypatch):
     assert status == 0 and figures(stdout)["worse_state"] == 1
 
 
-def test_no_folder_prints_no_figure(capsys):
-    status, stdout, stderr = run_main(capsys)
-    assert status == 1 and stdout == "" and "SIGNOFF_DIR" in stderr
-
-
-def test_bad_arguments_exit_two(capsys):
-    with pytest.raises(SystemExit) as stop:
-        leak.main(["a", "b"])
-    assert stop.value.code == 2
 
 
 def header(models: Path) -> str:

@@ -250,16 +250,6 @@ def test_bad_strobe_file_prints_no_figure(tmp_path, capsys, text, reason):
     assert reason in stderr
 
 
-def test_missing_file_prints_no_figure(tmp_path, capsys):
-    status, stdout, stderr = run_main(capsys, str(tmp_path))
-    assert (status, stdout) == (1, "")
-    assert f"{rw.STROBE_FILE}: missing" in stderr
-
-
-def test_no_folder_prints_no_figure(capsys):
-    status, stdout, stderr = run_main(capsys)
-    assert (status, stdout) == (1, "")
-    assert "no run folder" in stderr
 
 
 @pytest.mark.parametrize("where, text", [("option", "1_8"), ("option", "nan"), ("option", "0"),
@@ -275,11 +265,6 @@ def test_bad_supply_prints_no_figure(tmp_path, capsys, monkeypatch, where, text)
     assert (status, stdout) == (1, "")
     assert "--vdd" in stderr if where == "option" else "SIGNOFF_VDD" in stderr
 
-
-def test_bad_arguments_exit_two(capsys):
-    with pytest.raises(SystemExit) as stop:
-        rw.main(["a", "b"])
-    assert stop.value.code == 2
 
 
 def run_deck(run_folder: Path, models: Path, body: str, name: str) -> str:

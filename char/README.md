@@ -401,7 +401,7 @@ ratio 7.8352 of ff.
   5 % of RD and RA in series at a DC operating point.
 - The study's tests run one width through the write bench.
 - The rbl bench runs on the schematic column at ss with 30 fF added on RBL. The capacitance it
-  measures must lie between 30 and 40 fF and `estimate_ratio` between 0.67 and 1.5. The RBL
+  measures must lie between 30 and 40 fF and `estimate_ratio` between 0.8 and 2.4. The RBL
   margin study's tests run factor 2 through it.
 - The leak bench runs on the schematic cell at tt, and its two states must agree within 1 % with
   the off devices solved apart, the gap within 5 %.
@@ -411,6 +411,11 @@ ratio 7.8352 of ff.
 
 One more runs ngspice on a made-up library without the device and expects its error to fail the
 bench.
+
+`tests/test_post.py` holds the tests of what the post scripts share in `crustchar.post`: each
+script's command line with no folder, a missing file and bad arguments, and the reader of
+`name = value` files with a garbled, repeated, unknown or missing name and a voltage past the
+rails.
 
 ## The drv post script
 
