@@ -1,18 +1,8 @@
 * drv: data-retention voltage of cc_bit8t, both stored states held at a falling supply in 10 mV steps; steps in drv_steps.txt
 
-* Each step is one transient from the nominal supply: ramp down to the step's supply in 100 ms,
-* hold 100 ms, ramp back in 100 ms and settle 10 ms. Near its collapse the cell moves slowly:
-* at the step under the collapse the slowest state (sf, extracted cell) decays with a time
-* constant of about 8 ms, so the hold lasts more than ten of them. The ramps couple under 20 fA
-* into a node of 1 fF, so the cell follows them as a string of dc states.
-*   0    to 100 ms   ramp down
-*   100  to 200 ms   hold, state read at 200 ms
-*   200  to 300 ms   ramp up
-*   300  to 310 ms   settle, state read at 310 ms
-
 * ngspice's default gmin of 1e-12 S puts 0.2 pA across each junction at 200 mV, more than the
 * currents that decide the state near the collapse, and the default abstol of 1 pA is larger
-* still
+* still.
 .option gmin=1e-15 abstol=1e-15
 
 * nominal supply, read once by the search

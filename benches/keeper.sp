@@ -1,28 +1,6 @@
 * keeper: hold and read margins of the RBL keeper on cc_col16; values in keeper.txt
 
-* Eight columns, each with its RBL held by a source of its own. The currents that flow inside
-* a column are separated by taking the RBL currents of two columns that differ in one thing.
-*   leak1     RBL at VDD, rows 0 to 14 store 1, row 15 reads a 0; DOUT from the sense
-*   leak0     as leak1 with rows 0 to 14 storing 0
-*   keep_on   RBL at VDD - droop, states as leak1, DOUT held low
-*   keep_off  as keep_on with DOUT held high
-*   read1     RBL at the sense threshold, rows 0 to 14 store 0, row 15 reads a 1, DOUT low
-*   read0     as read1 with row 15 storing 0
-*   read_off  as read0 with DOUT held high
-*   sense     RBL swept in a dc sweep before the transient, DOUT from the sense
-* At RBL = VDD the keeper and the precharge device have no drain voltage, so leak1 and leak0
-* give the cells' leakage alone, at the full drain voltage the keeper rule takes.
-
-* Timing of the transient, in ns from 0 and from the end of the settle. Edges take 50 ps.
-*   1 to 3           every row written to 1, so that each later 0 is a real flip
-*   4 to 6           rows 0 to 14 written
-*   7 to 9           row 15 written
-*   10               RWL of row 15 rises
-*   settle / 2       currents sampled for the settling check
-*   settle           currents sampled
-*   settle + 1       RWL of row 15 falls
-*   settle + 2 + i   RWL of row i high for 0.5 ns; read back at settle + 2.45 + i
-
+* RBL droop in V, settle time in s
 .param droop=0.1
 .param settle=1
 .csparam vdd_v={vdd}

@@ -1,31 +1,5 @@
 * rbl: row 15 of cc_col16, the farthest from the sense inverter, reads its 1; curves in rbl.txt
 
-* Three copies of the column take the same writes. xfall reads with RBL free. xread reads with
-* its RBL held at VDD, so the current of vread is row 15's read stack plus the leakage of the
-* other 15 rows; keeper and precharge carry none at Vds = 0. xcap keeps every RWL low and its
-* RBL follows a triangle 200 mV down from VDD and back: (I_up - I_down) / (2 dV/dt) is then the
-* whole capacitance on RBL, wire, junctions and gates, while the keeper's and the rows' DC
-* currents cancel.
-
-* Cell states are written, since the extracted column is flat and its inner nets carry other
-* names. Rows 0 to 14 are written together.
-
-* Timing, in ns. Edges take 50 ps. PRE_B is low through the writes, so RBL stays precharged.
-*   0.5   WWL of rows 0 to 14 rises, WBL low, WBLB high
-*   3.5   WWL of rows 0 to 14 falls
-*   4.0   WBL rises, WBLB falls
-*   4.5   WWL of row 15 rises
-*   7.5   WWL of row 15 falls
-*   8.0   WBLB rises, both write bitlines high from here; PRE_B rises, precharge released
-*   9.0   RWL of row 15 rises in xfall and xread; xcap's triangle starts down
-*  10.0   the triangle turns, 200 mV under VDD
-*  11.0   the triangle is back at VDD
-*  16.0   end, long enough for a fall of about twice the 3 ns limit
-
-* Releasing PRE_B lifts RBL through the precharge device and the wiring, by about 0.2 V on the
-* extracted column at ss. RWL rises 1 ns later, once the keeper has brought RBL back to within
-* about 20 mV of VDD.
-
 * supplies
 vvdd vdd 0 {vdd}
 vvss vss 0 0
@@ -41,6 +15,8 @@ vrwl15 rwl15 0 pwl(0 0 9n 0 9.05n {vdd})
 vrwl_off rwl_off 0 0
 
 * precharge, on while PRE_B is low
+* Releasing PRE_B lifts RBL over VDD through the precharge device and the wiring, so RWL
+* rises 1 ns later, once the keeper has brought RBL back near VDD.
 vpre_b pre_b 0 pwl(0 0 8n 0 8.05n {vdd})
 
 * xread's RBL held at VDD, xcap's driven by the triangle

@@ -1,24 +1,5 @@
 * rw: cc_bit8t written 0, read, written 1 and read from Q forced to 1; strobes in rw_strobes.txt
 
-* Timing, in ns. Edges take 50 ps, short against every width. WWL stays high 1 ns, more than
-* ten times the cell's flip time at tt (under 70 ps extracted). RWL stays high 2 ns: the read
-* stack takes 30 fF to VDD/2 in about 0.3 ns at tt, so the strobes judge the stored value and
-* rbl_fall judges the read's speed. States are strobed 0.1 ns before a bitline moves and 0.8 ns
-* after WWL falls, RBL 50 ps before RWL falls.
-*   0.90  state before write 0         5.90  state before write 1
-*   1.00  WBL falls                    6.00  WBLB falls
-*   1.10  WWL rises                    6.10  WWL rises
-*   2.10  WWL falls                    7.10  WWL falls
-*   2.20  WBL rises                    7.20  WBLB rises
-*   2.90  state after write 0          7.90  state after write 1
-*   3.00  precharge released           8.00  precharge released
-*                                      8.09  RBL before read 1
-*   3.10  RWL rises                    8.10  RWL rises
-*   5.05  RBL, read of the 0          10.05  RBL, read of the 1
-*   5.10  RWL falls                   10.10  RWL falls
-*   5.30  precharge restored          10.30  precharge restored
-*                                     10.90  state after read 1
-
 * supplies
 vvdd vdd 0 {vdd}
 vvss vss 0 0

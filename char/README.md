@@ -108,6 +108,25 @@ reads, writes 1 and reads, with RBL on 30 fF and precharged to VDD between reads
 `rw_strobes.txt` in the run folder, one `name value` a line in volts, amperes and seconds. FOLDER
 defaults to `$SIGNOFF_DIR` and the supply to `$SIGNOFF_VDD`, else 1.8 V.
 
+Edges take 50 ps, short against every width. WWL stays high 1 ns, more than ten times the cell's
+flip time at tt (under 70 ps on the extracted cell). RWL stays high 2 ns, while the read stack
+takes RBL's load to VDD/2 in about 0.3 ns at tt, so the strobes judge the stored value and the
+rbl_fall row of the rbl bench judges the read's speed.
+
+| Edge | Write 0 and read (ns) | Write 1 and read (ns) |
+|---|---|---|
+| write bitline falls, WBL for the 0 and WBLB for the 1 | 1.0 | 6.0 |
+| WWL rises | 1.1 | 6.1 |
+| WWL falls | 2.1 | 7.1 |
+| write bitline rises | 2.2 | 7.2 |
+| precharge released | 3.0 | 8.0 |
+| RWL rises | 3.1 | 8.1 |
+| RWL falls | 5.1 | 10.1 |
+| precharge restored | 5.3 | 10.3 |
+
+A state is strobed 0.1 ns before a write bitline moves and 0.8 ns after WWL or RWL falls, and RBL
+50 ps before RWL falls.
+
 | Strobe | Time (ns) | Check |
 |---|---|---|
 | Q and QB before write 0 | 0.9 | Q - QB > VDD/2 |
@@ -274,7 +293,8 @@ each across the crossing found by the one before, give the point where DOUT equa
 interpolated within the last step. Each point solves all eight columns, which is why the steps are
 coarse first. `alter` then sets the read columns' RBL to it before the transient.
 
-The transient writes every state through WWL, WBL and WBLB. Edges take 50 ps.
+The transient writes every state through WWL, WBL and WBLB, then holds RWL of row 15 high through
+the settle, whose length the deck sets in `.param settle`. Edges take 50 ps.
 
 | Time | Step |
 |---|---|
@@ -282,12 +302,13 @@ The transient writes every state through WWL, WBL and WBLB. Edges take 50 ps.
 | 4 to 6 ns | rows 0 to 14 written |
 | 7 to 9 ns | row 15 written |
 | 10 ns | RWL of row 15 rises |
-| 0.5 s, 1 s | RBL currents sampled |
+| 0.5 s | RBL currents sampled for the settling check |
+| 1 s | RBL currents sampled, the end of the settle |
 | 1 s + 1 ns | RWL of row 15 falls |
 | 1 s + 2 ns + i ns | RWL of row i high for 0.5 ns, current read 0.45 ns after it rises |
 
 The node between RD and RA of a row storing 0 charges through leakage alone, over milliseconds at
-ss, which is why the columns settle for 1 s. A row read back after the samples shows the state
+ss, which is why the settle lasts 1 s. A row read back after the samples shows the state
 that the samples saw, since a read with RBL held disturbs no cell.
 
 | Option | Value | Reason |
@@ -433,8 +454,9 @@ state. Each step is one transient.
 | ramp back to the nominal supply | 200 to 300 |
 | settle, state read at the end | 300 to 310 |
 
-The deck sets gmin and abstol to 1e-15, since near the collapse the currents that decide the
-state are far under the default 1 pA. The script reads `drv_steps.txt` from FOLDER, else from
+The ramps couple under 20 fA into a node of 1 fF, so the cell follows them as a string of dc
+states. The deck sets gmin and abstol to 1e-15, since near the collapse the currents that decide
+the state are far under the default 1 pA. The script reads `drv_steps.txt` from FOLDER, else from
 `$SIGNOFF_DIR`, with the supply from `--vdd`, else `$SIGNOFF_VDD`, else 1.8 V.
 
     env PYTHONPATH=char build/venv/bin/python -m crustchar.drv [FOLDER] [--vdd V]
@@ -515,9 +537,11 @@ on the schematic cell at tt under a header the test writes.
 ## The rbl post script
 
 `python3 -m crustchar.rbl [FOLDER] [--vdd V]` is the post script of the read-bitline bench
-`benches/rbl.sp`, which drives three copies of `cc_col16` at once. Each writes rows 0 to 14 to
-Q = 0 and row 15, the farthest from the sense inverter, to Q = 1 through WWL, WBL and WBLB while
-PRE_B holds RBL precharged, then releases PRE_B. One second later RWL of row 15 rises.
+`benches/rbl.sp`, which drives three copies of `cc_col16` at once. All three take the same writes,
+rows 0 to 14 together to Q = 0 and row 15, the farthest from the sense inverter, to Q = 1, through
+WWL, WBL and WBLB while PRE_B is low and holds RBL precharged. The states are written rather than
+set with `.ic`, since the extracted column is flat and its inner nets carry other names. PRE_B is
+then released, and RWL of row 15 rises 1 ns later.
 
 | Instance | RBL | Use |
 |---|---|---|
@@ -525,11 +549,28 @@ PRE_B holds RBL precharged, then releases PRE_B. One second later RWL of row 15 
 | `xread` | held at VDD by a source | the read current, row 15's read stack plus the other rows' leakage |
 | `xcap` | a triangle from VDD 200 mV down and back, 1 ns each way, every RWL low | the capacitance on RBL |
 
-The capacitance is the whole load on RBL: the extracted wire with every junction and gate on it,
-the precharge device, the keeper and the sense inverter's input among them. On the triangle,
+With the RBL of `xread` at VDD, its keeper and precharge device have no drain voltage and carry no
+current, so its source delivers the rows' currents alone. The capacitance that `xcap` gives is the
+whole load on RBL: the extracted wire with every junction and gate on it, the precharge device, the
+keeper and the sense inverter's input among them. On the triangle,
 C = (I_up - I_down) / (dV/dt up + |dV/dt| down), so that the keeper's and the rows' currents,
 which depend on the voltage alone, cancel. Currents and slopes are taken over the middle half of
 each side.
+
+The writes and the read follow this timing, and edges take 50 ps.
+
+| Time (ns) | Step |
+|---|---|
+| 0.5 | WWL of rows 0 to 14 rises, with WBL low and WBLB high |
+| 3.5 | WWL of rows 0 to 14 falls |
+| 4 | WBL rises and WBLB falls |
+| 4.5 | WWL of row 15 rises |
+| 7.5 | WWL of row 15 falls |
+| 8 | WBLB rises, leaving both write bitlines high, and PRE_B rises, releasing the precharge |
+| 9 | RWL of row 15 rises in `xfall` and `xread`, and the triangle of `xcap` starts down |
+| 10 | the triangle turns |
+| 11 | the triangle is back at VDD |
+| 16 | end, long enough for a fall of about twice the 3 ns limit |
 
 The bench writes `rbl.txt` with `wrdata` under `set wr_vecnames` and `set wr_singlescale`, a
 first line of vector names over one time column. The script refuses a file whose names are not
@@ -564,7 +605,8 @@ a capacitance that is not positive, and 2 on bad arguments.
 `signoff run signoff/sram8t.toml` on main (2026-12-24, ngspice-45, the 0.85 um keeper) printed
 `fall_ns` 0.0597, `read_ua` 81.465, `dout_ns` 0.3701, `cap_ff` 17.755, `estimate_ns` 0.0436 and
 `estimate_ratio` 1.370 on the extracted column at ss. A run takes about 200 s. In that run RBL
-rose 208 mV over VDD as PRE_B was released and was back to 45 mV over VDD when RWL rose.
+rose 208 mV over VDD as PRE_B was released and was back to 45 mV over VDD when RWL rose. In a
+`signoff sim` run with the earlier 0.50 um keeper it had come back to 21 mV over VDD.
 
 `tests/test_rbl.py` runs the bench at ss on the schematic `views/spice/cc_col16.spice`, which has
 no wire and whose devices carry no junction area, with 30 fF added on the RBL of `xfall` and
