@@ -46,7 +46,7 @@ prints.
 |---|---|
 | `signoff` (on PATH) | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction, the LEF check, the committed-views check, and the specification's rows on the extracted netlists |
 | the SKY130 kit under `PDK_ROOT` | models and rule decks at run time only; no kit cell is read or copied |
-| Magic, netgen, KLayout, ngspice | as `signoff` calls them; ngspice also for `char/` and the model tests |
+| Magic, netgen, KLayout, ngspice | as `signoff` calls them; ngspice also for `char/` and the model tests. The configuration selects ngspice's KLU solver for every signoff simulation, so ngspice must be built with KLU (ngspice-45 here is) |
 | Rust (cargo) | crates gds21, lef21 and rust_decimal from crates.io |
 | Python 3.11 or later with venv | `make venv` makes `build/venv` from `char/requirements.txt` (numpy, spicelib, pytest, matplotlib) and `checks/requirements.txt` (klayout), each pinned, from PyPI |
 
