@@ -13,6 +13,7 @@ def test_current_refused(value_a):
 
 def test_smallest_positive_current_accepted():
     tiny_a = math.nextafter(0.0, 1.0)
+    # returned as given, so exact
     assert dt.check_current("ioff", tiny_a) == tiny_a
 
 
@@ -55,9 +56,11 @@ def test_gidl_refused(gidl_a):
 
 
 def test_zero_gidl_accepted_and_added_to_ioff():
-    assert dt.check_figures(figures(2e-4, 5e-14, ioff_gidl_a=0.0)).ioff_a == 5e-14
+    alone = dt.check_figures(figures(2e-4, 5e-14, ioff_gidl_a=0.0))
+    # abs=0, as approx otherwise adds 1e-12 absolute, more than these currents
+    assert alone.ioff_a == pytest.approx(5e-14, rel=1e-9, abs=0)
     both = dt.check_figures(figures(2e-4, 5e-14, ioff_drain_a=1e-13, ioff_gidl_a=3e-14))
-    assert both.ioff_a == 8e-14
+    assert both.ioff_a == pytest.approx(8e-14, rel=1e-9, abs=0)
 
 
 def test_drain_carrying_less_than_ioff_refused():

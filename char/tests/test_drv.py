@@ -12,6 +12,8 @@ HALF_V = VDD_V / 2
 # just past a threshold
 NUDGE_V = 1e-3
 FIGURE_LINE = re.compile(r"^(\w+) = (\d+\.\d|[01])$")
+# far under the printed 0.1 mV
+TOLERANCE_MV = 1e-6
 # a line that reads as a figure
 PRINTED_FIGURE = re.compile(r"^\s*[A-Za-z_][\w.()#]*\s*=\s*\S+\s*$")
 
@@ -121,7 +123,8 @@ def refused(tmp_path, capsys, text, *options, status=1) -> str:
 def test_reads_the_lines_ngspice_wrote(tmp_path, capsys):
     text = search_text(157).replace("done 157\n", NGSPICE_STEPS + "done 159\n")
     got, stderr = figures_of(tmp_path, capsys, text)
-    assert got == {"drv_mv": 230.0, "drv_bound": 0, "lost_mv": 220.0, "lost_q1": 1,
+    assert got == {"drv_mv": pytest.approx(230.0, abs=TOLERANCE_MV), "drv_bound": 0,
+                   "lost_mv": pytest.approx(220.0, abs=TOLERANCE_MV), "lost_q1": 1,
                    "lost_q0": 1}
     assert "Q = 1 and Q = 0 lost first, at 220.0 mV" in stderr
 
@@ -129,7 +132,8 @@ def test_reads_the_lines_ngspice_wrote(tmp_path, capsys):
 @pytest.mark.parametrize("lost_mv, drv_mv", [(510, 520), (500, 510), (490, 500), (480, 490)])
 def test_figures_near_the_limit_are_printed_as_measured(tmp_path, capsys, lost_mv, drv_mv):
     got, _ = figures_of(tmp_path, capsys, lost_at(lost_mv, one=DECAYED_ONE))
-    assert (got["drv_mv"], got["lost_mv"], got["drv_bound"]) == (drv_mv, lost_mv, 0)
+    assert (got["drv_mv"], got["lost_mv"]) == pytest.approx((drv_mv, lost_mv), abs=TOLERANCE_MV)
+    assert got["drv_bound"] == 0
 
 
 @pytest.mark.parametrize("one, zero, lost_q1, lost_q0, first", [
@@ -141,7 +145,7 @@ def test_figures_near_the_limit_are_printed_as_measured(tmp_path, capsys, lost_m
 ])
 def test_names_the_state_lost_first(tmp_path, capsys, one, zero, lost_q1, lost_q0, first):
     got, stderr = figures_of(tmp_path, capsys, lost_at(300, one=one, zero=zero))
-    assert (got["drv_mv"], got["lost_mv"]) == (310, 300)
+    assert (got["drv_mv"], got["lost_mv"]) == pytest.approx((310, 300), abs=TOLERANCE_MV)
     assert (got["lost_q1"], got["lost_q0"]) == (lost_q1, lost_q0)
     assert f"{first}, at 300.0 mV" in stderr
 
@@ -151,8 +155,9 @@ def test_each_state_lost_first_in_both_orders(tmp_path, capsys, first_mv, second
     # the deck stops at the first loss, so the other state's loss is a separate search
     got_one, _ = figures_of(tmp_path, capsys, lost_at(first_mv, one=DECAYED_ONE))
     got_zero, _ = figures_of(tmp_path, capsys, lost_at(second_mv, zero=DECAYED_ZERO))
-    assert got_one["drv_mv"] == first_mv + 10 and got_one["lost_q1"] == 1
-    assert got_zero["drv_mv"] == second_mv + 10 and got_zero["lost_q0"] == 1
+    assert got_one["drv_mv"] == pytest.approx(first_mv + 10, abs=TOLERANCE_MV)
+    assert got_zero["drv_mv"] == pytest.approx(second_mv + 10, abs=TOLERANCE_MV)
+    assert got_one["lost_q1"] == 1 and got_zero["lost_q0"] == 1
 
 
 # the margin toward the stored state: at the end of the hold against the floor, and after the
@@ -171,18 +176,20 @@ def test_state_threshold(tmp_path, capsys, state, where, threshold_v, offset_v, 
         refused(tmp_path, capsys, text)
     else:
         got, _ = figures_of(tmp_path, capsys, text)
-        assert got["lost_mv"] == 300 and got[f"lost_q{1 if state == 'one' else 0}"] == 1
+        assert got["lost_mv"] == pytest.approx(300, abs=TOLERANCE_MV)
+        assert got[f"lost_q{1 if state == 'one' else 0}"] == 1
 
 
 def test_undecided_return_counts_as_lost(tmp_path, capsys):
     got, stderr = figures_of(tmp_path, capsys, lost_at(250, zero=(0.0, 0.25, 0.9, 0.9)))
-    assert (got["lost_mv"], got["lost_q0"], got["lost_q1"]) == (250, 1, 0)
+    assert got["lost_mv"] == pytest.approx(250, abs=TOLERANCE_MV)
+    assert (got["lost_q0"], got["lost_q1"]) == (1, 0)
     assert "and 0.000 mV after the return (kept above 900 mV)" in stderr
 
 
 def test_no_loss_within_the_steps_is_a_marked_bound(tmp_path, capsys):
     got, stderr = figures_of(tmp_path, capsys, search_text(COUNT))
-    assert got == {"drv_mv": 20.0, "drv_bound": 1}
+    assert got == {"drv_mv": pytest.approx(20.0, abs=TOLERANCE_MV), "drv_bound": 1}
     assert "no state lost down to 20.0 mV, the last step: drv_mv is an upper bound" in stderr
 
 
@@ -191,7 +198,7 @@ def test_no_loss_down_to_the_last_positive_supply_is_a_bound(tmp_path, capsys):
     # under ground keeps a 10 mV supply's state above the floor
     text = search_text(120, nominal_v=1.2, low_v=-0.05)
     got, _ = figures_of(tmp_path, capsys, text, "--vdd", "1.2")
-    assert got == {"drv_mv": 10.0, "drv_bound": 1}
+    assert got == {"drv_mv": pytest.approx(10.0, abs=TOLERANCE_MV), "drv_bound": 1}
 
 
 def test_loss_at_the_first_step_gives_no_figure(tmp_path, capsys):
@@ -205,7 +212,7 @@ def test_default_folder_and_supply_come_from_signoff(tmp_path, capsys, monkeypat
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     status, stdout, stderr = run_main(capsys)
     assert status == 0, stderr
-    assert figures(stdout)["drv_mv"] == 710.0
+    assert figures(stdout)["drv_mv"] == pytest.approx(710.0, abs=TOLERANCE_MV)
 
 
 
@@ -280,11 +287,11 @@ def test_bench_keeps_both_states_down_to_its_figure_at_tt(drv_tt_run, capsys):
     assert got["drv_bound"] == 0
     # a latch keeps no state under a few kT/q, and the first step kept both
     assert 50 < got["drv_mv"] < VDD_V * 1e3
-    assert got["lost_mv"] == got["drv_mv"] - STEP_V * 1e3
+    assert got["lost_mv"] == pytest.approx(got["drv_mv"] - STEP_V * 1e3, abs=TOLERANCE_MV)
 
     search = drv.read_steps(folder / drv.STEP_FILE, VDD_V)
     first = search.steps[0]
-    assert first.supply_v == VDD_V
+    assert first.supply_v == pytest.approx(VDD_V, abs=1e-9)
     for state in first.states:
         assert state.hold_dv_v > VDD_V - 0.01 and state.end_dv_v > VDD_V - 0.01
     # at the last kept step each state holds most of the supply

@@ -1,6 +1,8 @@
 import subprocess
 from pathlib import Path
 
+import pytest
+
 from crustchar import device_table as dt
 from crustchar import drv, snm
 
@@ -66,7 +68,7 @@ def test_butterfly_collapses_within_one_step_of_the_retention_search(tmp_path, t
     # times. One such step is allowed, directly above the collapse.
     kept = [supply_v for supply_v, outcome, _ in results if outcome == "two lobes"]
     refused = [supply_v for supply_v, outcome, _ in results if outcome == "refused"]
-    assert refused in ([], [round(collapse_v + STEP_V, 6)]), refused
+    assert refused in ([], [pytest.approx(collapse_v + STEP_V, abs=1e-9)]), refused
     butterfly_drv_v = kept[-1]
 
     print(f"tt schematic: retention search drv {searched.drv_v * 1e3:.0f} mV, lost at "

@@ -127,7 +127,8 @@ def test_kit_expression_with_an_unset_name_or_a_function_is_refused(switch, text
 
 def test_kit_expression_with_its_process_term_off_is_the_nominal():
     scope = Scope({"known": "1", "mc_pr_switch": "0"})
-    assert scope.evaluate("{known+2*known}", "probe") == 3
+    assert scope.evaluate("{known+2*known}", "probe") == pytest.approx(3.0, rel=1e-9)
+    # the nominal's own literal, so exact
     assert scope.evaluate("{known} + process_mc_factor*MC_PR_SWITCH*AGAUSS(0,1,1)", "probe") == 1
 
 
@@ -184,8 +185,8 @@ def test_nfet_idsat_tt_matches_hand_calculation(tmp_path, models):
 
     # the bin ngspice uses for this device (its showmod gives nshort_model.48, wmin 4.2e-07,
     # wmax 5.5e-07)
-    assert [value(name) for name in ("wmin", "wmax", "lmin", "lmax")] == [4.2e-7, 5.5e-7, 1.5e-7,
-                                                                        1.8e-7]
+    assert [value(name) for name in ("wmin", "wmax", "lmin", "lmax")] == pytest.approx(
+        [4.2e-7, 5.5e-7, 1.5e-7, 1.8e-7], rel=1e-9, abs=0)
     assert [value(name) for name in ("binunit", "mobmod", "rdsmod")] == [2, 0, 0]
 
     leff_m = l_m - 2 * value("lint")

@@ -114,7 +114,7 @@ def test_good_run_prints_the_figures(tmp_path, capsys):
     read_keeper_a = END_A["read_off"] - END_A["read0"]
     assert got["keeper_ua"] == pytest.approx(keeper_a * 1e6, abs=1e-4)
     assert got["leak_pa"] == pytest.approx(0.765790, abs=1e-6)
-    assert got["leak_q1_pa"] == got["leak_pa"]
+    assert got["leak_q1_pa"] == pytest.approx(got["leak_pa"], abs=1e-9)
     assert got["leak_q0_pa"] == pytest.approx(0.432970, abs=1e-6)
     assert got["leak_value"] == 1
     assert got["hold_ratio"] == pytest.approx(keeper_a / END_A["leak1"], abs=0.1)
@@ -130,6 +130,7 @@ def test_reads_the_lines_ngspice_print_writes(tmp_path):
                         "keep_on_end_a = -4.55760501954713e-06")
     write_file(tmp_path, text=text)
     values = keeper.read_values(tmp_path / keeper.FILE_NAME, VDD_V)
+    # the literal written comes back, so exact
     assert values["keep_on_end_a"] == -4.55760501954713e-06
 
 

@@ -133,7 +133,7 @@ def test_good_run_prints_six_figures(tmp_path, capsys):
     got = figures(stdout)
     assert got["q0_pa"] == pytest.approx(14.668, abs=1e-6)
     assert got["q1_pa"] == pytest.approx(14.690, abs=1e-6)
-    assert got["worst_pa"] == got["q1_pa"]
+    assert got["worst_pa"] == pytest.approx(got["q1_pa"], abs=1e-9)
     assert got["worse_state"] == 1
     assert got["gap_pa"] == pytest.approx(0.022, abs=2e-6)
     assert got["resolution_pa"] == pytest.approx(hand_resolution_a(values) * 1e12, abs=1e-6)
@@ -147,6 +147,7 @@ def test_reads_the_lines_ngspice_print_writes(tmp_path):
     text = NGSPICE_LINES + "".join(f"{name} = {value!r}\n" for name, value in values.items()
                                    if name not in ("reltol", "q1_wwl_a", "q1_vss_a"))
     read = leak.read_values(write_file(tmp_path, text=text) / leak.LEAK_FILE, VDD_V)
+    # the literals written come back, so exact
     assert read == values
     assert read["q1_vss_a"] == -1.46898613788963e-11
 
@@ -156,8 +157,9 @@ def test_reads_the_lines_ngspice_print_writes(tmp_path):
 def test_unequal_leakages_name_the_greater(q0_a, q1_a, worse):
     result = result_of(make_values(q0_a=q0_a, q1_a=q1_a))
     assert result.worse_state == worse
-    assert result.worst_a == max(q0_a, q1_a)
-    assert result.gap_a == pytest.approx(abs(q1_a - q0_a), rel=1e-9)
+    # abs=0, as approx otherwise adds 1e-12 absolute, more than these currents
+    assert result.worst_a == pytest.approx(max(q0_a, q1_a), rel=1e-9, abs=0)
+    assert result.gap_a == pytest.approx(abs(q1_a - q0_a), rel=1e-9, abs=0)
     assert result.decided
 
 
@@ -166,7 +168,7 @@ def test_equal_leakages_are_not_decided(tmp_path, capsys):
     status, stdout, stderr = run_main(capsys, str(write_file(tmp_path, values)))
     assert status == 0
     got = figures(stdout)
-    assert got["gap_pa"] == 0 and got["resolution_pa"] > 0
+    assert got["gap_pa"] == pytest.approx(0.0, abs=1e-9) and got["resolution_pa"] > 0
     assert "inside the resolution" in stderr and "not decided" in stderr
     assert not result_of(values).decided
 
@@ -178,8 +180,9 @@ def test_gap_either_side_of_the_resolution(upper, factor, decided):
     other = {"q1": "q0", "q0": "q1"}[upper]
     values = make_values(**{f"{other}_a": Q0_A, f"{upper}_a": Q0_A + factor * resolution_a})
     result = result_of(values)
-    assert result.resolution_a == pytest.approx(hand_resolution_a(values), rel=1e-9)
-    assert result.resolution_a == pytest.approx(resolution_a, rel=1e-6)
+    assert result.resolution_a == pytest.approx(hand_resolution_a(values), rel=1e-9, abs=0)
+    # the move shifts the resolution by about reltol, far under PAST
+    assert result.resolution_a == pytest.approx(resolution_a, rel=PAST / 100, abs=0)
     assert result.decided is decided
     assert result.worse_state == int(upper[1])
 
@@ -188,18 +191,19 @@ def test_resolution_counts_imbalance_and_gmin_share():
     plain = result_of(make_values())
     imbalanced = make_values(imbalance_a=3e-15)
     assert result_of(imbalanced).resolution_a == pytest.approx(hand_resolution_a(imbalanced),
-                                                               rel=1e-9)
+                                                               rel=1e-9, abs=0)
     # two states and two points, the second weighed by gmin / (gmin2 - gmin)
     assert result_of(imbalanced).resolution_a - plain.resolution_a == pytest.approx(
-        2 * 3e-15 + (4 * 3e-15) / 9, rel=1e-6)
+        2 * 3e-15 + (4 * 3e-15) / 9, rel=1e-6, abs=0)
     unequal = make_values(gmin_q1_a=GMIN_CURRENT_A + 1e-16)
-    assert result_of(unequal).resolution_a - plain.resolution_a == pytest.approx(1e-16, rel=1e-3)
+    assert result_of(unequal).resolution_a - plain.resolution_a == pytest.approx(
+        1e-16, rel=1e-3, abs=0)
 
 
 def test_resolution_follows_the_run_options():
     loose = make_values(reltol=1e-3)
     result = result_of(loose)
-    assert result.resolution_a == pytest.approx(hand_resolution_a(loose), rel=1e-9)
+    assert result.resolution_a == pytest.approx(hand_resolution_a(loose), rel=1e-9, abs=0)
     # the default reltol cannot tell the schematic's states apart
     assert not result.decided
 
@@ -349,8 +353,9 @@ def test_bench_on_the_schematic_cell_at_tt(tmp_path, models, capsys):
     assert stray == [], stray
 
     values = leak.read_values(tmp_path / leak.LEAK_FILE, VDD_V)
-    assert (values["reltol"], values["abstol_a"], values["gmin_s"]) == (1e-6, 1e-17, 1e-15)
-    assert values["gmin2_s"] == pytest.approx(10 * values["gmin_s"], rel=1e-12)
+    assert (values["reltol"], values["abstol_a"], values["gmin_s"]) == pytest.approx(
+        (1e-6, 1e-17, 1e-15), rel=1e-9, abs=0)
+    assert values["gmin2_s"] == pytest.approx(10 * values["gmin_s"], rel=1e-12, abs=0)
 
     status, stdout, stderr = run_main(capsys, str(tmp_path), "--vdd", str(VDD_V))
     assert status == 0, stderr

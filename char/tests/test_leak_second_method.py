@@ -143,6 +143,8 @@ def test_leakage_is_the_sum_of_the_devices_apart(tmp_path, models):
         assert abs(others) < 1e-4 * total[state], (state, per_device[state])
     print(f"bench: q0 {bench.q0_a * 1e12:.6f} pA, q1 {bench.q1_a * 1e12:.6f} pA")
 
-    assert total["q0"] == pytest.approx(bench.q0_a, rel=LEAKAGE_AGREEMENT)
-    assert total["q1"] == pytest.approx(bench.q1_a, rel=LEAKAGE_AGREEMENT)
-    assert total["q1"] - total["q0"] == pytest.approx(bench.q1_a - bench.q0_a, rel=GAP_AGREEMENT)
+    # abs=0, as approx otherwise adds 1e-12 absolute, more than these currents
+    assert total["q0"] == pytest.approx(bench.q0_a, rel=LEAKAGE_AGREEMENT, abs=0)
+    assert total["q1"] == pytest.approx(bench.q1_a, rel=LEAKAGE_AGREEMENT, abs=0)
+    assert total["q1"] - total["q0"] == pytest.approx(bench.q1_a - bench.q0_a,
+                                                      rel=GAP_AGREEMENT, abs=0)

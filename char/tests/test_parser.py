@@ -39,6 +39,7 @@ def write(tmp_path, text, name="bench.raw"):
 
 def test_reads_the_figures_of_a_good_raw_file(tmp_path, raw_text):
     figures = dt.read_op_figures(write(tmp_path, raw_text))
+    # the literals in the file come back, so exact
     assert figures == {
         "idsat_drain_a": 1.848921757106776e-04,
         "idsat_source_a": 1.848843841451035e-04,

@@ -63,6 +63,7 @@ def write(tmp_path, text):
 
 def test_values_are_read_by_name_in_any_order(tmp_path):
     path = write(tmp_path, "b_a = -2e-12\na_v = 1.8\n")
+    # the literals written come back, so exact
     assert post.read_values(path, 1.8, NAMES) == {"a_v": 1.8, "b_a": -2e-12}
 
 
@@ -85,6 +86,7 @@ def test_a_garbled_file_is_refused_with_the_callers_error(tmp_path, text, reason
 
 def test_a_voltage_just_inside_the_rails_and_a_current_past_them_pass(tmp_path):
     values = post.read_values(write(tmp_path, "a_v = 1.899\nb_a = 5\n"), 1.8, NAMES)
+    # the literals written come back, so exact
     assert values == {"a_v": 1.899, "b_a": 5.0}
 
 

@@ -65,7 +65,8 @@ def test_verdict_against_3_ns(fall_ns, verdict):
 
 
 def test_length_follows_the_factor():
-    assert [rm.Row(factor).length_um for factor in (1, 2, 128)] == [0.15, 0.3, 19.2]
+    assert [rm.Row(factor).length_um for factor in (1, 2, 128)] == pytest.approx(
+        [0.15, 0.3, 19.2], rel=1e-9)
 
 
 @pytest.mark.parametrize("beyond, measured", [(0, [1, 2, 4, 8]), (2, [1, 2, 4, 8, 16, 32])])
@@ -191,7 +192,7 @@ def test_peak_is_taken_after_rwl_rises(tmp_path, before_v, after_v, peak_mv):
     path = tmp_path / rbl.FILE_NAME
     path.write_text(" ".join(rbl.NAMES) + "\n" +
                     "\n".join(" ".join(f"{value:.8e}" for value in row) for row in rows) + "\n")
-    assert rm.peak_mv(path) == pytest.approx(peak_mv)
+    assert rm.peak_mv(path) == pytest.approx(peak_mv, abs=1e-6)
 
 
 def test_halved_stack_through_ngspice_and_the_post_script(tmp_path, models):

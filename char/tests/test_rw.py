@@ -105,7 +105,9 @@ def test_good_run_prints_one_and_its_figures(tmp_path, capsys):
     write_strobes(tmp_path, GOOD)
     status, stdout, stderr = run_main(capsys, str(tmp_path))
     assert status == 0 and stderr == ""
-    assert figures(stdout) == pytest.approx(GOOD_FIGURES)
+    # the flag exact, the figures to far under the printed 0.001
+    assert figures(stdout) == {name: value if name == "ok" else pytest.approx(value, abs=1e-6)
+                               for name, value in GOOD_FIGURES.items()}
 
 
 def test_reads_the_lines_ngspice_echo_writes(tmp_path):
@@ -113,6 +115,7 @@ def test_reads_the_lines_ngspice_echo_writes(tmp_path):
                                      if name not in ("q_before_write0_v", "qb_before_write0_v",
                                                      "read1_a"))
     strobes = rw.read_strobes(write_strobes(tmp_path, {}, text) / rw.STROBE_FILE, VDD_V)
+    # the literals written come back, so exact
     assert strobes == GOOD
 
 

@@ -124,7 +124,8 @@ def test_pwl_inverters_give_their_closed_form(tmp_path, vil_v, vih_v):
         expected_v = (gain - 1) * (VDD_V - vil_v) / (gain + 1)
     else:
         expected_v = (gain - 1) * vih_v / (gain + 1)
-    assert expected_v == pytest.approx(lobe1_closed_form((vil_v, vih_v), (vil_v, vih_v)))
+    assert expected_v == pytest.approx(lobe1_closed_form((vil_v, vih_v), (vil_v, vih_v)),
+                                       rel=1e-9)
     result = snm.snm("hold", pwl_pair(tmp_path, vil_v, vih_v, vil_v, vih_v))
     assert result.lobe0_v == pytest.approx(expected_v, abs=1e-3)
     assert result.lobe1_v == pytest.approx(expected_v, abs=1e-3)
@@ -154,7 +155,7 @@ def test_unequal_lobes_land_on_their_side(tmp_path, capsys, case, order):
     assert list(got) == ["snm_mv", "lobe0_mv", "lobe1_mv"]
     assert got["lobe0_mv"] == pytest.approx(lobe0_v * 1e3, abs=1.0)
     assert got["lobe1_mv"] == pytest.approx(lobe1_v * 1e3, abs=1.0)
-    assert got["snm_mv"] == min(got["lobe0_mv"], got["lobe1_mv"])
+    assert got["snm_mv"] == pytest.approx(min(got["lobe0_mv"], got["lobe1_mv"]), abs=1e-6)
     assert got["snm_mv"] == pytest.approx(min(lobe0_v, lobe1_v) * 1e3, abs=1.0)
 
 

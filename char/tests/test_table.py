@@ -30,6 +30,7 @@ def test_table_reads_back_same_numbers_in_order(tmp_path):
     assert len(values) == 4 + len(dt.TABLE_KEYS) * len(dt.CORNERS)
     assert all(re.fullmatch(r"\d+(\.\d+)?", value) for value in values), values
 
+    # read back from the file just written, so exact
     table = dt.read_table(path)
     assert list(table) == ["meta", "tt", "ss", "ff", "sf", "fs"]
     assert table["meta"] == {"w_um": 0.42, "l_um": 0.15, "vdd_v": 1.8, "temp_c": 27}
@@ -57,14 +58,14 @@ def test_row_puts_each_device_and_terminal_under_its_own_keys():
     pfet = dt.BenchFigures("ff", "pfet", idsat_drain_a=0.84e-4, idsat_source_a=0.83e-4,
                            ioff_source_a=0.63e-12, ioff_gidl_a=0.21e-12, ioff_drain_a=8e-12,
                            vth_idsat_v=0.6, idhalf_drain_a=0.63e-5)
-    assert dt.table_row(nfet, pfet) == {
+    assert dt.table_row(nfet, pfet) == pytest.approx({
         "nfet_idsat_ua_per_um": 100.0,
         "nfet_idhalf_ua_per_um": 5.0,
         "nfet_ioff_pa_per_um": 1.0,
         "pfet_idsat_ua_per_um": 200.0,
         "pfet_idhalf_ua_per_um": 15.0,
         "pfet_ioff_pa_per_um": 2.0,
-    }
+    }, rel=1e-9)
     with pytest.raises(dt.BenchError):
         dt.table_row(pfet, nfet)
 

@@ -22,6 +22,9 @@ DV_BEFORE_V = 0.85
 Q_AFTER_V = 0.23
 DV_AFTER_V = Q_AFTER_V - VDD_V
 
+# far under the printed 0.1 mV
+TOLERANCE_MV = 1e-6
+
 # the first line ngspice-45 wrote for the bench on the schematic cell at fs
 NGSPICE_LINE = " 1.80000000e+00  1.79999992e+00  1.80000000e+00  2.92135778e-01 \n"
 
@@ -115,9 +118,12 @@ def test_good_sweep_gives_its_trip(tmp_path, capsys):
     status, stdout, stderr = run_main(capsys, str(tmp_path))
     assert status == 0, stderr
     assert stderr == ""
-    assert figures(stdout) == {"trip_mv": 555.0, "first_dv_mv": 1500.0}
+    assert figures(stdout) == pytest.approx({"trip_mv": 555.0, "first_dv_mv": 1500.0},
+                                            abs=TOLERANCE_MV)
     trip = write_trip.write_trip(tmp_path)
-    assert (trip.held_v, trip.flipped_v) == pytest.approx((wbl_v[after - 1], wbl_v[after]))
+    # the file carries nine significant digits
+    assert (trip.held_v, trip.flipped_v) == pytest.approx((wbl_v[after - 1], wbl_v[after]),
+                                                          abs=1e-7)
 
 
 @pytest.mark.parametrize("trip_mv", [300.1, 299.9])
@@ -125,7 +131,7 @@ def test_trips_either_side_of_300_mv_are_printed_as_measured(tmp_path, capsys, t
     clean_sweep(tmp_path, trip_mv / 1e3)
     status, stdout, stderr = run_main(capsys, str(tmp_path))
     assert status == 0, stderr
-    assert figures(stdout)["trip_mv"] == trip_mv
+    assert figures(stdout)["trip_mv"] == pytest.approx(trip_mv, abs=TOLERANCE_MV)
 
 
 def test_sweep_that_starts_in_the_other_state_is_refused(tmp_path, capsys):
@@ -144,7 +150,8 @@ def test_first_point_just_either_side_of_vdd_over_2(tmp_path, capsys, first_dv_v
     if holds:
         status, stdout, stderr = run_main(capsys, str(tmp_path))
         assert status == 0, stderr
-        assert figures(stdout) == {"trip_mv": 555.0, "first_dv_mv": 910.0}
+        assert figures(stdout) == pytest.approx({"trip_mv": 555.0, "first_dv_mv": 910.0},
+                                                abs=TOLERANCE_MV)
     else:
         assert_refused(capsys, tmp_path, write_trip.EXIT_NO_CLEAN_WRITE, "write.txt:1:",
                        "not above VDD/2")
@@ -175,7 +182,7 @@ def test_floor_just_either_side_of_vdd_over_4(tmp_path, capsys, dv_before_v, hol
     if holds:
         status, stdout, stderr = run_main(capsys, str(tmp_path))
         assert status == 0, stderr
-        assert figures(stdout)["trip_mv"] == 555.0
+        assert figures(stdout)["trip_mv"] == pytest.approx(555.0, abs=TOLERANCE_MV)
     else:
         assert_refused(capsys, tmp_path, write_trip.EXIT_NO_CLEAN_WRITE, f"write.txt:{after}:",
                        "not above VDD/4 before the crossing")
@@ -234,7 +241,7 @@ def test_written_state_just_either_side_of_vdd_over_2(tmp_path, capsys, written_
     if holds:
         status, stdout, stderr = run_main(capsys, str(tmp_path))
         assert status == 0, stderr
-        assert figures(stdout)["trip_mv"] == 555.0
+        assert figures(stdout)["trip_mv"] == pytest.approx(555.0, abs=TOLERANCE_MV)
     else:
         assert_refused(capsys, tmp_path, write_trip.EXIT_NO_CLEAN_WRITE,
                        f"write.txt:{len(wbl_v)}:", "not in the written state")
@@ -284,7 +291,8 @@ def test_ten_points_are_the_least(tmp_path, capsys, points):
         status, stdout, stderr = run_main(capsys, str(tmp_path))
         assert status == 0, stderr
         fraction = DV_BEFORE_V / (DV_BEFORE_V - DV_AFTER_V)
-        assert figures(stdout)["trip_mv"] == round((0.8 - 0.2 * fraction) * 1e3, 1)
+        trip_mv = round((0.8 - 0.2 * fraction) * 1e3, 1)
+        assert figures(stdout)["trip_mv"] == pytest.approx(trip_mv, abs=TOLERANCE_MV)
     else:
         assert_refused(capsys, tmp_path, post.EXIT_BAD_INPUT, "9 points")
 
@@ -337,7 +345,7 @@ def test_vdd_from_the_environment_bounds_the_values(tmp_path, capsys, monkeypatc
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert_refused(capsys, tmp_path, post.EXIT_BAD_INPUT, "write.txt:1:", "VDD 1.2 V")
     status, stdout, _ = run_main(capsys, str(tmp_path), "--vdd", "1.8")
-    assert status == 0 and figures(stdout)["trip_mv"] == 555.0
+    assert status == 0 and figures(stdout)["trip_mv"] == pytest.approx(555.0, abs=TOLERANCE_MV)
 
 
 @pytest.mark.parametrize("text", ["1_8", "nan", "inf", "0", "-1.8", "1.8V", ""])
@@ -359,7 +367,7 @@ def test_folder_from_signoff_dir_or_refused(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     status, stdout, stderr = run_main(capsys)
     assert status == 0, stderr
-    assert figures(stdout)["trip_mv"] == 555.0
+    assert figures(stdout)["trip_mv"] == pytest.approx(555.0, abs=TOLERANCE_MV)
 
 
 def test_bad_argument_exits_2(tmp_path, capsys):
