@@ -12,8 +12,7 @@ vwblb wblb 0 pwl(0 {vdd} 6n {vdd} 6.05n 0 7.2n 0 7.25n {vdd})
 vwwl wwl 0 pwl(0 0 1.1n 0 1.15n {vdd} 2.1n {vdd} 2.15n 0 6.1n 0 6.15n {vdd} 7.1n {vdd} 7.15n 0)
 vrwl rwl 0 pwl(0 0 3.1n 0 3.15n {vdd} 5.1n {vdd} 5.15n 0 8.1n 0 8.15n {vdd} 10.1n {vdd} 10.15n 0)
 
-* RBL: 30 fF, the column load of the sizing routine (src/bitcell/sizing.rs), of which 16
-* extracted cells make about 13 fF; a precharge switch is on while pre is high
+* RBL load and precharge switch
 crbl rbl 0 30f
 vprecharge rbl_precharge 0 {vdd}
 vpre pre 0 pwl(0 {vdd} 3n {vdd} 3.05n 0 5.3n 0 5.35n {vdd} 8n {vdd} 8.05n 0 10.3n 0 10.35n {vdd})

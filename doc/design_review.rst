@@ -2,7 +2,8 @@ Design review
 =============
 
 The findings of the architecture's design review (R1 to R10), of the second look at the plan
-(S1, S2) and of the measurements of what landed (M1 to M4). Each row gives the case that fails
+(S1, S2), of the measurements of what landed (M1 to M6) and of the third review, of the block
+and the next release (B1 to B4). Each row gives the case that fails
 without the fix, its severity, the fix, and the test or run that covers it now. A part that is
 not built yet is named by its row in ``signoff/pending``.
 
@@ -170,3 +171,67 @@ could not be built, judged or run inside the budget, and *low* for an estimate o
      - ``tests/periph.rs`` finds the weakest read corner in either order. ``signoff run
        signoff/sram8t.toml`` on main: read ratio 5.37 at fs, the least, and hold ratio 2.17e5
        at sf, the least.
+   * - M5
+     - A WWL raised while WE is low puts its row in the 6T read condition, since the idle write
+       drivers hold both write bitlines at VDD. The disturb SNM of the extracted cell in that
+       state was 222 mV at sf and 394 mV at fs without mismatch, and no bench judged it.
+     - medium
+     - Operating rule: WE is high with DIN settled before a WWL rises and until it falls
+       (``doc/datasheet.md``, "Operating rules"). A disturb bench at every corner and over 40
+       samples, with a project row of at least 100 mV.
+     - The rule is stated. The bench is not built yet (``todo:bench:disturb``).
+   * - M6
+     - The tests failed on Python 3.13, which the README admits. ``char/tests/test_leak.py``
+       compared a summed leakage with ``==`` and got 2.9999999999999993e-11 against 3e-11, since
+       Python 3.12 sums floats with compensation.
+     - medium
+     - Every computed float in ``char/tests`` and ``checks/tests`` is compared with a stated
+       tolerance. Where a test reads back a literal it wrote, the comparison stays exact and a
+       comment says so.
+     - ``make test`` on a clean clone of main, each in a fresh ``build/venv``: with Python 3.13.5
+       (``PYTHON3=python3.13``) and with 3.11.7, 594 passed and 2 strict xfails in ``char`` and
+       27 passed in ``checks`` on both.
+   * - B1
+     - The pattern bench on the "rc" block does not fit CI. 64 extracted cells on four rc columns
+       with their periphery, 16 cycles at ss, 9083 equations: 315 s with ngspice's default Sparse
+       solver, so 64 cycles would take about 21 min at 1.8 V and 48 min at 1.2 V, 345
+       core-minutes for the 10 runs.
+     - medium
+     - Every signoff simulation runs with KLU (``[spice] options`` in ``signoff/sram8t.toml``).
+       The same probe took 42 s with KLU, its strobed outputs equal to 7 digits. The 8x8 block
+       keeps "rc", and the pattern bench is timed at ss and at 1.2 V on two cores before it
+       lands.
+     - ``signoff run signoff/sram8t.toml`` before and after KLU, 2026-12-24: 536 of the 541
+       printed figures are equal in every digit. The five that differ are the leak bench's, by
+       under 1 fA against a resolution of 3.7 fA, and the worse state stays Q = 1. The rbl runs
+       took 1356 core-seconds with Sparse and 180 with KLU. The keeper deck already selected
+       KLU itself and still sets the spec stage's time, 546 s before and 475 s after, with other
+       jobs sharing the cores in both runs. The pattern bench's timing is not built yet
+       (``todo:bench:pattern``).
+   * - B2
+     - The next release's budget was a guess. Without KLU the cost of a timepoint grows as the
+       circuit's size to the power 1.55, so the macro's pattern bench would take hours a corner
+       with "rc".
+     - low
+     - Each next-release bench is sized from a timed probe before its issue fixes it. The
+       macro's function benches use "c" with the reason written, and its timing paths (replica
+       column, one data column) keep "rc".
+     - Not built yet. Each ``todo:next:*`` row of ``signoff/pending`` names the probe.
+   * - B3
+     - Input latches that open while CLK is low race the word line at the falling edge. New DIN
+       reaches write drivers that are still enabled, and a new address reaches a decoder that is
+       still enabled, so the old row is written with new data and the new row is glitched.
+     - high
+     - Edge-triggered input registers. The word-line enable is CLK delayed past the registers'
+       clock-to-output time and the decoder's address path.
+     - Not built yet (``todo:next:decoder_3to8``, ``todo:next:macro_16x16``). The macro's bench
+       changes WADDR and DIN at each CLK edge with zero hold.
+   * - B4
+     - RDONE undoes its own read. Once the precharge lifts the replica RBL, RDONE falls, the DOUT
+       latches reopen onto a precharged bitline and a second read starts while CLK is still
+       high.
+     - high
+     - RDONE sets a read-done latch that the low phase of CLK resets. The latch closes DOUT,
+       lowers the RWL and restarts the precharge.
+     - Not built yet (``todo:next:replica_bitline``, ``todo:next:macro_16x16``). The macro's
+       bench holds CLK high for ten read times, DOUT must stay and the RWL rise once.

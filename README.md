@@ -48,7 +48,7 @@ prints.
 | the SKY130 kit under `PDK_ROOT` | models and rule decks at run time only; no kit cell is read or copied |
 | Magic, netgen, KLayout, ngspice | as `signoff` calls them; ngspice also for `char/` and the model tests. The configuration selects ngspice's KLU solver for every signoff simulation, so ngspice must be built with KLU (ngspice-45 here is) |
 | Rust (cargo) | crates gds21, lef21 and rust_decimal from crates.io |
-| Python 3.11 or later with venv | `make venv` makes `build/venv` from `char/requirements.txt` (numpy, spicelib, pytest, matplotlib) and `checks/requirements.txt` (klayout), each pinned, from PyPI |
+| Python 3.11 or later with venv (`make test` run with 3.11.7 and 3.13.5) | `make venv` makes `build/venv` from `char/requirements.txt` (numpy, spicelib, pytest, matplotlib) and `checks/requirements.txt` (klayout), each pinned, from PyPI |
 
 The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, and it is not a sign-off.

@@ -238,6 +238,12 @@ signoff/sram8t_crossings.toml`, 2026-12-24) gave the figures of ss and ff within
   to 1 shows the new one, so the word read would be neither the old nor the new word. A read of
   one row while another row is written is allowed. The bench that shows it is not built yet
   (`todo:bench:read_during_write`).
+- WE must be high, with DIN settled, before a WWL rises and until it has fallen. With WE low the
+  write drivers hold both write bitlines at VDD, so a raised WWL puts every cell of its row in
+  the 6T read condition. The design review's probe of the extracted cell in that state gave an
+  SNM of 222 mV at sf and 394 mV at fs without mismatch (design review, M5). That is a disturb
+  with a small margin, not an operation. The bench that judges it is not built yet
+  (`todo:bench:disturb`).
 - Every column is written on every write. Each WBL/WBLB pair has its own write driver and there
   is no column select, so no cell is ever half selected.
 
