@@ -604,9 +604,11 @@ a capacitance that is not positive, and 2 on bad arguments.
 
 `signoff run signoff/sram8t.toml` on main (2026-12-24, ngspice-45, the 0.85 um keeper) printed
 `fall_ns` 0.0597, `read_ua` 81.465, `dout_ns` 0.3701, `cap_ff` 17.755, `estimate_ns` 0.0436 and
-`estimate_ratio` 1.370 on the extracted column at ss. A run takes about 200 s. In that run RBL
-rose 208 mV over VDD as PRE_B was released and was back to 45 mV over VDD when RWL rose. In a
-`signoff sim` run with the earlier 0.50 um keeper it had come back to 21 mV over VDD.
+`estimate_ratio` 1.370 on the extracted column at ss. In that run RBL rose 208 mV over VDD as
+PRE_B was released and was back to 45 mV over VDD when RWL rose. In a `signoff sim` run with the
+earlier 0.50 um keeper it had come back to 21 mV over VDD. A run took about 200 s with ngspice's
+default Sparse solver and takes 34 to 39 s a corner with KLU (`.ci/run` on a clean clone of
+6b2f991).
 
 `tests/test_rbl.py` runs the bench at ss on the schematic `views/spice/cc_col16.spice`, which has
 no wire and whose devices carry no junction area, with 30 fF added on the RBL of `xfall` and

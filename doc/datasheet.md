@@ -448,8 +448,8 @@ From `signoff run signoff/sram8t.toml` with the KLU solver (signoff 1.6c, 2026-1
 hold_leak (stretch, at most 200 pA) is met. Q = 1 is the worse state by a gap 8.4 times the
 resolution. With ngspice's default Sparse solver the same bench gave 14.603557 and 14.633050 pA,
 a gap of 0.029493 pA against a resolution of 0.004442 pA, so the solver moves each state by
-under 1 fA, inside the resolution. PU1 or PU2 carries 14.525 pA of either state. Summing each off device solved alone on
-the schematic cell at tt agrees with the bench within 0.01 % per state
+under 1 fA, inside the resolution. PU1 or PU2 carries 14.525 pA of either state. Summing each
+off device solved alone on the schematic cell at tt agrees with the bench within 0.01 % per state
 (`char/tests/test_leak_second_method.py`, pytest, 2026-12-24).
 
 ## Data retention
