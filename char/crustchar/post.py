@@ -83,9 +83,11 @@ def read_values(path: Path, vdd_v: float, known: tuple[str, ...],
 
 
 def main(name: str, description: str, epilog: str, holding: str,
-         measure: Callable[[Path, float], tuple[list[str], list[str]]], argv=None) -> int:
+         measure: Callable[..., tuple[list[str], list[str]]], argv=None,
+         add_arguments: Callable[[argparse.ArgumentParser], None] | None = None) -> int:
     """The command line of a post script: measure(folder, vdd) gives the figure lines and the
-    notes for stderr, or raises PostError for no figure."""
+    notes for stderr, or raises PostError for no figure. A script with options of its own adds
+    them through add_arguments, and measure then takes the parsed arguments as well."""
     parser = argparse.ArgumentParser(
         prog=f"python3 -m crustchar.{name}", description=description, epilog=epilog,
         formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -93,9 +95,13 @@ def main(name: str, description: str, epilog: str, holding: str,
                         help=f"run folder holding {holding} (default: $SIGNOFF_DIR)")
     parser.add_argument("--vdd", default=None,
                         help=f"supply in V (default: $SIGNOFF_VDD, else {DEFAULT_VDD_V})")
+    if add_arguments is not None:
+        add_arguments(parser)
     arguments = parser.parse_args(argv)
     try:
-        lines, notes = measure(run_folder(arguments.folder), supply(arguments.vdd))
+        folder, vdd_v = run_folder(arguments.folder), supply(arguments.vdd)
+        lines, notes = (measure(folder, vdd_v) if add_arguments is None
+                        else measure(folder, vdd_v, arguments))
     except PostError as error:
         print(f"crustchar.{name}: {error}", file=sys.stderr)
         return error.exit_status

@@ -8,6 +8,7 @@ import numpy as np
 
 from crustchar import post, wrdata
 from crustchar.post import PostError
+from crustchar.wrdata import crossing_s
 
 FILE_NAME = "rbl.txt"
 NAMES = ("time", "rwl_v", "rbl_v", "dout_v", "read_a", "cap_v", "cap_a")
@@ -68,14 +69,9 @@ def read_curves(path: Path, vdd_v: float) -> dict[str, np.ndarray]:
     """The named columns of rbl.txt, time rising strictly."""
     try:
         curves = wrdata.read_named(path, vdd_v, NAMES, VOLTAGES)
+        wrdata.check_time_rises(path, curves["time"])
     except wrdata.WrdataError as error:
         raise RblError(str(error)) from None
-    time_s = curves["time"]
-    stalled = np.nonzero(np.diff(time_s) <= 0)[0]
-    if stalled.size:
-        line = int(stalled[0]) + 3
-        raise RblError(f"{path}:{line}: time does not rise strictly ({time_s[line - 3]:g} s "
-                       f"then {time_s[line - 2]:g} s)")
     rbl_v = curves["rbl_v"]
     low_v, high_v = -wrdata.RAIL_MARGIN_V, vdd_v + RBL_OVER_V
     outside = np.nonzero((rbl_v < low_v) | (rbl_v > high_v))[0]
@@ -84,20 +80,6 @@ def read_curves(path: Path, vdd_v: float) -> dict[str, np.ndarray]:
         raise RblError(f"{path}:{index + 2}: rbl_v {rbl_v[index]:g} V lies outside {low_v:g} .. "
                        f"{high_v:g} V (VDD {vdd_v:g} V)")
     return curves
-
-
-def crossing_s(time_s: np.ndarray, value: np.ndarray, level: float, rising: bool,
-               start: int = 0) -> float | None:
-    """First time at or after sample `start` that value passes level, interpolated."""
-    passed = value[start:] >= level if rising else value[start:] <= level
-    hits = np.nonzero(passed)[0]
-    if not hits.size:
-        return None
-    index = start + int(hits[0])
-    if index == 0:
-        return float(time_s[0])
-    t0, t1, v0, v1 = time_s[index - 1], time_s[index], value[index - 1], value[index]
-    return float(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
 
 
 def capacitance_f(path: Path, time_s: np.ndarray, cap_v: np.ndarray,

@@ -98,3 +98,27 @@ def read_named(path: Path, vdd_v: float, names: tuple[str, ...],
         raise WrdataError(f"{path}: {len(rows)} points, at least {MIN_POINTS} needed")
     data = np.array(rows)
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def check_time_rises(path: Path, time_s: np.ndarray) -> None:
+    """Refuse a scale column that does not rise strictly, naming the file's line (the header
+    is line 1)."""
+    stalled = np.nonzero(np.diff(time_s) <= 0)[0]
+    if stalled.size:
+        line = int(stalled[0]) + 3
+        raise WrdataError(f"{path}:{line}: time does not rise strictly ({time_s[line - 3]:g} s "
+                          f"then {time_s[line - 2]:g} s)")
+
+
+def crossing_s(time_s: np.ndarray, value: np.ndarray, level: float, rising: bool,
+               start: int = 0) -> float | None:
+    """First time at or after sample `start` that value passes level, interpolated."""
+    passed = value[start:] >= level if rising else value[start:] <= level
+    hits = np.nonzero(passed)[0]
+    if not hits.size:
+        return None
+    index = start + int(hits[0])
+    if index == 0:
+        return float(time_s[0])
+    t0, t1, v0, v1 = time_s[index - 1], time_s[index], value[index - 1], value[index]
+    return float(t0 + (level - v0) / (v1 - v0) * (t1 - t0))

@@ -1,10 +1,11 @@
 import pytest
 
-from crustchar import drv, keeper, leak, post, rbl, rw, write_trip
+from crustchar import drv, keeper, leak, post, rbl, rw, wdrv, wl, write_trip
 
 # each script and the file it reads from the run folder
 SCRIPTS = [(write_trip, write_trip.FILE_NAME), (rw, rw.STROBE_FILE), (leak, leak.LEAK_FILE),
-           (drv, drv.STEP_FILE), (rbl, rbl.FILE_NAME), (keeper, keeper.FILE_NAME)]
+           (drv, drv.STEP_FILE), (rbl, rbl.FILE_NAME), (keeper, keeper.FILE_NAME),
+           (wl, wl.FILE_NAME), (wdrv, wdrv.FILE_NAME)]
 NAMES = ("a_v", "b_a")
 
 
@@ -40,6 +41,18 @@ def test_bad_arguments_exit_two(capsys, module, file_name):
     with pytest.raises(SystemExit) as stop:
         module.main(["a", "b"])
     assert stop.value.code == 2
+
+
+def test_options_of_a_script_reach_its_measure(tmp_path, capsys):
+    def add_arguments(parser):
+        parser.add_argument("--corner", default="tt")
+
+    def measure(folder, vdd_v, arguments):
+        return [f"x = {vdd_v:g}", f"corner = {arguments.corner}"], []
+    status = post.main("x", "", "", "x.txt", measure, [str(tmp_path), "--corner", "ss"],
+                       add_arguments)
+    stdout, _ = capsys.readouterr()
+    assert (status, stdout) == (0, "x = 1.8\ncorner = ss\n")
 
 
 def test_notes_go_to_stderr_and_figures_to_stdout(tmp_path, capsys):
