@@ -139,12 +139,12 @@ def measure(path: Path, vdd_v: float) -> Result:
         side_v, side_a = curves[f"{name}_v"], curves[f"{name}_a"]
         we_half_s = crossing_s(time_s, we_v, half_v, True, rise - 1)
         # the settled points either side of the edge
-        start = max(index for w, d, index in points if index < rise and (w, d) == (0, value))
+        earlier = [index for w, d, index in points if index < rise and (w, d) == (0, value)]
         later = [index for w, d, index in points if index >= rise and (w, d) == (1, value)]
-        if not later:
-            raise WdrvError(f"{path}: WE does not settle high with DIN = {value} after its rise "
-                            f"at {we_half_s * 1e9:g} ns")
-        end = min(later)
+        if not earlier or not later:
+            raise WdrvError(f"{path}: WE rising at {we_half_s * 1e9:g} ns has no settled point "
+                            f"with DIN = {value} {'before' if not earlier else 'after'} it")
+        start, end = max(earlier), min(later)
         we_falls = [int(fall) for fall in falls if fall > rise]
         if not side_v[start] > high_v:
             raise NoFall(f"{path}:{start + 2}: {name.upper()} is {side_v[start]:g} V before WE "

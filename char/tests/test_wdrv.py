@@ -211,6 +211,21 @@ def test_we_rising_twice_with_one_din_fails(tmp_path, capsys):
     assert "the bench raises WE once with DIN settled at each value" in err
 
 
+@pytest.mark.parametrize("din_s, reason", [
+    # DIN settles at 0.42 ns, with WE already on its edge
+    ((0.37e-9, 0.42e-9), "no settled point with DIN = 1 before it"),
+    # DIN rises with WE
+    ((0.4e-9, 0.45e-9), "WE rises with DIN at"),
+])
+def test_we_rising_without_din_settled_before_it_fails(tmp_path, capsys, din_s, reason):
+    columns = curves()
+    times, levels = DIN_POINTS
+    columns["din_v"] = VDD_V * np.interp(columns["time"], [0, *din_s, *times[3:]], levels)
+    status, out, err = run(write(tmp_path, columns), capsys)
+    assert (status, out) == (1, "")
+    assert reason in err
+
+
 @pytest.mark.parametrize("side", ["wbl", "wblb"])
 def test_current_out_of_the_bitline_is_refused(tmp_path, capsys, side):
     columns = curves()
@@ -296,3 +311,14 @@ def test_bench_on_the_schematic_column_at_ss(tmp_path, models, capsys):
     assert found["estimate_ns"] == pytest.approx(
         found["cap_ff"] * 0.9 * VDD_V / found["pull_down_ua"], rel=2e-3)
     assert RATIO_LOW < found["estimate_ratio"] < RATIO_HIGH, found
+
+
+@pytest.mark.xfail(strict=True, reason="the truth table is judged at the settled points alone, "
+                                       "so a bitline that should stay at VDD and dips to VDD/2 "
+                                       "while WE rises reads as kept")
+def test_a_dip_on_the_high_side_between_settled_points_is_refused(tmp_path, capsys):
+    columns = curves()
+    dip = (columns["time"] > 0.43e-9) & (columns["time"] < 0.6e-9)
+    columns["wbl_v"][dip] = VDD_V / 2
+    status, out, _ = run(write(tmp_path, columns), capsys)
+    assert status != 0 or figures(out)["ok"] == 0

@@ -1,7 +1,7 @@
 # char: ngspice characterisation for crustcell
 
 `crustchar` runs ngspice on the SKY130 kit's models and writes the figures that the cell's sizing
-routine reads. It also holds the post scripts of the hold, read, write and rbl benches and the
+routine reads. It also holds the post scripts of the hold, read, write, rbl, wl and wdrv benches and the
 datasheet's butterfly plot, and `studies/` holds the write-margin and RBL margin studies. It
 needs Python 3.11 or later (tomllib), numpy, spicelib and matplotlib (for the plot), ngspice on
 PATH and the kit under `$PDK_ROOT`. Every simulation here uses the kit's combined library,
@@ -403,6 +403,8 @@ ratio 7.8352 of ff.
 | `python3 -m crustchar.rw [FOLDER]` | post script of the write-read bench, prints `ok` and its analog figures |
 | `python3 -m crustchar.leak [FOLDER]` | post script of the leak bench, prints both states, the worse, the gap and the resolution |
 | `python3 -m crustchar.keeper [FOLDER]` | post script of the keeper bench, prints both ratios and the currents beside them |
+| `python3 -m crustchar.wl [FOLDER] --process P` | post script of the wl bench, prints the word line's rise, fall and delay and the rise's estimate |
+| `python3 -m crustchar.wdrv [FOLDER]` | post script of the wdrv bench, prints the later bitline fall, `ok` for the truth table and the fall's estimate |
 | `python3 -m crustchar.leakage [RUN] [--out FILE]` | the leakage report from a signoff run, `doc/leakage.md` |
 | `python3 -m crustchar.butterfly_plot FOLDER BENCH OUT.png` | the butterfly of a run with each lobe's largest square, for the datasheet |
 
@@ -429,6 +431,11 @@ ratio 7.8352 of ff.
 - The keeper bench runs on the schematic column at sf and ss, and its currents must agree within
   1 % and its ratios within 2 % with the read stack, the precharge cell and the sense inverter
   solved apart.
+- The wl bench runs at ss on the schematic cc_array16x16 and cc_wl_driver with 20 fF added on
+  WWL0, and the wdrv bench on the schematic array and cc_write_driver with 15 fF added on WBL0
+  and on WBLB0. Each capacitance must lie over the added one by less than the gates or drains
+  on the line, each estimate must equal the hand formula from the printed figures, and each
+  `estimate_ratio` must lie within its row's bounds.
 
 One more runs ngspice on a made-up library without the device and expects its error to fail the
 bench.
@@ -651,3 +658,157 @@ factor 1 and 78 mV at factor 32, under the post script's 0.4 V bound for RBL. Th
 with an ideal switch and no keeper, refused every run from factor 40 on for more than 0.1 V over
 the supply; the likely difference is the keeper, whose gate DOUT holds low, returning RBL towards
 VDD.
+
+## The wl bench and its post script
+
+`benches/wl.sp` drives WWL0 of the extracted `cc_array16x16` from `cc_wl_driver` through a 0 V
+source, whose current is the line's. Every other word line and every RWL sits at 0, and every
+bitline and RBL at VDD, each from a source. IN rises at 0.2 ns and falls at 1.4 ns, each edge in
+50 ps, and the run ends at 2.4 ns. At ss WWL0 came within 1 mV of VDD 0.34 ns after IN started
+to rise and within 1 mV of 0 0.29 ns after IN started to fall. In the operating point every cell of the array settles with Q low,
+so each cell of row 0 sees WWL rise with both bitlines at VDD and stays as it was.
+
+The bench writes `wl.txt` with `wrdata` under `set wr_vecnames` and `set wr_singlescale`, the
+columns `time in_v wl_v wl_a` (IN, WWL0 at the array's pin, the current into it). The script
+refuses a file whose names differ.
+
+    env PYTHONPATH=char build/venv/bin/python -m crustchar.wl [FOLDER] [--vdd V] [--process P] [--driver FILE]
+
+FOLDER defaults to `$SIGNOFF_DIR`, the supply to `$SIGNOFF_VDD`, else 1.8 V, the process to
+`$SIGNOFF_PROCESS` and the driver's netlist to `views/spice/cc_wl_driver.spice`.
+
+| Figure | Meaning |
+|---|---|
+| `rise_ns` | WWL0 from 10 % to 90 % of VDD after IN rises, the wl_rise row's figure |
+| `fall_ns` | WWL0 from 90 % to 10 % of VDD after IN falls |
+| `delay_ns` | IN rising through VDD/2 to WWL0 rising through VDD/2 |
+| `cap_ff` | the line's charge over its swing, from WWL0 settled low to WWL0 settled high |
+| `pull_up_um` | the total width of the pfets whose drain or source is the driver's WL |
+| `pull_up_ohm` | R = VDD / (Idsat x `pull_up_um`), Idsat the device table's pfet figure at the process |
+| `estimate_ns` | 2.2 R C, C being `cap_ff` |
+| `estimate_ratio` | `rise_ns` / `estimate_ns`, the wl_estimate row's figure |
+
+The script reads the pull-up from the driver's SPICE view, through every level of its
+hierarchy. A device with a parameter other than w and l (an m or nf that would change the
+width), a pull-up with two lengths or a length other than the table's, and a driver without a
+pfet on WL print no figure. At a supply other than the table's 1.8 V, the last three figures are
+left out and stderr says so.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | figures printed |
+| 1 | no figure: no folder, supply or process, a missing file, other column names, a line that is not four finite numbers, a voltage more than 0.1 V past the rails, a time that does not rise, IN not one pulse from 0 to VDD and back, a line charge that is not positive, or a driver file without a clear pull-up |
+| 3 | no figure: WWL0 not under 10 % as IN rises or over 90 % as IN falls, not reaching 90 % before IN falls or 10 % after it, or crossing VDD/2 on the rise or 90 % on the fall before IN crosses VDD/2 |
+
+An inverting driver leaves WWL0 high as IN rises and exits 3, so no swapped edge reads as a
+rise.
+
+### The rise against 2.2 R C
+
+A pull-up that kept its saturation current up to 90 % would take C x 0.8 VDD / Idsat = 0.8 RC
+from 10 % to 90 %, a ratio of 0.36 against 2.2 RC. Its current falls as the pfet leaves
+saturation near the top, the second stage's gate is driven by the first stage's own edge, and
+the driver's drain junctions, which the 0 V source leaves out of C, take charge as well, so the
+ratio lies above 0.36. The errors the wl_estimate row must catch move it this far from a run's
+ratio r: a capacitance or current off by a factor of 2, to r/2 or 2r; the fall measured as the
+rise, to r times the fall over the rise; R taken from the pull-down in place of the pull-up, to
+r times the ratio of their saturation currents. The bounds are 0.5 and 0.8.
+
+The first run, on provisional schematic drivers of the cell's planned sizes (first stage 1 um
+of nfet and 1.5 um of pfet, second stage seven 0.5 um nfets and eight 0.75 um pfets, l = 0.15)
+driving the extracted array at ss, gave a ratio of 0.617 with a rise of 0.0919 ns and C =
+32.1 fF. The fall was 0.0703 ns, so a fall read as the rise gives 0.47. The pull-down's 3.5 um
+carries 1207 uA at ss against the pull-up's 853 uA, so R from the pull-down gives 0.87. A factor
+of 2 gives 0.31 or 1.23. The test on the schematic array with 20 fF added gave 0.620 in that
+setup.
+
+### Time step, run time and the far end
+
+The solver takes steps of at most 5 ps and the curves are read out every 1 ps. Against a run
+with steps four times finer (1.25 ps, read every 0.25 ps) at ss, with the provisional drivers,
+no figure moved by more than 0.15 % (rise 0.0919 and 0.0918 ns, fall 0.0703 and 0.0702 ns, delay
+0.1108 ns in both, C 32.126 and 32.124 fF). Steps of 10 ps moved the fall by 1.4 % against 2.5 ps.
+A corner takes 23 to 35 s on one thread with KLU in these runs, 4 s of it reading the
+models and about 12 s the operating point of the array.
+
+The array's word line is met1, about 28 ohm from the pin to its last piece, with poly branches of
+300 to 620 ohm to the gates. One run outside CI at ss used the array extracted with
+`parasitics = "rc"` (a copy of the configuration in the run folder) and the provisional drivers,
+and probed the pin, the line's last met1 piece (`WWL0__label362xn29` in that netlist) and the
+farthest gate branch (`WWL0__label362xt3`). The last piece crossed VDD/2 0.55 ps after the pin on
+the rise and 0.54 ps on the fall, the farthest gate 0.68 and 0.65 ps, and both rose from 10 % to
+90 % in 92.6 ps, as the pin did. The rc run took 1154 s. The bench therefore keeps the "c"
+array and reads the line at its pin.
+
+## The wdrv bench and its post script
+
+`benches/wdrv.sp` drives WBL0 and WBLB0 of the extracted `cc_array16x16` from
+`cc_write_driver`, each through a 0 V source whose current is the bitline's. Every word line
+sits at 0 and every other bitline and RBL at VDD. A second driver, `xhold`, takes the same WE and
+DIN with both its bitlines held at VDD by sources, whose currents are its NAND2 pull-downs' at
+the full bitline voltage. Edges take 50 ps.
+
+| Time (ns) | Step |
+|---|---|
+| 0.2 | DIN rises, WE low |
+| 0.4 | WE rises with DIN high, WBLB falls |
+| 1.2 | WE falls, WBLB returns to VDD |
+| 2.0 | DIN falls, WE low |
+| 2.2 | WE rises with DIN low, WBL falls |
+| 3.0 | WE falls, WBL returns to VDD |
+| 3.8 | end |
+
+The bench writes `wdrv.txt` with `wrdata` in the same way, the columns `time we_v din_v wbl_v
+wblb_v wbl_a wblb_a hold_wbl_a hold_wblb_a`.
+
+    env PYTHONPATH=char build/venv/bin/python -m crustchar.wdrv [FOLDER] [--vdd V]
+
+A settled point is the last sample before WE or DIN leaves its rail by 0.1 % of the supply. At
+each, WBL and WBLB must read the truth table, high over 90 % of VDD and low under 10 %.
+
+| WE | DIN | WBL | WBLB |
+|---|---|---|---|
+| 0 | 0 or 1 | VDD | VDD |
+| 1 | 0 | 0 | VDD |
+| 1 | 1 | VDD | 0 |
+
+| Figure | Meaning |
+|---|---|
+| `fall_ns` | the later of the two below, the wdrv_fall row's figure |
+| `fall_wbl_ns` | WE rising through VDD/2 with DIN low to WBL falling through 10 % of VDD |
+| `fall_wblb_ns` | the same with DIN high, for WBLB |
+| `ok` | 1 where every settled point keeps the truth table, else 0 with the points on stderr; the wdrv_logic row's figure |
+| `cap_ff` | the later side's charge over its swing, between the settled points either side of its fall |
+| `pull_down_ua` | `xhold`'s current on that side at the settled point with WE high |
+| `estimate_ns` | `cap_ff` x 0.9 VDD / `pull_down_ua` |
+| `estimate_ratio` | `fall_ns` / `estimate_ns`, the wdrv_estimate row's figure |
+
+| Exit status | Meaning |
+|---|---|
+| 0 | figures printed |
+| 1 | no figure: no folder or supply, a missing file, other column names, a line that is not nine finite numbers, a voltage more than 0.1 V past the rails, a time that does not rise, a WE/DIN combination with no settled point, WE not rising once with DIN settled at each value, a bitline charge that is not positive, or a held current outside 0 to 10 mA |
+| 3 | no figure: the falling bitline not high before WE rises, not down to 10 % while WE is high, or down before WE crosses VDD/2 |
+
+The truth table is judged at the settled points alone. A bitline that should stay at VDD and
+dips between them reads as kept, and `test_a_dip_on_the_high_side_between_settled_points_is_refused`
+holds that case as a strict xfail.
+
+### The fall against C x 0.9 VDD / I
+
+A stack that kept its current I down to 10 % would fall in C x 0.9 VDD / I, a ratio of 1. The
+stack leaves saturation as the bitline passes its Vdsat and its current falls with it, the time
+from WE at VDD/2 to the stack's full turn-on adds, and the NAND2's own drain junctions, outside
+C, take charge as well, so the ratio lies over 1. A capacitance or current off by a factor of 2
+moves a run's ratio r to r/2 or 2r. The bounds are 1.2 and 2.0.
+
+The first run, on a provisional schematic driver of the cell's planned sizes (DIN inverter 0.5
+and 0.75 um, series nfets of 1.5 um each with the WE device next to the output, parallel pfets
+of 1 um) driving the extracted array at ss, gave 1.598, with a fall of 0.1011 ns on WBLB (WBL
+0.0946 ns), C = 15.25 fF and I = 390.6 uA. A factor of 2 gives 0.80 or 3.20. The test on the
+schematic array with 15 fF added gave 1.548 in that setup.
+
+### Time step and run time
+
+The steps are those of the wl bench. Against steps four times finer at ss, with the provisional
+driver, no figure moved by more than 0.02 % (fall 0.1011 ns, C 15.254 and 15.252 fF, I 390.535
+and 390.568 uA). A corner takes 36 to 50 s on one thread with KLU in these runs.
