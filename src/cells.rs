@@ -2,9 +2,9 @@ use crate::array::{Array, ArrayOptions};
 use crate::bitcell::{Bit8t, DeviceTable};
 use crate::component::Component;
 use crate::netlist::MosKind;
-use crate::periph::{Column, Inverter, Precharge};
+use crate::periph::{Column, Inverter, Nand2, Precharge, WlDriver};
 use crate::prim::{RingKind, TapKind};
-use crate::sample::{DiffRowSample, DummyEdgeSample, GuardRingSample, TapStrapSample};
+use crate::sample::{DiffRowSample, DummyEdgeSample, GuardRingSample, TapStrapSample, WlDriverSample};
 
 pub fn all() -> Vec<Box<dyn Component>> {
     use MosKind::{Nfet, Pfet};
@@ -19,6 +19,9 @@ pub fn all() -> Vec<Box<dyn Component>> {
         Box::new(sense()),
         Box::new(Precharge::designed("cc_rbl_precharge").expect("the keeper rule holds for the committed table")),
         Box::new(column("cc_col16", 16)),
+        Box::new(Nand2::designed("cc_nand2").expect("the designed NAND2 fits cc_bit8t's frame")),
+        Box::new(wl_driver()),
+        Box::new(WlDriverSample::new("cc_s_wl_driver_4", wl_driver(), 4).expect("four rows is a valid stack")),
         // DiffRow samples
         Box::new(DiffRowSample::new("cc_s_diffrow_nmin", Nfet, &[(420, 150)], &[true, true])),
         Box::new(DiffRowSample::new("cc_s_diffrow_pmin", Pfet, &[(420, 150)], &[true, true])),
@@ -43,6 +46,10 @@ pub fn all() -> Vec<Box<dyn Component>> {
 
 fn sense() -> Inverter {
     Inverter::sense("cc_sense", 420, 150, 2000, 150, &DeviceTable::committed().expect("the committed table reads")).expect("0.42 / 2 um is a valid sense inverter")
+}
+
+fn wl_driver() -> WlDriver {
+    WlDriver::designed("cc_wl_driver").expect("the designed driver fits cc_bit8t's frame")
 }
 
 fn column(name: &str, rows: usize) -> Column {

@@ -65,14 +65,25 @@ const COL_NETS: [&str; 3] = ["WBL", "WBLB", "RBL"];
 const GLOBAL_NETS: [&str; 2] = ["VDD", "VSS"];
 
 /// the cell's frame in the array's, for a row and column, either of which may lie one step outside
-struct Grid {
+pub(crate) struct Grid {
     pitch_x: Nm,
     pair_pitch: Nm,
     y_vdd: Nm,
 }
 
 impl Grid {
-    fn place(&self, row: i64, col: i64) -> Place {
+    /// The cell's width is the column pitch, and twice the distance between its VSS and VDD rail
+    /// centres the pitch of a mirrored pair of rows.
+    pub(crate) fn from_cell(cell: &Layout) -> Grid {
+        let pin_y = |net: &str| -> Nm {
+            let pin = cell.pins.iter().find(|p| p.net == net).expect("the cell has VDD and VSS rails");
+            (pin.rect.y0 + pin.rect.y1) / 2
+        };
+        let (y_vss, y_vdd) = (pin_y("VSS"), pin_y("VDD"));
+        Grid { pitch_x: cell.boundary().width(), pair_pitch: 2 * (y_vdd - y_vss), y_vdd }
+    }
+
+    pub(crate) fn place(&self, row: i64, col: i64) -> Place {
         let base = row.div_euclid(2) * self.pair_pitch;
         let dx = col * self.pitch_x;
         if row.rem_euclid(2) == 0 {
@@ -338,12 +349,7 @@ impl Array {
     /// Everything but the guard ring, unfinished.
     pub(crate) fn draw(&self) -> Result<Drawn, ParamError> {
         let cell = self.cell.build()?;
-        let pin_y = |net: &str| -> Nm {
-            let pin = cell.layout.pins.iter().find(|p| p.net == net).expect("the cell has VDD and VSS rails");
-            (pin.rect.y0 + pin.rect.y1) / 2
-        };
-        let (y_vss, y_vdd) = (pin_y("VSS"), pin_y("VDD"));
-        let grid = Grid { pitch_x: cell.layout.boundary().width(), pair_pitch: 2 * (y_vdd - y_vss), y_vdd };
+        let grid = Grid::from_cell(&cell.layout);
         let child = Arc::new(cell.netlist.clone());
         let mut layout = Layout::new();
         let mut instances = vec![];

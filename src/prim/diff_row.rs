@@ -57,7 +57,7 @@ impl Junction {
 // junction widths along x
 const END_CONTACTED: Nm = tech::LICON_11.nm + tech::LICON_1.nm + tech::LICON_5C.nm;
 const END_BARE: Nm = tech::POLY_7.nm;
-const INNER_CONTACTED: Nm = 2 * tech::LICON_11.nm + tech::LICON_1.nm;
+pub(crate) const INNER_CONTACTED: Nm = 2 * tech::LICON_11.nm + tech::LICON_1.nm;
 const INNER_BARE: Nm = tech::POLY_2.nm;
 /// The wider gate keeps poly.7 of full-height diffusion, and the narrower gate's end cap keeps
 /// poly.4 from the taller diffusion.
@@ -65,7 +65,7 @@ const INNER_JOG: Nm = tech::POLY_7.nm + tech::POLY_4.nm;
 
 // contacts and pads
 /// li.5 (0.08) with 5 nm to spare, so that li.6 holds
-const LI_END: Nm = 85;
+pub(crate) const LI_END: Nm = 85;
 pub(crate) const PAD_W: Nm = tech::LICON_1.nm + 2 * tech::LICON_8.nm;
 pub(crate) const PAD_ENC_Y: Nm = tech::LICON_8A.nm;
 pub(crate) const GATE_LI_W: Nm = tech::LICON_1.nm + 2 * LI_END;

@@ -20,7 +20,9 @@ writers, the `crustcell` command), the primitives `DiffRow`, `TapStrap`, `DummyE
 `GuardRing` with their sample cells `cc_s_*`, the device table (`char/`) and the sizing routine,
 the 8T cell `cc_bit8t`, the tiler with the 2 x 2 sample `cc_s_bit8t_2x2` and the arrays
 `cc_array8x8` and `cc_array16x16` (dummies and guard ring), the read periphery `cc_inv`,
-`cc_sense` and `cc_rbl_precharge` with the keeper rule, the 16-row column `cc_col16`, the hold,
+`cc_sense` and `cc_rbl_precharge` with the keeper rule, the 16-row column `cc_col16`, the logic
+row `LogicRow` (inverters and NAND2s on cc_bit8t's rails) with `cc_nand2`, the word-line driver
+`cc_wl_driver` and its stacked sample `cc_s_wl_driver_4`, the hold,
 read, write, write-read, leak, drv, rbl and keeper benches (`benches/`) with their post scripts,
 the write-margin and RBL margin studies (`char/studies/`), the leakage report (`doc/leakage.md`),
 and the guard ring check (`checks/`).
@@ -57,7 +59,7 @@ The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed
 
 | folder | contents |
 |---|---|
-| `src/` | the crate: geom, tech (layers and rules by the kit's names), netlist (SPICE), layout (GDS, LEF), component, `prim/` (DiffRow, TapStrap, DummyEdge, GuardRing), `sample/` (the `cc_s_*` cells), `bitcell/` (device table, sizing routine, cc_bit8t), `array/` (the tiler), `periph/` (inverters, precharge and keeper, the column) |
+| `src/` | the crate: geom, tech (layers and rules by the kit's names), netlist (SPICE), layout (GDS, LEF), component, `prim/` (DiffRow, TapStrap, DummyEdge, GuardRing), `sample/` (the `cc_s_*` cells), `bitcell/` (device table, sizing routine, cc_bit8t), `array/` (the tiler), `periph/` (inverters, precharge and keeper, the column, the logic row, the NAND2 and the word-line driver) |
 | `char/` | crustchar (Python): the device table from ngspice, the post scripts of the benches, the butterfly plot, the leakage report, `studies/` (the write-margin and RBL margin studies and their reports), and their tests |
 | `checks/` | `guard_ring.py`, the guard ring check, and its tests |
 | `benches/` | ngspice decks, one per bench, run by signoff on the extracted cells |
