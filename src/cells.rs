@@ -2,9 +2,9 @@ use crate::array::{Array, ArrayOptions};
 use crate::bitcell::{Bit8t, DeviceTable};
 use crate::component::Component;
 use crate::netlist::MosKind;
-use crate::periph::{Column, Inverter, Nand2, Precharge, WlDriver};
+use crate::periph::{Column, Inverter, Nand2, Precharge, Stage, WlDriver};
 use crate::prim::{RingKind, TapKind};
-use crate::sample::{DiffRowSample, DummyEdgeSample, GuardRingSample, TapStrapSample, WlDriverSample};
+use crate::sample::{DiffRowSample, DummyEdgeSample, GuardRingSample, LogicRowSample, TapStrapSample, WlDriverSample};
 
 pub fn all() -> Vec<Box<dyn Component>> {
     use MosKind::{Nfet, Pfet};
@@ -22,6 +22,12 @@ pub fn all() -> Vec<Box<dyn Component>> {
         Box::new(Nand2::designed("cc_nand2").expect("the designed NAND2 fits cc_bit8t's frame")),
         Box::new(wl_driver()),
         Box::new(WlDriverSample::new("cc_s_wl_driver_4", wl_driver(), 4).expect("four rows is a valid stack")),
+        // LogicRow sample: an inverter into a NAND2 of three fingers an input, on two contact levels
+        Box::new(LogicRowSample::new(
+            "cc_s_logicrow_nand2x3",
+            vec![Stage::inverter("D", "A", 1, 420, 440), Stage::nand2("A", "B", "Y", 3, 420, 440)],
+            &["D", "B", "Y", "VDD", "VSS"],
+        )),
         // DiffRow samples
         Box::new(DiffRowSample::new("cc_s_diffrow_nmin", Nfet, &[(420, 150)], &[true, true])),
         Box::new(DiffRowSample::new("cc_s_diffrow_pmin", Pfet, &[(420, 150)], &[true, true])),

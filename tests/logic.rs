@@ -92,7 +92,7 @@ fn a_driver_that_does_not_fit_the_frame_is_refused() {
 
 #[test]
 fn every_finger_is_one_spice_line_without_m() {
-    for name in ["cc_nand2", "cc_wl_driver", "cc_s_wl_driver_4"] {
+    for name in ["cc_nand2", "cc_wl_driver", "cc_s_wl_driver_4", "cc_s_logicrow_nand2x3"] {
         let cell = cells::by_name(name).unwrap();
         let text = cell.build().unwrap().spice(cell.source());
         assert!(!text.contains("m="), "{name}:\n{text}");
@@ -118,7 +118,7 @@ fn half_spacing(layer: Layer) -> Nm {
 
 #[test]
 fn copies_abut_side_by_side() {
-    for name in ["cc_nand2", "cc_wl_driver"] {
+    for name in ["cc_nand2", "cc_wl_driver", "cc_s_logicrow_nand2x3"] {
         let view = listed(name);
         let width = view.layout.boundary().width();
         let mut to_outline = vec![];
@@ -170,4 +170,18 @@ fn the_stacked_sample_mirrors_about_shared_rails() {
     // the first pair, then the second pair's height, row 3's frame mirrored about its VDD rail
     let vdd_centre = (vdd.y0 + vdd.y1) / 2;
     assert_eq!(view.layout.boundary().height(), 2 * row_pitch + 2 * vdd_centre);
+}
+
+#[test]
+fn the_two_level_sample_drives_a_nand2_of_three_fingers_from_an_inverter() {
+    let view = listed("cc_s_logicrow_nand2x3");
+    assert_eq!(view.netlist.ports, ["D", "B", "Y", "VDD", "VSS"]);
+    let on = |gate: &str, kind: MosKind| view.netlist.devices.iter().filter(|d| d.gate == gate && d.kind == kind).count();
+    assert_eq!((on("D", MosKind::Nfet), on("D", MosKind::Pfet)), (1, 1));
+    for gate in ["A", "B"] {
+        assert_eq!((on(gate, MosKind::Nfet), on(gate, MosKind::Pfet)), (3, 3), "{gate}");
+    }
+    // the inverter's output is A, joined inside the row
+    assert!(!view.netlist.ports.contains(&"A".to_string()));
+    assert_eq!(view.layout.boundary().height(), listed("cc_bit8t").layout.boundary().height());
 }

@@ -561,6 +561,11 @@ impl LogicRow {
                 return Err(ParamError::new("ports", net.to_string(), "every net that the row leaves open is a port"));
             }
         }
+        for (i, port) in ports.iter().enumerate() {
+            if ports[..i].contains(port) {
+                return Err(ParamError::new("ports", port.to_string(), "a port is named once"));
+            }
+        }
         let mut layout = self.layout.clone();
         for port in ports {
             let rect = self.pin(port).ok_or_else(|| ParamError::new("ports", port.to_string(), "no rail, stage output or stage input carries it"))?;
@@ -700,6 +705,7 @@ mod tests {
         assert!(chain.view("c", &["A", "Z", "VDD", "VSS"]).is_ok());
         assert_eq!(chain.view("c", &["A", "VDD", "VSS"]).unwrap_err().param, "ports");
         assert_eq!(chain.view("c", &["A", "Z", "VDD", "VSS", "Q"]).unwrap_err().param, "ports");
+        assert_eq!(chain.view("c", &["A", "Z", "VDD", "VSS", "A"]).unwrap_err().param, "ports");
         // a shared input is the placing cell's to route
         let shared = LogicRow::new(frame(), vec![inverter(1, 450, 750), Stage::inverter("A", "Z", 1, 450, 750)]).unwrap();
         assert_eq!(shared.view("c", &["A", "Y", "Z", "VDD", "VSS"]).unwrap_err().param, "stages");

@@ -1,12 +1,14 @@
 mod diff_row_sample;
 mod dummy_edge_sample;
 mod guard_ring_sample;
+mod logic_row_sample;
 mod tap_strap_sample;
 mod wl_driver_sample;
 
 pub use diff_row_sample::DiffRowSample;
 pub use dummy_edge_sample::DummyEdgeSample;
 pub use guard_ring_sample::GuardRingSample;
+pub use logic_row_sample::LogicRowSample;
 pub use tap_strap_sample::TapStrapSample;
 pub use wl_driver_sample::WlDriverSample;
 

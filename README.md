@@ -21,8 +21,9 @@ writers, the `crustcell` command), the primitives `DiffRow`, `TapStrap`, `DummyE
 the 8T cell `cc_bit8t`, the tiler with the 2 x 2 sample `cc_s_bit8t_2x2` and the arrays
 `cc_array8x8` and `cc_array16x16` (dummies and guard ring), the read periphery `cc_inv`,
 `cc_sense` and `cc_rbl_precharge` with the keeper rule, the 16-row column `cc_col16`, the logic
-row `LogicRow` (inverters and NAND2s on cc_bit8t's rails) with `cc_nand2`, the word-line driver
-`cc_wl_driver` and its stacked sample `cc_s_wl_driver_4`, the hold,
+row `LogicRow` (inverters and NAND2s on cc_bit8t's rails) with its sample
+`cc_s_logicrow_nand2x3`, `cc_nand2`, the word-line driver `cc_wl_driver` and its stacked sample
+`cc_s_wl_driver_4`, the hold,
 read, write, write-read, leak, drv, rbl and keeper benches (`benches/`) with their post scripts,
 the write-margin and RBL margin studies (`char/studies/`), the leakage report (`doc/leakage.md`),
 and the guard ring check (`checks/`).
