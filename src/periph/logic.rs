@@ -1,10 +1,10 @@
 use crate::bitcell::Bit8t;
 use crate::component::{Component, View};
 use crate::error::ParamError;
-use crate::geom::{on_grid, um_text, Nm, Place, Rect};
+use crate::geom::{floor_grid, on_grid, um_text, Nm, Place, Rect};
 use crate::layout::Layout;
 use crate::netlist::{Mos, MosKind, Subckt};
-use crate::prim::diff_row::{INNER_CONTACTED, LI_END, PAD_ENC_Y, PAD_OFFSET};
+use crate::prim::diff_row::{LI_END, PAD_ENC_Y, PAD_OFFSET};
 use crate::prim::{DiffRow, Gate, Junction, Orientation, Side, TapKind, TapStrap};
 use crate::tech::{self, Layer};
 
@@ -178,25 +178,22 @@ impl Stage {
     fn rows(&self, index: usize) -> Result<(DiffRow, DiffRow), ParamError> {
         let gates = |w_nm: Nm| self.lines().into_iter().map(|net| Gate::new(w_nm, tech::POLY_1A.nm, net, Side::None)).collect::<Vec<_>>();
         let output = self.output.as_str();
-        let (n_junctions, p_junctions): (Vec<Junction>, Vec<Junction>) = match self.logic {
-            Logic::Inverter => (
-                (0..=self.fingers).map(|j| Junction::contacted(if j % 2 == 0 { "VSS" } else { output })).collect(),
-                (0..=self.fingers).map(|j| Junction::contacted(if j % 2 == 0 { "VDD" } else { output })).collect(),
-            ),
-            Logic::Nand2 => (
-                (0..=2 * self.fingers)
-                    .map(|j| match j % 4 {
-                        0 => Junction::contacted("VSS"),
-                        2 => Junction::contacted(output),
-                        // as wide as the p row's contacted junction above it, so that the gates align
-                        _ => Junction { net: format!("n{index}_{j}"), contacted: false, min_nm: INNER_CONTACTED },
-                    })
-                    .collect(),
-                (0..=2 * self.fingers).map(|j| Junction::contacted(if j % 2 == 0 { "VDD" } else { output })).collect(),
-            ),
-        };
-        let n = DiffRow::new(MosKind::Nfet, gates(self.n_w_nm), n_junctions, "VSS", &format!("MN{index}_"))?;
+        let junctions = self.lines().len() + 1;
+        let p_junctions = (0..junctions).map(|j| Junction::contacted(if j % 2 == 0 { "VDD" } else { output })).collect();
         let p = DiffRow::new(MosKind::Pfet, gates(self.p_w_nm), p_junctions, "VDD", &format!("MP{index}_"))?;
+        let n_junctions = (0..junctions)
+            .map(|j| match (self.logic, j % 4) {
+                (Logic::Inverter, _) => Junction::contacted(if j % 2 == 0 { "VSS" } else { output }),
+                (Logic::Nand2, 0) => Junction::contacted("VSS"),
+                (Logic::Nand2, 2) => Junction::contacted(output),
+                // as wide as the p row's contacted junction above it, so that the gates align
+                (Logic::Nand2, _) => {
+                    let (x0, x1) = p.junction_span(j);
+                    Junction { net: format!("n{index}_{j}"), contacted: false, min_nm: x1 - x0 }
+                }
+            })
+            .collect();
+        let n = DiffRow::new(MosKind::Nfet, gates(self.n_w_nm), n_junctions, "VSS", &format!("MN{index}_"))?;
         for i in 0..n.gate_count() {
             assert_eq!(n.gate_x(i), p.gate_x(i), "the n and p gates share their poly lines");
         }
@@ -384,8 +381,8 @@ impl LogicRow {
                         let end = if i < last_line && lines[i + 1] == net { i + 1 } else { i };
                         let level = if stage.fingers == 1 || net == stage.inputs[0] { 0 } else { 1 };
                         let (licon, pad_x0, pad_x1) = if end > i {
-                            let (span_x0, _) = n.junction_span(end);
-                            let licon = licon_at(x + span_x0 + (INNER_CONTACTED - tech::LICON_1.nm) / 2, level);
+                            let (span_x0, span_x1) = n.junction_span(end);
+                            let licon = licon_at(x + span_x0 + floor_grid((span_x1 - span_x0 - tech::LICON_1.nm) / 2), level);
                             (licon, gate(i).0, gate(end).1)
                         } else if i == 0 {
                             let licon = licon_at(n_at.rect(&n.junction_licons(0)[0]).x0, level);

@@ -57,7 +57,7 @@ impl Junction {
 // junction widths along x
 const END_CONTACTED: Nm = tech::LICON_11.nm + tech::LICON_1.nm + tech::LICON_5C.nm;
 const END_BARE: Nm = tech::POLY_7.nm;
-pub(crate) const INNER_CONTACTED: Nm = 2 * tech::LICON_11.nm + tech::LICON_1.nm;
+const INNER_CONTACTED: Nm = 2 * tech::LICON_11.nm + tech::LICON_1.nm;
 const INNER_BARE: Nm = tech::POLY_2.nm;
 /// The wider gate keeps poly.7 of full-height diffusion, and the narrower gate's end cap keeps
 /// poly.4 from the taller diffusion.
