@@ -65,7 +65,7 @@ const INNER_JOG: Nm = tech::POLY_7.nm + tech::POLY_4.nm;
 
 // contacts and pads
 /// li.5 (0.08) with 5 nm to spare, so that li.6 holds
-const LI_END: Nm = 85;
+pub(crate) const LI_END: Nm = 85;
 pub(crate) const PAD_W: Nm = tech::LICON_1.nm + 2 * tech::LICON_8.nm;
 pub(crate) const PAD_ENC_Y: Nm = tech::LICON_8A.nm;
 pub(crate) const GATE_LI_W: Nm = tech::LICON_1.nm + 2 * LI_END;
