@@ -36,8 +36,10 @@ XN2 WL N1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15
 STEP_V = 1e-3
 # the wire the schematic lacks, about the extracted line's 32 fF less its 32 gates
 WIRE_CAP_F = 20e-15
-# the wl_estimate row's bounds
-RATIO_LOW, RATIO_HIGH = 0.5, 0.8
+# the wl_estimate row's bounds less its driver's junctions, which the schematic lacks: about the
+# ratio measured here (0.663), so that a capacitance or current off by a factor of 2, the fall
+# taken for the rise (0.52) or R taken from the pull-down (0.97) falls outside
+RATIO_LOW, RATIO_HIGH = 0.55, 0.85
 # a run takes about 30 s on one core, so this only stops a hung run
 NGSPICE_TIMEOUT_S = 900
 

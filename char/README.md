@@ -434,8 +434,9 @@ ratio 7.8352 of ff.
 - The wl bench runs at ss on the schematic cc_array16x16 and cc_wl_driver with 20 fF added on
   WWL0, and the wdrv bench on the schematic array and cc_write_driver with 15 fF added on WBL0
   and on WBLB0. Each capacitance must lie over the added one by less than the gates or drains
-  on the line, each estimate must equal the hand formula from the printed figures, and each
-  `estimate_ratio` must lie within its row's bounds.
+  on the line, and each estimate must equal the hand formula from the printed figures. The wl
+  ratio must lie between 0.55 and 0.85 and the wdrv ratio within its row's bounds (the wl and
+  wdrv sections give the reasons).
 
 One more runs ngspice on a made-up library without the device and expects its error to fail the
 bench.
@@ -712,24 +713,47 @@ the driver's drain junctions, which the 0 V source leaves out of C, take charge 
 ratio lies above 0.36. The errors the wl_estimate row must catch move it this far from a run's
 ratio r: a capacitance or current off by a factor of 2, to r/2 or 2r; the fall measured as the
 rise, to r times the fall over the rise; R taken from the pull-down in place of the pull-up, to
-r times the ratio of their saturation currents. The bounds are 0.5 and 0.8.
+r times the ratio of their saturation currents.
 
-The first run, on provisional schematic drivers of the cell's planned sizes (first stage 1 um
-of nfet and 1.5 um of pfet, second stage seven 0.5 um nfets and eight 0.75 um pfets, l = 0.15)
-driving the extracted array at ss, gave a ratio of 0.617 with a rise of 0.0919 ns and C =
-32.1 fF. The fall was 0.0703 ns, so a fall read as the rise gives 0.47. The pull-down's 3.5 um
-carries 1207 uA at ss against the pull-up's 853 uA, so R from the pull-down gives 0.87. A factor
-of 2 gives 0.31 or 1.23. The test on the schematic array with 20 fF added gave 0.620 in that
-setup.
+At ss the extracted cc_wl_driver (nine 0.75 um pfets and nine 0.45 um nfets in its second
+stage) gave r = 0.745, with a fall of 0.81 times the rise. A fall read as the rise gives 0.607.
+The pull-down's 4.05 um carries 1397 uA at ss against the pull-up's 960 uA, so R from the
+pull-down gives 1.085. A factor of 2 gives 0.37 or 1.49. The row's bounds, 0.65 and 0.9, lie
+near the geometric middle between the run and the nearest of these on each side.
 
-### Time step, run time and the far end
+The test runs the schematic driver, whose devices carry no junctions, and gave r = 0.663 with a
+fall of 0.79 times the rise. By the same reasoning (0.524 for the fall, 0.965 for R from the
+pull-down) it holds the ratio between 0.55 and 0.85.
 
-The solver takes steps of at most 5 ps and the curves are read out every 1 ps. Against a run
-with steps four times finer (1.25 ps, read every 0.25 ps) at ss, with the provisional drivers,
-no figure moved by more than 0.15 % (rise 0.0919 and 0.0918 ns, fall 0.0703 and 0.0702 ns, delay
-0.1108 ns in both, C 32.126 and 32.124 fF). Steps of 10 ps moved the fall by 1.4 % against 2.5 ps.
-A corner takes 23 to 35 s on one thread with KLU in these runs, 4 s of it reading the
-models and about 12 s the operating point of the array.
+The ratio moves with the corner as the balance of n and p moves, from 0.665 at sf to 0.928 at
+fs, so the row names ss alone, the corner of the slowest rise.
+
+### Figures, time step and run time
+
+`signoff sim signoff/sram8t.toml wl --corner C` on this branch after merging main at 23acae2
+(the extracted cc_wl_driver into the extracted array) gave these figures, in 29 to 34 s a corner
+with two runs at a time on the machine.
+
+| Corner | `rise_ns` | `fall_ns` | `delay_ns` | `cap_ff` | `estimate_ns` | `estimate_ratio` |
+|---|---|---|---|---|---|---|
+| tt | 0.0832 | 0.0670 | 0.1146 | 32.279 | 0.1044 | 0.797 |
+| ss | 0.0986 | 0.0803 | 0.1404 | 32.125 | 0.1324 | 0.745 |
+| ff | 0.0723 | 0.0583 | 0.0960 | 32.500 | 0.0826 | 0.875 |
+| sf | 0.0918 | 0.0665 | 0.1130 | 32.272 | 0.1382 | 0.665 |
+| fs | 0.0777 | 0.0707 | 0.1194 | 32.351 | 0.0838 | 0.928 |
+
+The solver takes steps of at most 5 ps and the curves are read out every 1 ps. The ss run's deck
+rerun with steps four times finer (1.25 ps, read every 0.25 ps) gave a rise of 0.0985 ns, a fall
+of 0.0800 ns, a delay of 0.1404 ns, C = 32.124 fF and a ratio of 0.744, within 0.4 % of the
+figures above, in 67 s. Steps of 10 ps had moved the fall by 1.4 % against 2.5 ps in the
+provisional runs below. Of a corner's time, about 5 s go to reading the models and 12 s to the
+operating point of the array.
+
+Before the cell was on main, the bench ran on provisional schematic drivers of its planned sizes
+(first stage 1 um of nfet and 1.5 um of pfet, second stage seven 0.5 um nfets and eight 0.75 um
+pfets), which gave a ratio of 0.617 at ss.
+
+### The far end of the line
 
 The array's word line is met1, about 28 ohm from the pin to its last piece, with poly branches of
 300 to 620 ohm to the gates. One run outside CI at ss used the array extracted with
