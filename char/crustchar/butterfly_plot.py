@@ -47,8 +47,8 @@ def plot(folder: Path, bench: str, out: Path, vdd_v: float, title: str) -> snm.L
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         prog="python3 -m crustchar.butterfly_plot",
-        description="Draw the butterfly of a hold or read run, with the largest square of each "
-                    "lobe as crustchar.snm finds it, into a PNG.",
+        description="Draw the butterfly of a hold, read or disturb run, with the largest "
+                    "square of each lobe as crustchar.snm finds it, into a PNG.",
         epilog="Exit status 0 when the PNG is written, 2 on bad arguments, else crustchar.snm's "
                "1 or 3 with nothing written.")
     parser.add_argument("folder", type=Path,

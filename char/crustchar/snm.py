@@ -11,7 +11,7 @@ import numpy as np
 from crustchar import wrdata
 from crustchar.post import DEFAULT_VDD_V, PostError, run_folder, supply
 
-BENCHES = ("hold", "read")
+BENCHES = ("hold", "read", "disturb")
 # count |v_A - v_B| up to ngspice's 1 uV node tolerance as a crossing, not a lobe
 DV_ZERO_V = 1e-6
 SQRT2 = math.sqrt(2.0)
@@ -191,8 +191,9 @@ exit status:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         prog="python3 -m crustchar.snm",
-        description="Static noise margin of the hold or read bench: the side of the largest\n"
-                    "square in each lobe of the butterfly, found on axes rotated by 45 degrees.",
+        description="Static noise margin of the hold, read or disturb bench: the side of the\n"
+                    "largest square in each lobe of the butterfly, found on axes rotated by 45\n"
+                    "degrees.",
         epilog=EPILOG, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("bench", choices=BENCHES, help="the bench whose sweeps are read")
     parser.add_argument("folder", nargs="?", type=Path,

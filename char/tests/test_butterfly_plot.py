@@ -1,5 +1,5 @@
 from crustchar import butterfly_plot
-from tests.test_snm import pwl_pair
+from tests.test_snm import disturb_pair, pwl_pair
 
 
 def test_good_curves_give_a_png_under_200_kb(tmp_path):
@@ -23,3 +23,10 @@ def test_supply_with_an_underscore_writes_nothing(tmp_path, capsys):
     assert butterfly_plot.main([str(folder), "hold", str(out), "--vdd", "1_8"]) == 1
     assert "--vdd '1_8' is not a positive supply" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_disturb_run_gives_a_png(tmp_path):
+    folder = disturb_pair(tmp_path / "run", 0.35, 0.35)
+    out = tmp_path / "butterfly.png"
+    assert butterfly_plot.main([str(folder), "disturb", str(out)]) == 0
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

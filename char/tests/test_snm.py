@@ -2,16 +2,21 @@ import math
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from crustchar import device_table as dt
 from crustchar import snm
 
 VDD_V = 1.8
 CHAR_FOLDER = Path(__file__).resolve().parents[1]
 SWEEP_STEP_V = 0.01
+DISTURB_DECK = CHAR_FOLDER.parent / "benches" / "disturb.sp"
+# a run takes about 5 s on one core, so this only stops a hung run
+NGSPICE_TIMEOUT_S = 900
 
 # three lines ngspice-45 wrote for dc vsrc 0 1.8 0.1, wrdata probe_a.txt v(a) v(b), b = a/2
 NGSPICE_WRDATA = (" 0.00000000e+00  0.00000000e+00  0.00000000e+00  0.00000000e+00 \n"
@@ -352,3 +357,120 @@ def test_square_corners_span_the_lobe_side_on_both_axes(tmp_path):
         assert qb1 - qb0 == pytest.approx(lobe_v, abs=1e-3)
     assert step.square0[0] > step.square1[0]
     assert step.square0[1] < step.square1[1]
+
+
+def floored_step(vil_v, floor_v, vdd_v=VDD_V):
+    """A step inverter whose low output stands at floor_v, as the pass gate holds it with WWL
+    high and the write bitline at VDD."""
+    step = pwl_inverter(vil_v, vil_v + 1e-6, vdd_v)
+    return lambda input_v: np.maximum(step(input_v), floor_v)
+
+
+def disturb_pair(folder: Path, a_floor_v, b_floor_v, vil_v=VDD_V / 2) -> Path:
+    """Both lobes are rectangles, lobe1 = VIL - the floor of curve B and lobe0 = VIL - the
+    floor of curve A while the floors stay under VIL."""
+    vih_v = vil_v + 1e-6
+    return write_butterfly(folder, (floored_step(vil_v, a_floor_v), vil_v, vih_v),
+                           (floored_step(vil_v, b_floor_v), vil_v, vih_v), bench="disturb")
+
+
+@pytest.mark.parametrize("a_floor_v, b_floor_v", [(0.35, 0.35), (0.3, 0.4), (0.4, 0.3)])
+def test_disturb_floors_shrink_each_lobe_by_their_height(tmp_path, capsys, a_floor_v,
+                                                         b_floor_v):
+    disturb_pair(tmp_path, a_floor_v, b_floor_v)
+    status, stdout, stderr = run_main(capsys, "disturb", str(tmp_path))
+    assert status == 0, stderr
+    got = figures(stdout)
+    assert got["lobe0_mv"] == pytest.approx((VDD_V / 2 - a_floor_v) * 1e3, abs=0.5)
+    assert got["lobe1_mv"] == pytest.approx((VDD_V / 2 - b_floor_v) * 1e3, abs=0.5)
+    assert got["snm_mv"] == pytest.approx((VDD_V / 2 - max(a_floor_v, b_floor_v)) * 1e3,
+                                          abs=0.5)
+
+
+@pytest.mark.parametrize("order", ["lobe1_99", "lobe0_99"])
+def test_disturb_lobes_just_either_side_of_100_mv(tmp_path, capsys, order):
+    a_floor_v, b_floor_v = 0.799, 0.801
+    if order == "lobe0_99":
+        a_floor_v, b_floor_v = b_floor_v, a_floor_v
+    disturb_pair(tmp_path, a_floor_v, b_floor_v)
+    status, stdout, stderr = run_main(capsys, "disturb", str(tmp_path))
+    assert status == 0, stderr
+    got = figures(stdout)
+    assert got["lobe0_mv"] == pytest.approx((VDD_V / 2 - a_floor_v) * 1e3, abs=0.5)
+    assert got["lobe1_mv"] == pytest.approx((VDD_V / 2 - b_floor_v) * 1e3, abs=0.5)
+    assert got["snm_mv"] == pytest.approx(99.0, abs=0.5)
+
+
+@pytest.mark.parametrize("lost", ["q_low", "q_high"])
+def test_disturb_floor_past_the_step_leaves_one_state(tmp_path, capsys, lost):
+    # a floor over VIL closes its lobe
+    a_floor_v, b_floor_v = (0.35, 0.95) if lost == "q_low" else (0.95, 0.35)
+    disturb_pair(tmp_path, a_floor_v, b_floor_v)
+    status, stdout, stderr = run_main(capsys, "disturb", str(tmp_path))
+    assert status == snm.EXIT_ONE_STABLE_STATE
+    assert stdout == ""
+    missing = "lobe1 (Q low) is missing" if lost == "q_low" else "lobe0 (Q high) is missing"
+    assert "one stable state" in stderr and missing in stderr
+
+
+def test_disturb_reads_its_own_files(tmp_path, capsys):
+    good_pair(tmp_path)
+    status, stdout, stderr = run_main(capsys, "disturb", str(tmp_path))
+    assert status == 1 and stdout == ""
+    assert f"{tmp_path / 'disturb_a.txt'}: missing" in stderr
+
+
+def tristable(input_v):
+    """A step at 0.6 V to 1.05 V, a slope of -0.5 through (0.9, 0.9), a step at 1.2 V to 0.
+    Two such curves cross at (0, 1.8), (0.6, 1.2), (0.9, 0.9), (1.2, 0.6) and (1.8, 0), and
+    the middle point is stable, since the loop gain there is 0.25."""
+    input_v = np.asarray(input_v)
+    return np.where(input_v <= 0.6, VDD_V,
+                    np.where(input_v < 1.2, 1.05 - 0.5 * (input_v - 0.6), 0.0))
+
+
+@pytest.mark.xfail(strict=True, reason="crustchar.snm takes one middle crossing and refuses a "
+                                       "butterfly with a third stable state between the "
+                                       "stored ones, which the extracted cell shows at sf in "
+                                       "the disturb bias, so disturb_snm has no figure there")
+def test_tristable_butterfly_gives_the_stored_states_lobes(tmp_path, capsys):
+    # each stored state's lobe is the rectangle out to the step, 600 mV
+    curve = (tristable, 0.6, 1.2)
+    write_butterfly(tmp_path, curve, curve, bench="disturb")
+    status, stdout, stderr = run_main(capsys, "disturb", str(tmp_path))
+    assert status == 0, stderr
+    got = figures(stdout)
+    assert got["lobe0_mv"] == pytest.approx(600.0, abs=1.0)
+    assert got["lobe1_mv"] == pytest.approx(600.0, abs=1.0)
+
+
+def pass_gate_low_node_v(corner: str) -> float:
+    """Low node with WWL high and its bitline at VDD, square law from the device table: the
+    pass gate in saturation, (VDD - V - Vt)^2, against the pull-down in its linear region,
+    2 (VDD - Vt) V - V^2, at equal width and without body effect, which gives
+    V = (VDD - Vt)(1 - 1/sqrt2)."""
+    table = tomllib.loads((CHAR_FOLDER / "device_table.toml").read_text())[corner]
+    ratio = math.sqrt(table["nfet_idsat_ua_per_um"] / table["nfet_idhalf_ua_per_um"])
+    threshold_v = (ratio * VDD_V / 2 - VDD_V) / (ratio - 1)
+    return (VDD_V - threshold_v) * (1 - 1 / math.sqrt(2.0))
+
+
+def test_disturb_bench_lifts_the_low_node_to_the_pass_gate_estimate(tmp_path, tt_header):
+    title, body = DISTURB_DECK.read_text().split("\n", 1)
+    (tmp_path / ".spiceinit").write_text(dt.SPICEINIT)
+    (tmp_path / "disturb.sp").write_text(f"{title}\n{tt_header(VDD_V)}{body}")
+    done = subprocess.run(["ngspice", "-b", "disturb.sp"], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=NGSPICE_TIMEOUT_S, stdin=subprocess.DEVNULL)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log[-2000:]
+    dt.check_log(log)
+    curve_a = snm.read_wrdata(tmp_path / "disturb_a.txt", VDD_V)
+    curve_b = snm.read_wrdata(tmp_path / "disturb_b.txt", VDD_V)
+
+    # each node high where the other is forced to 0, lifted where it is forced to VDD
+    estimate_v = pass_gate_low_node_v("tt")
+    for curve in (curve_a, curve_b):
+        assert curve.recorded_v[0] == pytest.approx(VDD_V, abs=0.01)
+        assert curve.recorded_v[-1] == pytest.approx(estimate_v, rel=0.3)
+    result = snm.lobes(curve_a, curve_b)
+    assert result.lobe0_v > 0 and result.lobe1_v > 0

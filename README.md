@@ -21,11 +21,14 @@ writers, the `crustcell` command), the primitives `DiffRow`, `TapStrap`, `DummyE
 the 8T cell `cc_bit8t`, the tiler with the 2 x 2 sample `cc_s_bit8t_2x2` and the arrays
 `cc_array8x8` and `cc_array16x16` (dummies and guard ring), the read periphery `cc_inv`,
 `cc_sense` and `cc_rbl_precharge` with the keeper rule, the 16-row column `cc_col16`, the hold,
-read, write, write-read, leak, drv, rbl and keeper benches (`benches/`) with their post scripts,
-the write-margin and RBL margin studies (`char/studies/`), the leakage report (`doc/leakage.md`),
-and the guard ring check (`checks/`).
+read, disturb, write, write-read, leak, drv, rbl and keeper benches (`benches/`) with their post
+scripts, the write-margin and RBL margin studies (`char/studies/`), the leakage report
+(`doc/leakage.md`), and the guard ring check (`checks/`).
 The cell is clean in DRC and LVS and meets cell_area, hold_snm, read_snm, mc_read_snm,
 write_trip and mc_write_read on its extracted netlist, and the stretch rows hold_leak and drv.
+It meets the project's row mc_disturb_snm, and disturb_snm at every corner but sf, where the cell
+has a third stable state in the disturb bias and `crustchar.snm` gives no figure
+(`char/README.md`).
 The column meets rbl_fall and the project's rows rbl_estimate, keeper_hold and keeper_read on its
 extracted netlist.
 Everything of the specification not built or not met yet is a row of `signoff/pending`, which CI

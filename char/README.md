@@ -47,6 +47,61 @@ Idhalf and Ioff all lie above tt and the pfet's all lie below tt, so sf has the 
 the slow pfet. In fs the nfet's three figures lie below tt and the pfet's above. The table
 keeps the kit's section names.
 
+## The disturb bench
+
+`benches/disturb.sp` is the hold bench with WWL at VDD. Both write bitlines and RBL sit at VDD and
+RWL at 0, the state of a row whose WWL rises while WE is low, since the idle write drivers hold
+both write bitlines at VDD. The datasheet's operating rules forbid that state, so its figure is a
+margin, not an operation. The deck forces Q and then QB as the hold bench does and writes
+`disturb_a.txt` and `disturb_b.txt`. `python3 -m crustchar.snm disturb` prints `snm_mv`,
+`lobe0_mv` and `lobe1_mv`, judged by the project's rows disturb_snm (every corner) and
+mc_disturb_snm (40 fixed-seed samples at tt), each at least 100 mV.
+
+What differs from hold is the low node. Each pass gate pulls its node toward VDD, so with the
+other node forced to VDD the low node stands at 308 to 365 mV on the extracted cell over the five
+corners, and each lobe is cut by that floor.
+
+The rotated-axis method takes falling curves with one middle crossing (datasheet, "Static noise
+margins"). That holds at tt, ss, ff and fs and in all 40 samples at tt. It does not hold at sf.
+There the curves cross five times, since between Q = 0.72 V and 1.02 V they run within 10 mV
+of each other at slopes near -1. The cell has a third stable state at Q = 0.851 V, QB = 0.858 V,
+where each inverter's gain under its pass gate's load is 0.90 to 0.91. Transients of 20 ns that
+started 60 mV either side of it, Q up and QB down or the reverse, came back to it, where at tt a
+start 10 mV either side went to a rail. The stored states are the other two. `crustchar.snm`
+gives no figure for such a butterfly and exits 1, and so does `crustchar.butterfly_plot`, so
+disturb_snm has no figure at sf. Measured from the same curves outside the script, the stored
+states' lobes are 222.02 mV (Q low) and 223.10 mV (Q high) and the middle state's 5.69 and
+6.41 mV. The schematic cell at sf shows the same, 212.20 mV for each stored state and 5.81 mV for
+the middle one. `test_tristable_butterfly_gives_the_stored_states_lobes` holds the case as a
+strict xfail.
+
+`signoff sim signoff/sram8t.toml disturb --corner C -j 2` on branch disturb (2026-12-24,
+signoff 1.6c, ngspice-45) gave these figures on the extracted cell, in 15 to 19 s a corner for
+the nominal run and 40 samples on two cores.
+
+| Corner | `snm_mv` | `lobe0_mv` | `lobe1_mv` | least of 40 samples |
+|---|---|---|---|---|
+| tt | 313.87 | 315.99 | 313.87 | 127.23 (sample 39) |
+| ss | 347.43 | 349.49 | 347.43 | 165.46 (sample 39) |
+| ff | 270.83 | 272.64 | 270.83 | 82.51 (sample 39) |
+| sf | no figure, five crossings | | | 9 of 40 samples with five crossings, no figure |
+| fs | 393.85 | 396.21 | 393.85 | 206.85 (sample 39) |
+
+`--corner` runs the mismatch row at that corner too, though mc_disturb_snm judges tt alone. At ff
+sample 39 lies under the row's 100 mV, and at sf the same sample gives 41.12 mV where its curves
+do cross three times. `signoff sim signoff/sram8t.toml disturb --corner tt --samples 40 -j 2` gave
+the tt figures again, with the greatest sample 333.52 mV (sample 26), the mean 270.79 mV and the
+standard deviation 37.8 mV. The crossings (`signoff sim signoff/sram8t_crossings.toml disturb
+--corner X -j 2`) gave the figures of their process corner to every digit, ss_rc_high and
+ss_rc_low those of ss and ff_rc_high and ff_rc_low those of ff, samples included.
+
+`tests/test_snm.py` feeds the script disturb curves whose low outputs stand on floors, with lobes
+of 550 mV, 500 and 600 mV in both orders, 99 and 101 mV in both orders, and a floor past the step
+that leaves one stable state. It also runs the deck on the schematic cell at tt. There the low
+node must lie within 30 % of the square-law estimate from the device table, the pass gate in
+saturation against the pull-down in its linear region,
+V = (VDD - Vt)(1 - 1/sqrt(2)) = 385.9 mV, and was 315.2 mV.
+
 ## The write post script
 
 `crustchar.write_trip` is the post script of the write bench, `benches/write.sp`. The bench holds
@@ -398,7 +453,7 @@ ratio 7.8352 of ff.
 
 | Command | Use |
 |---|---|
-| `python3 -m crustchar.snm BENCH [FOLDER]` | post script of the hold and read benches, prints `snm_mv`, `lobe0_mv` and `lobe1_mv` |
+| `python3 -m crustchar.snm BENCH [FOLDER]` | post script of the hold, read and disturb benches, prints `snm_mv`, `lobe0_mv` and `lobe1_mv` |
 | `python3 -m crustchar.write_trip [FOLDER]` | post script of the write bench, prints `trip_mv` and `first_dv_mv` |
 | `python3 -m crustchar.rw [FOLDER]` | post script of the write-read bench, prints `ok` and its analog figures |
 | `python3 -m crustchar.leak [FOLDER]` | post script of the leak bench, prints both states, the worse, the gap and the resolution |
@@ -415,6 +470,8 @@ ratio 7.8352 of ff.
 - The tt nfet's Idsat is held against a hand calculation from the model card within 20 %.
 - The hold SNM of the schematic core at tt is found by a second method (noise sources in series
   with the inverter inputs, found by bisection) and must agree with `crustchar.snm` within 10 %.
+- The disturb bench runs on the schematic cell at tt, and its low node must lie within 30 % of
+  the square-law estimate.
 - The write trip of the schematic cell at fs from the write bench and `crustchar.write_trip` must
   agree within 10 % with a slow transient write, WBL ramped from VDD to 0 in 1.8 us from a state
   set with `.ic`, and the same write with a 3.6 us ramp must agree with it within 1 %.
