@@ -181,12 +181,12 @@ could not be built, judged or run inside the budget, and *low* for an estimate o
        samples, with a project row of at least 100 mV.
      - The rule is stated. ``benches/disturb.sp`` with ``crustchar.snm disturb``, judged by the
        project's rows disturb_snm and mc_disturb_snm in ``signoff/sram8t.toml``. ``signoff sim
-       signoff/sram8t.toml disturb --corner C`` meets disturb_snm at tt, ss, ff and fs, least
-       270.83 mV at ff, and ``--corner tt --samples 40`` meets mc_disturb_snm, least 127.23 mV.
-       The four crossings give the figures of ss and ff (``char/README.md``, "The disturb
-       bench"). At sf the extracted cell has a third stable state between the stored ones, its
-       curves cross five times and ``crustchar.snm`` gives no figure, so disturb_snm is not
-       judged there (``test_tristable_butterfly_gives_the_stored_states_lobes``, a strict xfail).
+       signoff/sram8t.toml disturb --corner C`` meets disturb_snm at every corner, least
+       222.02 mV at sf, and ``--corner tt`` meets mc_disturb_snm, least 127.23 mV. The four
+       crossings give the figures of ss and ff (``char/README.md``, "The disturb bench"). At sf
+       the extracted cell has a third stable state between the stored ones and its curves cross
+       five times. ``crustchar.snm`` then takes the outer lobes, which close on the stored
+       states, and prints ``stable_states = 3``.
    * - M6
      - The tests failed on Python 3.13, which the README admits. ``char/tests/test_leak.py``
        compared a summed leakage with ``==`` and got 2.9999999999999993e-11 against 3e-11, since

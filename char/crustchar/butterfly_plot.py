@@ -27,6 +27,10 @@ def plot(folder: Path, bench: str, out: Path, vdd_v: float, title: str) -> snm.L
                                  lw=0.8))
         axes.annotate(f"{name}\n{lobe_v * 1e3:.0f} mV", ((q0 + q1) / 2, (qb0 + qb1) / 2),
                       ha="center", va="center", fontsize=7)
+    if result.third_state is not None:
+        axes.plot(*result.third_state, "o", color="black", markersize=3)
+        axes.annotate("third stable state", result.third_state, xytext=(8, 8),
+                      textcoords="offset points", fontsize=7)
     axes.set_xlim(0, vdd_v)
     axes.set_ylim(0, vdd_v)
     axes.set_aspect("equal")
@@ -66,7 +70,8 @@ def main(argv=None) -> int:
     except post.PostError as error:
         print(f"crustchar.butterfly_plot: {error}", file=sys.stderr)
         return error.exit_status
-    print(f"wrote {arguments.out}: snm_mv = {result.snm_v * 1e3:.2f}")
+    print(f"wrote {arguments.out}: snm_mv = {result.snm_v * 1e3:.2f}, "
+          f"stable_states = {result.stable_states}")
     return 0
 
 

@@ -44,10 +44,16 @@ class Lobes:
     # opposite corners, for plots
     square0: tuple[float, float, float, float] | None = None
     square1: tuple[float, float, float, float] | None = None
+    # q and qb of a stable state between the stored ones
+    third_state: tuple[float, float] | None = None
 
     @property
     def snm_v(self) -> float:
         return min(self.lobe0_v, self.lobe1_v)
+
+    @property
+    def stable_states(self) -> int:
+        return 2 if self.third_state is None else 3
 
 
 def _first_bad_step(values: np.ndarray, sign: float) -> int | None:
@@ -128,13 +134,24 @@ def lobes(curve_a: Sweep, curve_b: Sweep) -> Lobes:
             ("Q high", "lobe1 (Q low)")
         raise OneStableState(f"{where}: the curves cross once, the cell has one stable state "
                              f"({state}): {missing} is missing; no SNM figure")
-    if len(middles) > 1:
-        raise SnmError(f"{where}: {len(middles)} middle crossings (dv from + to -), one "
-                       f"expected: the curves cross more than three times")
 
-    # lobes beside the middle crossing
-    _, first1, last1 = runs[middles[0]]
-    _, first0, last0 = runs[middles[0] + 1]
+    # The sweeps run on past each stored state to the rails, where the curves part again
+    # without closing a lobe: a first run below zero from the first point of u, a last run
+    # above zero to its last point. Those runs are no lobes and are dropped.
+    inner = runs
+    if inner[0][0] < 0 and inner[0][1] == 0:
+        inner = inner[1:]
+    if inner[-1][0] > 0 and inner[-1][2] == len(u) - 1:
+        inner = inner[:-1]
+    if inner[0][0] < 0 or inner[-1][0] > 0 or len(inner) > 4:
+        pattern = " ".join("+" if sign > 0 else "-" for sign, _, _ in inner)
+        raise SnmError(f"{where}: the curves cross {len(inner) + 1} times, with lobes "
+                       f"{pattern} from Q low to Q high: three crossings (lobes + -) or five "
+                       f"(+ - + -, a third stable state between the stored ones) expected")
+
+    # outer lobes, which close on the stored states
+    _, first1, last1 = inner[0]
+    _, first0, last0 = inner[-1]
     peak1 = first1 + int(np.argmax(dv[first1:last1 + 1]))
     peak0 = first0 + int(np.argmax(-dv[first0:last0 + 1]))
     for name, peak in (("lobe1 (Q low)", peak1), ("lobe0 (Q high)", peak0)):
@@ -151,14 +168,23 @@ def lobes(curve_a: Sweep, curve_b: Sweep) -> Lobes:
         return (float(min(x_a, x_b)), float(min(y_a, y_b)), float(max(x_a, x_b)),
                 float(max(y_a, y_b)))
 
+    third_state = None
+    if len(inner) == 4:
+        # dv from - to + between the inner lobes
+        below, above = inner[1][2], inner[2][1]
+        u_third = u[below] + (u[above] - u[below]) * dv[below] / (dv[below] - dv[above])
+        v_third = np.interp(u_third, u_a, v_a)
+        third_state = (float(u_third + v_third) / SQRT2, float(v_third - u_third) / SQRT2)
+
     return Lobes(lobe0_v=float(-dv[peak0]) / SQRT2, lobe1_v=float(dv[peak1]) / SQRT2,
-                 square0=square(peak0), square1=square(peak1))
+                 square0=square(peak0), square1=square(peak1), third_state=third_state)
 
 
 def figure_lines(result: Lobes) -> list[str]:
     return [f"snm_mv = {result.snm_v * 1e3:.2f}",
             f"lobe0_mv = {result.lobe0_v * 1e3:.2f}",
-            f"lobe1_mv = {result.lobe1_v * 1e3:.2f}"]
+            f"lobe1_mv = {result.lobe1_v * 1e3:.2f}",
+            f"stable_states = {result.stable_states}"]
 
 
 def snm(bench: str, folder: Path, vdd_v: float = DEFAULT_VDD_V) -> Lobes:
@@ -174,15 +200,23 @@ four numbers a line):
   BENCH_a.txt   sweep, Q, sweep, QB    Q forced, QB recorded
   BENCH_b.txt   sweep, QB, sweep, Q    QB forced, Q recorded
 
-printed, in mV with two decimals:
+printed, the lobes in mV with two decimals:
   snm_mv = the smaller lobe
-  lobe0_mv = the lobe where Q is high
-  lobe1_mv = the lobe where Q is low
+  lobe0_mv = the lobe that closes on the stored state with Q high
+  lobe1_mv = the lobe that closes on the stored state with Q low
+  stable_states = 2, or 3 where the curves cross five times
+
+Where the curves cross three times the cell has two stable states, the stored ones, with
+one lobe beside each. Where they cross five times it has a third stable state between the
+stored ones. Each stored state's lobe is then the outer lobe on its side, since noise
+larger than that lobe moves the cell to the third state and the data is lost. The two
+inner lobes, around the third state, are not printed.
 
 exit status:
   0   figures printed
   1   no figure: no folder or supply, an unreadable file, a curve that rises at slope 1
-      or more, more than three crossings, or a lobe the sweeps do not close
+      or more, curves that cross other than three or five times, an outer lobe that runs
+      the wrong way, or a lobe the sweeps do not close
   2   bad arguments
   3   no figure: the curves cross once or coincide, the cell has one stable state
 """

@@ -64,8 +64,8 @@ def test_butterfly_collapses_within_one_step_of_the_retention_search(tmp_path, t
     collapse_v = results[-1][0]
 
     # Next to the collapse of this symmetric cell the two curves lie within the 5 mV sweep's
-    # interpolation error of each other, and snm refuses them as crossing more than three
-    # times. One such step is allowed, directly above the collapse.
+    # interpolation error of each other, and snm may find five crossings there or refuse them
+    # as crossing more often. One refused step is allowed, directly above the collapse.
     kept = [supply_v for supply_v, outcome, _ in results if outcome == "two lobes"]
     refused = [supply_v for supply_v, outcome, _ in results if outcome == "refused"]
     assert refused in ([], [pytest.approx(collapse_v + STEP_V, abs=1e-9)]), refused

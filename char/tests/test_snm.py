@@ -15,6 +15,7 @@ VDD_V = 1.8
 CHAR_FOLDER = Path(__file__).resolve().parents[1]
 SWEEP_STEP_V = 0.01
 DISTURB_DECK = CHAR_FOLDER.parent / "benches" / "disturb.sp"
+CASES = CHAR_FOLDER / "tests" / "cases"
 # a run takes about 5 s on one core, so this only stops a hung run
 NGSPICE_TIMEOUT_S = 900
 
@@ -44,11 +45,11 @@ def sweep_grid(*breakpoints_v, vdd_v=VDD_V):
 
 
 def write_butterfly(folder: Path, curve_a, curve_b, bench="hold", reverse=False) -> Path:
-    """Each curve as (transfer, VIL, VIH). Curve A gives QB from a forced Q, curve B gives Q
-    from a forced QB."""
+    """Each curve as (transfer, breakpoints...), VIL and VIH for an inverter. Curve A gives QB
+    from a forced Q, curve B gives Q from a forced QB."""
     folder.mkdir(parents=True, exist_ok=True)
-    for suffix, (transfer, vil_v, vih_v) in (("a", curve_a), ("b", curve_b)):
-        forced_v = sweep_grid(vil_v, vih_v)
+    for suffix, (transfer, *breakpoints_v) in (("a", curve_a), ("b", curve_b)):
+        forced_v = sweep_grid(*breakpoints_v)
         if reverse:
             forced_v = forced_v[::-1]
         (folder / f"{bench}_{suffix}.txt").write_text(
@@ -69,12 +70,15 @@ def run_main(capsys, *argv):
 
 def figures(stdout: str) -> dict[str, float]:
     lines = stdout.splitlines()
-    assert len(lines) == 3, stdout
+    assert len(lines) == 4, stdout
     parsed = {}
-    for line in lines:
+    for line in lines[:3]:
         name, equals, number = line.split()
         assert equals == "=" and len(number.split(".")[1]) == 2, line
         parsed[name] = float(number)
+    name, equals, number = lines[3].split()
+    assert name == "stable_states" and equals == "=" and number.isdigit(), lines[3]
+    parsed[name] = int(number)
     return parsed
 
 
@@ -157,7 +161,8 @@ def test_unequal_lobes_land_on_their_side(tmp_path, capsys, case, order):
     status, stdout, stderr = run_main(capsys, "read", str(tmp_path))
     assert status == 0, stderr
     got = figures(stdout)
-    assert list(got) == ["snm_mv", "lobe0_mv", "lobe1_mv"]
+    assert list(got) == ["snm_mv", "lobe0_mv", "lobe1_mv", "stable_states"]
+    assert got["stable_states"] == 2
     assert got["lobe0_mv"] == pytest.approx(lobe0_v * 1e3, abs=1.0)
     assert got["lobe1_mv"] == pytest.approx(lobe1_v * 1e3, abs=1.0)
     assert got["snm_mv"] == pytest.approx(min(got["lobe0_mv"], got["lobe1_mv"]), abs=1e-6)
@@ -305,7 +310,7 @@ def test_vdd_from_the_environment_bounds_the_values(tmp_path, capsys, monkeypatc
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert_refused(capsys, tmp_path, f"{tmp_path / 'hold_a.txt'}:1:", "VDD 1.2 V")
     status, stdout, _ = run_main(capsys, "hold", str(tmp_path), "--vdd", "1.8")
-    assert status == 0 and len(stdout.splitlines()) == 3
+    assert status == 0 and len(stdout.splitlines()) == 4
 
 
 def test_vdd_with_an_underscore_is_refused(tmp_path, capsys, monkeypatch):
@@ -341,7 +346,9 @@ def test_module_runs_as_the_signoff_tool_calls_it(tmp_path):
     lobe1_v = lobe1_closed_form((0.5, 1.3), (0.7, 1.2))
     assert got == {"snm_mv": pytest.approx(min(lobe0_v, lobe1_v) * 1e3, abs=1.0),
                    "lobe0_mv": pytest.approx(lobe0_v * 1e3, abs=1.0),
-                   "lobe1_mv": pytest.approx(lobe1_v * 1e3, abs=1.0)}
+                   "lobe1_mv": pytest.approx(lobe1_v * 1e3, abs=1.0),
+                   "stable_states": 2}
+    assert done.stdout.splitlines()[3] == "stable_states = 2"
     assert math.isclose(got["snm_mv"], 530.77, abs_tol=0.01)
 
 
@@ -429,10 +436,6 @@ def tristable(input_v):
                     np.where(input_v < 1.2, 1.05 - 0.5 * (input_v - 0.6), 0.0))
 
 
-@pytest.mark.xfail(strict=True, reason="crustchar.snm takes one middle crossing and refuses a "
-                                       "butterfly with a third stable state between the "
-                                       "stored ones, which the extracted cell shows at sf in "
-                                       "the disturb bias, so disturb_snm has no figure there")
 def test_tristable_butterfly_gives_the_stored_states_lobes(tmp_path, capsys):
     # each stored state's lobe is the rectangle out to the step, 600 mV
     curve = (tristable, 0.6, 1.2)
@@ -442,6 +445,137 @@ def test_tristable_butterfly_gives_the_stored_states_lobes(tmp_path, capsys):
     got = figures(stdout)
     assert got["lobe0_mv"] == pytest.approx(600.0, abs=1.0)
     assert got["lobe1_mv"] == pytest.approx(600.0, abs=1.0)
+    assert got["snm_mv"] == pytest.approx(600.0, abs=1.0)
+    assert got["stable_states"] == 3
+
+
+def piecewise(points):
+    """A transfer curve through (input, output) points, for write_butterfly. Linear
+    interpolation is exact on a grid that holds every input."""
+    inputs_v, outputs_v = zip(*points)
+    return (lambda input_v: np.interp(input_v, inputs_v, outputs_v), *inputs_v)
+
+
+def stairs(steps_v, levels_v):
+    """levels_v[i] up to steps_v[i], then a 1 uV step to levels_v[i + 1]."""
+    points = [(0.0, levels_v[0])]
+    for step_v, before_v, after_v in zip(steps_v, levels_v, levels_v[1:]):
+        points += [(step_v, before_v), (step_v + 1e-6, after_v)]
+    return piecewise(points + [(VDD_V, levels_v[-1])])
+
+
+def third_state_stairs(low_step_v, high_step_v):
+    """VDD up to low_step_v, VDD/2 up to high_step_v, then 0. Curves A = (low_A, high_A) and
+    B = (low_B, high_B), every step between 0 and VDD/2 or VDD/2 and VDD, cross at (0, VDD),
+    (low_A, high_B), (VDD/2, VDD/2), (high_A, low_B) and (VDD, 0). The middle point is stable,
+    its loop gain 0. lobe1 is the rectangle out to (low_A, high_B), min(low_A, VDD - high_B),
+    and lobe0 min(low_B, VDD - high_A). The inner lobes are rectangles out to the middle point."""
+    return stairs((low_step_v, high_step_v), (VDD_V, VDD_V / 2, 0.0))
+
+
+@pytest.mark.parametrize("order", ["lobe1_smaller", "lobe0_smaller"])
+def test_five_crossings_give_the_outer_lobes(tmp_path, capsys, order):
+    # outer 200 and 500 mV, inner 300 mV each
+    low_a_v, low_b_v = (0.2, 0.5) if order == "lobe1_smaller" else (0.5, 0.2)
+    write_butterfly(tmp_path, third_state_stairs(low_a_v, 1.2),
+                    third_state_stairs(low_b_v, 1.2), bench="disturb")
+    status, stdout, stderr = run_main(capsys, "disturb", str(tmp_path))
+    assert status == 0, stderr
+    got = figures(stdout)
+    assert got["lobe1_mv"] == pytest.approx(low_a_v * 1e3, abs=0.5)
+    assert got["lobe0_mv"] == pytest.approx(low_b_v * 1e3, abs=0.5)
+    assert got["snm_mv"] == pytest.approx(200.0, abs=0.5)
+    assert got["stable_states"] == 3
+    third_state = snm.snm("disturb", tmp_path).third_state
+    assert third_state == pytest.approx((VDD_V / 2, VDD_V / 2), abs=1e-6)
+
+
+@pytest.mark.parametrize("order", ["lobe1_99", "lobe0_99"])
+def test_five_crossings_just_either_side_of_100_mv(tmp_path, capsys, order):
+    low_a_v, low_b_v = (0.099, 0.101) if order == "lobe1_99" else (0.101, 0.099)
+    write_butterfly(tmp_path, third_state_stairs(low_a_v, 1.2),
+                    third_state_stairs(low_b_v, 1.2), bench="disturb")
+    status, stdout, stderr = run_main(capsys, "disturb", str(tmp_path))
+    assert status == 0, stderr
+    got = figures(stdout)
+    assert got["lobe1_mv"] == pytest.approx(low_a_v * 1e3, abs=0.5)
+    assert got["lobe0_mv"] == pytest.approx(low_b_v * 1e3, abs=0.5)
+    assert got["snm_mv"] == pytest.approx(99.0, abs=0.5)
+    assert got["stable_states"] == 3
+
+
+def test_seven_crossings_are_refused(tmp_path, capsys):
+    # stable at (0, 1.8), (0.6, 1.2), (1.2, 0.6) and (1.8, 0)
+    curve = stairs((0.3, 0.9, 1.5), (VDD_V, 1.2, 0.6, 0.0))
+    write_butterfly(tmp_path, curve, curve)
+    assert_refused(capsys, tmp_path, "cross 7 times", "lobes + - + - + -")
+
+
+@pytest.mark.parametrize("corner", ["q_high", "q_low"])
+def test_four_crossings_are_refused(tmp_path, capsys, corner):
+    # The rail corner (VDD, 0) joins two straight pieces of gain 1.5, a loop gain of 2.25, so
+    # it is not stable, and the lobe beside it runs the wrong way. Swapping the curves moves
+    # that corner to (0, VDD).
+    corner_curve = piecewise([(0.0, VDD_V), (0.6, VDD_V), (0.6 + 1e-6, 0.9), (1.2, 0.9),
+                              (VDD_V, 0.0)])
+    other_curve = piecewise([(0.0, VDD_V), (0.6, 0.9), (1.2, 0.9), (1.2 + 1e-6, 0.0),
+                             (VDD_V, 0.0)])
+    curve_a, curve_b = corner_curve, other_curve
+    pattern = "lobes + - +"
+    if corner == "q_low":
+        curve_a, curve_b = other_curve, corner_curve
+        pattern = "lobes - + -"
+    write_butterfly(tmp_path, curve_a, curve_b)
+    assert_refused(capsys, tmp_path, "cross 4 times", pattern)
+
+
+def test_runs_past_the_stored_states_are_no_lobes(tmp_path, capsys):
+    # The high output falls 0.1 V a volt and the low output stands at 0.3 V, so each stored
+    # state lies 0.3 V in from the rail. Past it the curves part again, v_A - v_B < 0 from the
+    # first point of u and > 0 to the last. Each lobe is 0.6 V wide, from the floor to the step.
+    curve = piecewise([(0.0, VDD_V), (0.9, VDD_V - 0.09), (0.9 + 1e-6, 0.3), (VDD_V, 0.3)])
+    folder = write_butterfly(tmp_path, curve, curve, bench="disturb")
+    curve_a = snm.read_wrdata(folder / "disturb_a.txt", VDD_V)
+    curve_b = snm.read_wrdata(folder / "disturb_b.txt", VDD_V)
+    u_a, v_a = snm.rotate(curve_a.forced_v, curve_a.recorded_v, curve_a)
+    u_b, v_b = snm.rotate(curve_b.recorded_v, curve_b.forced_v, curve_b)
+    u_low, u_high = max(u_a[0], u_b[0]), min(u_a[-1], u_b[-1])
+    for u in (u_low, u_high):
+        dv = float(np.interp(u, u_a, v_a) - np.interp(u, u_b, v_b))
+        assert abs(dv) > 0.01 and (dv < 0) == (u == u_low)
+    status, stdout, stderr = run_main(capsys, "disturb", str(tmp_path))
+    assert status == 0, stderr
+    got = figures(stdout)
+    assert got["lobe0_mv"] == pytest.approx(600.0, abs=0.5)
+    assert got["lobe1_mv"] == pytest.approx(600.0, abs=0.5)
+    assert got["stable_states"] == 2
+
+
+@pytest.mark.xfail(strict=True, reason="crustchar.snm takes a last run of dv > 0 to the end of "
+                                       "u for the curves running on past the Q-high state, "
+                                       "whatever its size, so where that state is lost and a "
+                                       "middle state with Q = QB closes the lobe, that lobe "
+                                       "is printed as lobe0")
+def test_a_lost_q_high_state_beside_a_middle_state_is_refused(tmp_path, capsys):
+    # curve B's Q never rises over VDD/2, so no state holds Q high; the curves cross at
+    # (0, VDD), (0.6, 1.2) and (0.9, 0.9), and past that A stays above B to B's last point
+    curve_a = third_state_stairs(0.6, 1.2)
+    curve_b = stairs((1.2,), (VDD_V / 2, 0.0))
+    write_butterfly(tmp_path, curve_a, curve_b, bench="disturb")
+    status, stdout, _ = run_main(capsys, "disturb", str(tmp_path))
+    assert status != 0
+    assert stdout == ""
+
+
+@pytest.mark.xfail(strict=True, reason="crustchar.snm counts every inner lobe over 1 uV as a "
+                                       "third stable state, so next to a collapse, where the "
+                                       "curves lie within the sweep's interpolation error of "
+                                       "each other, it reports a third state that the 5 mV "
+                                       "sweep does not resolve")
+def test_a_third_state_under_the_sweep_resolution_is_not_reported(capsys):
+    # benches/hold.sp on the schematic cell at tt and 220 mV: inner lobes of 34 uV, one point each
+    _, stdout, _ = run_main(capsys, "hold", str(CASES / "hold_tt_220mv"), "--vdd", "0.22")
+    assert "stable_states = 3" not in stdout
 
 
 def pass_gate_low_node_v(corner: str) -> float:

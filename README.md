@@ -26,8 +26,8 @@ scripts, the write-margin and RBL margin studies (`char/studies/`), the leakage 
 (`doc/leakage.md`), and the guard ring check (`checks/`).
 The cell is clean in DRC and LVS and meets cell_area, hold_snm, read_snm, mc_read_snm,
 write_trip and mc_write_read on its extracted netlist, and the stretch rows hold_leak and drv.
-It meets the project's row mc_disturb_snm, and disturb_snm at every corner but sf, where the cell
-has a third stable state in the disturb bias and `crustchar.snm` gives no figure
+It meets the project's rows disturb_snm and mc_disturb_snm. At sf the cell has a third stable
+state in the disturb bias, and `crustchar.snm` judges the lobes of the stored states
 (`char/README.md`).
 The column meets rbl_fall and the project's rows rbl_estimate, keeper_hold and keeper_read on its
 extracted netlist.

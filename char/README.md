@@ -54,53 +54,84 @@ RWL at 0, the state of a row whose WWL rises while WE is low, since the idle wri
 both write bitlines at VDD. The datasheet's operating rules forbid that state, so its figure is a
 margin, not an operation. The deck forces Q and then QB as the hold bench does and writes
 `disturb_a.txt` and `disturb_b.txt`. `python3 -m crustchar.snm disturb` prints `snm_mv`,
-`lobe0_mv` and `lobe1_mv`, judged by the project's rows disturb_snm (every corner) and
-mc_disturb_snm (40 fixed-seed samples at tt), each at least 100 mV.
+`lobe0_mv`, `lobe1_mv` and `stable_states`. The rows disturb_snm (every corner) and
+mc_disturb_snm (40 fixed-seed samples at tt) judge `snm_mv`, each at least 100 mV.
 
 What differs from hold is the low node. Each pass gate pulls its node toward VDD, so with the
 other node forced to VDD the low node stands at 308 to 365 mV on the extracted cell over the five
 corners, and each lobe is cut by that floor.
 
-The rotated-axis method takes falling curves with one middle crossing (datasheet, "Static noise
-margins"). That holds at tt, ss, ff and fs and in all 40 samples at tt. It does not hold at sf.
-There the curves cross five times, since between Q = 0.72 V and 1.02 V they run within 10 mV
-of each other at slopes near -1. The cell has a third stable state at Q = 0.851 V, QB = 0.858 V,
-where each inverter's gain under its pass gate's load is 0.90 to 0.91. Transients of 20 ns that
+At tt, ss, ff and fs, and in all 40 samples at tt, the curves cross three times, at the two
+stored states and at the metastable point between them (datasheet, "Static noise margins"). At
+sf they cross five times, since between Q = 0.72 V and 1.02 V they run within 10 mV of each
+other at slopes near -1. The cell has a third stable state at Q = 0.851 V, QB = 0.858 V, where
+each inverter's gain under its pass gate's load is 0.90 to 0.91. Transients of 20 ns that
 started 60 mV either side of it, Q up and QB down or the reverse, came back to it, where at tt a
-start 10 mV either side went to a rail. The stored states are the other two. `crustchar.snm`
-gives no figure for such a butterfly and exits 1, and so does `crustchar.butterfly_plot`, so
-disturb_snm has no figure at sf. Measured from the same curves outside the script, the stored
-states' lobes are 222.02 mV (Q low) and 223.10 mV (Q high) and the middle state's 5.69 and
-6.41 mV. The schematic cell at sf shows the same, 212.20 mV for each stored state and 5.81 mV for
-the middle one. `test_tristable_butterfly_gives_the_stored_states_lobes` holds the case as a
-strict xfail.
+start 10 mV either side went to a rail. The stored states are the other two.
+
+A stored state's noise margin is the largest square in the lobe that closes on that state.
+Noise smaller than that cannot move the cell out of the state, and larger noise moves it to the
+third state, where the data is lost as surely as on a flip. So for curves that cross five times
+`crustchar.snm` takes lobe1 from the first lobe (Q low) and lobe0 from the last (Q high), and
+prints `stable_states = 3` where it prints 2 for three crossings. The two inner lobes, around
+the third state, are not printed. `crustchar.butterfly_plot` marks the third state. At sf the
+stored states' lobes are 222.02 mV (Q low) and 223.10 mV (Q high) and the inner lobes 5.69 and
+6.41 mV. The schematic cell at sf (the deck under an sf header, ngspice-45, the script on its
+sweeps) gives 212.20 mV for each stored state and 5.81 mV for each inner lobe.
+
+The sweeps run on past each stored state to the rail, and there the curves part again without
+closing a lobe, by up to 11.66 mV in the 40 samples at sf (sample 39). Those runs, below zero
+from the first point of u or above zero to its last, are not lobes. Between the stored states
+the script takes three crossings or five, with the first lobe above zero and the last below.
+Curves that cross four times or more than five, or whose outer lobe runs the wrong way, exit 1
+with no figure.
 
 `signoff sim signoff/sram8t.toml disturb --corner C -j 2` on branch disturb (2026-12-24,
-signoff 1.6c, ngspice-45) gave these figures on the extracted cell, in 15 to 19 s a corner for
+signoff 1.6c, ngspice-45) gave these figures on the extracted cell, in 20 to 22 s a corner for
 the nominal run and 40 samples on two cores.
 
-| Corner | `snm_mv` | `lobe0_mv` | `lobe1_mv` | least of 40 samples |
-|---|---|---|---|---|
-| tt | 313.87 | 315.99 | 313.87 | 127.23 (sample 39) |
-| ss | 347.43 | 349.49 | 347.43 | 165.46 (sample 39) |
-| ff | 270.83 | 272.64 | 270.83 | 82.51 (sample 39) |
-| sf | no figure, five crossings | | | 9 of 40 samples with five crossings, no figure |
-| fs | 393.85 | 396.21 | 393.85 | 206.85 (sample 39) |
+| Corner | `snm_mv` | `lobe0_mv` | `lobe1_mv` | `stable_states` | least of 40 samples |
+|---|---|---|---|---|---|
+| tt | 313.87 | 315.99 | 313.87 | 2 | 127.23 (sample 39) |
+| ss | 347.43 | 349.49 | 347.43 | 2 | 165.46 (sample 39) |
+| ff | 270.83 | 272.64 | 270.83 | 2 | 82.51 (sample 39) |
+| sf | 222.02 | 223.10 | 222.02 | 3 | 41.12 (sample 39) |
+| fs | 393.85 | 396.21 | 393.85 | 2 | 206.85 (sample 39) |
 
 `--corner` runs the mismatch row at that corner too, though mc_disturb_snm judges tt alone. At ff
-sample 39 lies under the row's 100 mV, and at sf the same sample gives 41.12 mV where its curves
-do cross three times. `signoff sim signoff/sram8t.toml disturb --corner tt --samples 40 -j 2` gave
-the tt figures again, with the greatest sample 333.52 mV (sample 26), the mean 270.79 mV and the
-standard deviation 37.8 mV. The crossings (`signoff sim signoff/sram8t_crossings.toml disturb
---corner X -j 2`) gave the figures of their process corner to every digit, ss_rc_high and
-ss_rc_low those of ss and ff_rc_high and ff_rc_low those of ff, samples included.
+sample 39 lies under the row's 100 mV, and at sf the same sample gives 41.12 mV with three
+crossings. At sf 9 of the 40 samples (4, 6, 9, 10, 13, 18, 33, 37 and 38) cross five times, with
+`snm_mv` from 181.16 mV (sample 4) to 206.45 mV (sample 38). Every sample at the other corners
+crosses three times. At tt the greatest sample is 333.52 mV (sample 26), the mean 270.79 mV and
+the standard deviation 37.8 mV. The crossings (`signoff sim signoff/sram8t_crossings.toml
+disturb --corner X -j 2`, run before the script took five crossings) gave the figures of their
+process corner to every digit, ss_rc_high and ss_rc_low those of ss and ff_rc_high and ff_rc_low
+those of ff, samples included. Read again by the changed script, the run folders of the
+crossings, of the disturb runs at every corner from before the change, and of `signoff sim
+signoff/sram8t.toml hold read --corner tt,ss,ff,sf,fs -j 2` (40 read samples a corner) give the
+same figures to every digit, with `stable_states = 2` wherever the curves cross three times.
 
 `tests/test_snm.py` feeds the script disturb curves whose low outputs stand on floors, with lobes
 of 550 mV, 500 and 600 mV in both orders, 99 and 101 mV in both orders, and a floor past the step
-that leaves one stable state. It also runs the deck on the schematic cell at tt. There the low
-node must lie within 30 % of the square-law estimate from the device table, the pass gate in
-saturation against the pull-down in its linear region,
+that leaves one stable state. Curves that cross five times give their outer lobes, 600 mV each
+around a sloped middle, 200 and 500 mV in both orders and 99 and 101 mV in both orders around a
+flat one, each with `stable_states = 3`. Curves that cross seven times, and four times with the
+unstable corner at either end, are refused, and curves that run on past each stored state by
+27 mV give their lobes as if they did not. It also runs the deck on the schematic cell at tt.
+There the low node must lie within 30 % of the square-law estimate from the device table, the
+pass gate in saturation against the pull-down in its linear region,
 V = (VDD - Vt)(1 - 1/sqrt(2)) = 385.9 mV, and was 315.2 mV.
+
+Two strict xfails hold what the script cannot yet tell apart.
+`test_a_lost_q_high_state_beside_a_middle_state_is_refused`: a last run above zero to the end of
+u is taken for the curves running on past the Q-high state, whatever its size, so a butterfly
+whose Q-high state is lost and whose last crossing is a middle state with Q = QB is printed with
+that lobe as lobe0. `test_a_third_state_under_the_sweep_resolution_is_not_reported`: every inner
+lobe over 1 uV counts, so the hold sweeps of the schematic cell at tt and 220 mV
+(`tests/cases/hold_tt_220mv/`, written by `benches/hold.sp` under the header that
+`tests/test_drv_second_method.py` writes), whose curves lie within the 5 mV sweep's
+interpolation error of each other, give `stable_states = 3` from inner lobes of 34 uV, one
+point each.
 
 ## The write post script
 
@@ -453,7 +484,7 @@ ratio 7.8352 of ff.
 
 | Command | Use |
 |---|---|
-| `python3 -m crustchar.snm BENCH [FOLDER]` | post script of the hold, read and disturb benches, prints `snm_mv`, `lobe0_mv` and `lobe1_mv` |
+| `python3 -m crustchar.snm BENCH [FOLDER]` | post script of the hold, read and disturb benches, prints `snm_mv`, `lobe0_mv`, `lobe1_mv` and `stable_states` |
 | `python3 -m crustchar.write_trip [FOLDER]` | post script of the write bench, prints `trip_mv` and `first_dv_mv` |
 | `python3 -m crustchar.rw [FOLDER]` | post script of the write-read bench, prints `ok` and its analog figures |
 | `python3 -m crustchar.leak [FOLDER]` | post script of the leak bench, prints both states, the worse, the gap and the resolution |
@@ -587,9 +618,10 @@ on the schematic cell at tt under a header the test writes.
 - The second method, `tests/test_drv_second_method.py`, runs `benches/hold.sp` with
   `crustchar.snm` from 500 mV down in the same 10 mV steps until the smaller lobe is gone. The
   lowest supply with two lobes must lie within one step of `drv_mv`, and the collapse within one
-  step of `lost_mv`. The smaller lobe was 4.28 mV at 230 mV; at 220 mV the two curves lay within
-  2.5 mV of each other and `crustchar.snm` refused them as crossing more than three times; at
-  210 mV they crossed once. The bench gave 230 mV, lost at 220 mV.
+  step of `lost_mv`. The smaller lobe was 4.28 mV at 230 mV. At 220 mV the two curves lay within
+  2.5 mV of each other, and `crustchar.snm` found them crossing five times and gave 0.75 mV with
+  `stable_states = 3`, a third state that the sweep does not resolve (a strict xfail, under "The
+  disturb bench"). At 210 mV they crossed once. The bench gave 230 mV, lost at 220 mV.
 
 ## The rbl post script
 

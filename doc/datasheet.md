@@ -300,12 +300,17 @@ crossings.
 
 The middle crossing is where v_A - v_B turns from positive to negative as u rises. lobe1 (Q low,
 the upper-left lobe) is the positive run just below it, and lobe0 (Q high, the lower-right lobe)
-the negative run just above it. The script gives no figure, and exits 3, when the curves cross
-once or coincide, since the cell then has one stable state. It exits 1 on curves that cross more
-than three times, on a lobe whose largest square sits at an end of the shared range of u (the
-sweeps do not close that lobe), on a curve that folds back on the rotated axes (a transfer slope
-of +1 or more) and on an unreadable file. A curve with a rising stretch of slope between 0 and +1
-is taken, though there the square is no longer sure to clear the curve.
+the negative run just above it. Past each stored state the sweeps run on to the rail, and a run
+there, negative from the first point of u or positive to its last, is no lobe. Where the curves
+cross five times the cell has a third stable state between the stored ones. lobe1 is then the
+first run and lobe0 the last, since each stored state's margin is the lobe that closes on it,
+and the script prints `stable_states` as 3 in place of 2. The script gives no figure, and exits
+3, when the curves cross once or coincide, since the cell then has one stable state. It exits 1
+on curves that cross four times or more than five, on an outer lobe that runs the wrong way, on
+a lobe whose largest square sits at an end of the shared range of u (the sweeps do not close
+that lobe), on a curve that folds back on the rotated axes (a transfer slope of +1 or more) and
+on an unreadable file. A curve with a rising stretch of slope between 0 and +1 is taken, though
+there the square is no longer sure to clear the curve.
 
 ### Results
 
@@ -476,8 +481,9 @@ Both states are lost at the same step at every corner, since the core is symmetr
 with the fast pfet and the slow nfet, needs the highest supply. On the schematic cell at tt the
 bench gives 230 mV, and the hold butterfly (`benches/hold.sp` with `crustchar.snm`) keeps two
 lobes down to 230 mV (4.28 mV) and has one stable state at 210 mV
-(`char/tests/test_drv_second_method.py`, pytest, 2026-12-24). At 220 mV `crustchar.snm` gives no
-figure, since the curves cross more than three times within the sweep's interpolation error.
+(`char/tests/test_drv_second_method.py`, pytest, 2026-12-24). At 220 mV the curves cross five
+times within the sweep's interpolation error, and `crustchar.snm` gives 0.75 mV with a third
+stable state that the sweep does not resolve.
 
 ## Crossings
 
