@@ -1,10 +1,10 @@
 # char: ngspice characterisation for crustcell
 
 `crustchar` runs ngspice on the SKY130 kit's models and writes the figures that the cell's sizing
-routine reads. It also holds the post scripts of the hold, read, write, rbl, wl and wdrv benches and the
-datasheet's butterfly plot, and `studies/` holds the write-margin and RBL margin studies. It
-needs Python 3.11 or later (tomllib), numpy, spicelib and matplotlib (for the plot), ngspice on
-PATH and the kit under `$PDK_ROOT`. Every simulation here uses the kit's combined library,
+routine reads. It also holds the post scripts of the hold, read, write, rbl, wl and wdrv benches
+and the datasheet's butterfly plot, and `studies/` holds the write-margin and RBL margin
+studies. It needs Python 3.11 or later (tomllib), numpy, spicelib and matplotlib (for the plot),
+ngspice on PATH and the kit under `$PDK_ROOT`. Every simulation here uses the kit's combined library,
 `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, which is also the one signoff simulates
 with.
 
@@ -754,9 +754,9 @@ VDD.
 `benches/wl.sp` drives WWL0 of the extracted `cc_array16x16` from `cc_wl_driver` through a 0 V
 source, whose current is the line's. Every other word line and every RWL sits at 0, and every
 bitline and RBL at VDD, each from a source. IN rises at 0.2 ns and falls at 1.4 ns, each edge in
-50 ps, and the run ends at 2.4 ns. At ss WWL0 came within 1 mV of VDD 0.34 ns after IN started
-to rise and within 1 mV of 0 0.29 ns after IN started to fall. In the operating point every cell of the array settles with Q low,
-so each cell of row 0 sees WWL rise with both bitlines at VDD and stays as it was.
+50 ps, and the run ends at 2.4 ns. At ss WWL0 came within 1 mV of VDD 0.38 ns after IN started
+to rise and within 1 mV of 0 0.34 ns after IN started to fall. In the operating point of the
+runs that printed it, every cell of the array settled with Q low.
 
 The bench writes `wl.txt` with `wrdata` under `set wr_vecnames` and `set wr_singlescale`, the
 columns `time in_v wl_v wl_a` (IN, WWL0 at the array's pin, the current into it). The script
