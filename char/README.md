@@ -755,8 +755,8 @@ VDD.
 source, whose current is the line's. Every other word line and every RWL sits at 0, and every
 bitline and RBL at VDD, each from a source. IN rises at 0.2 ns and falls at 1.4 ns, each edge in
 50 ps, and the run ends at 2.4 ns. At ss WWL0 came within 1 mV of VDD 0.38 ns after IN started
-to rise and within 1 mV of 0 0.34 ns after IN started to fall. In the operating point of the
-runs that printed it, every cell of the array settled with Q low.
+to rise and within 1 mV of 0 0.34 ns after IN started to fall. ngspice's initial transient
+solution in the run log of the ss run below puts every cell of the array at Q low.
 
 The bench writes `wl.txt` with `wrdata` under `set wr_vecnames` and `set wr_singlescale`, the
 columns `time in_v wl_v wl_a` (IN, WWL0 at the array's pin, the current into it). The script
