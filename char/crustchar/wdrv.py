@@ -37,7 +37,6 @@ class NoFall(WdrvError):
 
 @dataclass(frozen=True)
 class Side:
-    name: str
     fall_ns: float
     cap_ff: float
     pull_down_ua: float
@@ -169,7 +168,7 @@ def measure(path: Path, vdd_v: float) -> Result:
         if not 0 < pull_down_a <= PULL_DOWN_HIGH_A:
             raise WdrvError(f"{path}:{end + 2}: hold_{name}_a is {pull_down_a:g} A with WE "
                             f"high and DIN = {value}, outside 0 .. {PULL_DOWN_HIGH_A:g} A")
-        sides[name] = Side(name, (fallen_s - we_half_s) * 1e9, cap_f * 1e15, pull_down_a * 1e6,
+        sides[name] = Side((fallen_s - we_half_s) * 1e9, cap_f * 1e15, pull_down_a * 1e6,
                            cap_f * HIGH_FRACTION * vdd_v / pull_down_a * 1e9)
     return Result(sides, wrong)
 
