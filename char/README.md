@@ -846,12 +846,14 @@ pfets), which gave a ratio of 0.617 at ss.
 
 The array's word line is met1, about 28 ohm from the pin to its last piece, with poly branches of
 300 to 620 ohm to the gates. One run outside CI at ss used the array extracted with
-`parasitics = "rc"` (a copy of the configuration in the run folder) and the provisional drivers,
-and probed the pin, the line's last met1 piece (`WWL0__label362xn29` in that netlist) and the
-farthest gate branch (`WWL0__label362xt3`). The last piece crossed VDD/2 0.55 ps after the pin on
-the rise and 0.54 ps on the fall, the farthest gate 0.68 and 0.65 ps, and both rose from 10 % to
-90 % in 92.6 ps, as the pin did. The rc run took 1154 s. The bench therefore keeps the "c"
-array and reads the line at its pin.
+`parasitics = "rc"` (a copy of the configuration in the run folder) and the extracted
+cc_wl_driver of the ss run above, and probed the pin, the line's last met1 piece
+(`WWL0__label362xn29` in that netlist) and the farthest gate branch (`WWL0__label362xt3`). The
+last piece crossed VDD/2 0.55 ps after the pin on the rise and 0.54 ps on the fall, the farthest
+gate 0.68 and 0.65 ps. From 10 % to 90 % the pin rose in 99.24 ps, the last piece in 99.28 ps and
+the farthest gate in 99.30 ps. The post script gave a rise of 0.0992 ns and a ratio of 0.751
+for that run, against 0.0986 ns and 0.745 on the "c" array. The run took 1150 s. The bench
+therefore keeps the "c" array and reads the line at its pin.
 
 ## The wdrv bench and its post script
 
