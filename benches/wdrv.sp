@@ -8,7 +8,7 @@ vvss vss 0 0
 vdin din 0 pwl(0 0 0.2n 0 0.25n {vdd} 2n {vdd} 2.05n 0)
 vwe we 0 pwl(0 0 0.4n 0 0.45n {vdd} 1.2n {vdd} 1.25n 0 2.2n 0 2.25n {vdd} 3n {vdd} 3.05n 0)
 
-* every word line low, every other bitline at VDD
+* every word line low, every other bitline and every RBL at VDD
 vlow low 0 0
 vbit bit 0 {vdd}
 

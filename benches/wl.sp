@@ -7,7 +7,7 @@ vvss vss 0 0
 * driver input
 vin in 0 pwl(0 0 0.2n 0 0.25n {vdd} 1.4n {vdd} 1.45n 0)
 
-* every other word line low, every bitline at VDD
+* every other word line and every RWL low, every bitline and RBL at VDD
 vlow low 0 0
 vbit bit 0 {vdd}
 
