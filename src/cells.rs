@@ -2,9 +2,9 @@ use crate::array::{Array, ArrayOptions};
 use crate::bitcell::{Bit8t, DeviceTable};
 use crate::component::Component;
 use crate::netlist::MosKind;
-use crate::periph::{Column, Inverter, Nand2, Precharge, WlDriver};
+use crate::periph::{Column, Inverter, Nand2, Precharge, WlDriver, WriteDriver};
 use crate::prim::{RingKind, TapKind};
-use crate::sample::{DiffRowSample, DummyEdgeSample, GuardRingSample, TapStrapSample, WlDriverSample};
+use crate::sample::{DiffRowSample, DummyEdgeSample, GuardRingSample, TapStrapSample, WlDriverSample, WriteDriverSample};
 
 pub fn all() -> Vec<Box<dyn Component>> {
     use MosKind::{Nfet, Pfet};
@@ -22,6 +22,8 @@ pub fn all() -> Vec<Box<dyn Component>> {
         Box::new(Nand2::designed("cc_nand2").expect("the designed NAND2 fits cc_bit8t's frame")),
         Box::new(wl_driver()),
         Box::new(WlDriverSample::new("cc_s_wl_driver_4", wl_driver(), 4).expect("four rows is a valid stack")),
+        Box::new(write_driver()),
+        Box::new(WriteDriverSample::new("cc_s_write_driver_2", write_driver(), 2).expect("two columns is a valid row")),
         // DiffRow samples
         Box::new(DiffRowSample::new("cc_s_diffrow_nmin", Nfet, &[(420, 150)], &[true, true])),
         Box::new(DiffRowSample::new("cc_s_diffrow_pmin", Pfet, &[(420, 150)], &[true, true])),
@@ -50,6 +52,10 @@ fn sense() -> Inverter {
 
 fn wl_driver() -> WlDriver {
     WlDriver::designed("cc_wl_driver").expect("the designed driver fits cc_bit8t's frame")
+}
+
+fn write_driver() -> WriteDriver {
+    WriteDriver::designed("cc_write_driver").expect("the designed driver fits cc_bit8t's pitch")
 }
 
 fn column(name: &str, rows: usize) -> Column {

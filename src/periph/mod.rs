@@ -5,7 +5,9 @@ pub mod logic;
 pub mod nand2;
 pub mod pair;
 pub mod precharge;
+pub mod row_inverter;
 pub mod wl_driver;
+pub mod write_driver;
 
 pub use column::Column;
 pub use inverter::Inverter;
@@ -13,4 +15,6 @@ pub use keeper::{keeper_length, KeeperInputs, KeeperReport};
 pub use logic::{Frame, Logic, LogicRow, Stage, StagePins};
 pub use nand2::Nand2;
 pub use precharge::Precharge;
+pub use row_inverter::RowInverter;
 pub use wl_driver::{StageSize, WlDriver};
+pub use write_driver::{WriteDriver, WriteDriverSizes};

@@ -29,6 +29,12 @@ impl Nand2 {
         Nand2::new(name, 1, N_W_NM, P_W_NM)
     }
 
+    /// in a frame of another height or a fixed width, for cells that stack rows
+    pub fn framed(name: &str, frame: Frame, fingers: usize, n_w_nm: Nm, p_w_nm: Nm) -> Result<Nand2, ParamError> {
+        let row = LogicRow::new(frame, vec![Stage::nand2("A", "B", "Y", fingers, n_w_nm, p_w_nm)])?;
+        Ok(Nand2 { name: name.to_string(), row })
+    }
+
     pub fn row(&self) -> &LogicRow {
         &self.row
     }

@@ -3,12 +3,14 @@ mod dummy_edge_sample;
 mod guard_ring_sample;
 mod tap_strap_sample;
 mod wl_driver_sample;
+mod write_driver_sample;
 
 pub use diff_row_sample::DiffRowSample;
 pub use dummy_edge_sample::DummyEdgeSample;
 pub use guard_ring_sample::GuardRingSample;
 pub use tap_strap_sample::TapStrapSample;
 pub use wl_driver_sample::WlDriverSample;
+pub use write_driver_sample::WriteDriverSample;
 
 use crate::geom::{Nm, Rect};
 use crate::layout::Layout;

@@ -22,10 +22,11 @@ the 8T cell `cc_bit8t`, the tiler with the 2 x 2 sample `cc_s_bit8t_2x2` and the
 `cc_array8x8` and `cc_array16x16` (dummies and guard ring), the read periphery `cc_inv`,
 `cc_sense` and `cc_rbl_precharge` with the keeper rule, the 16-row column `cc_col16`, the logic
 row `LogicRow` (inverters and NAND2s on cc_bit8t's rails) with `cc_nand2`, the word-line driver
-`cc_wl_driver` and its stacked sample `cc_s_wl_driver_4`, the hold,
-read, write, write-read, leak, drv, rbl and keeper benches (`benches/`) with their post scripts,
-the write-margin and RBL margin studies (`char/studies/`), the leakage report (`doc/leakage.md`),
-and the guard ring check (`checks/`).
+`cc_wl_driver` and its stacked sample `cc_s_wl_driver_4`, the write driver `cc_write_driver`
+(three logic rows stacked at cc_bit8t's column pitch) and its side-by-side sample
+`cc_s_write_driver_2`, the hold, read, write, write-read, leak, drv, rbl and keeper benches
+(`benches/`) with their post scripts, the write-margin and RBL margin studies (`char/studies/`),
+the leakage report (`doc/leakage.md`), and the guard ring check (`checks/`).
 The cell is clean in DRC and LVS and meets cell_area, hold_snm, read_snm, mc_read_snm,
 write_trip and mc_write_read on its extracted netlist, and the stretch rows hold_leak and drv.
 The column meets rbl_fall and the project's rows rbl_estimate, keeper_hold and keeper_read on its
@@ -59,7 +60,7 @@ The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed
 
 | folder | contents |
 |---|---|
-| `src/` | the crate: geom, tech (layers and rules by the kit's names), netlist (SPICE), layout (GDS, LEF), component, `prim/` (DiffRow, TapStrap, DummyEdge, GuardRing), `sample/` (the `cc_s_*` cells), `bitcell/` (device table, sizing routine, cc_bit8t), `array/` (the tiler), `periph/` (inverters, precharge and keeper, the column, the logic row, the NAND2 and the word-line driver) |
+| `src/` | the crate: geom, tech (layers and rules by the kit's names), netlist (SPICE), layout (GDS, LEF), component, `prim/` (DiffRow, TapStrap, DummyEdge, GuardRing), `sample/` (the `cc_s_*` cells), `bitcell/` (device table, sizing routine, cc_bit8t), `array/` (the tiler), `periph/` (inverters, precharge and keeper, the column, the logic row, the NAND2, the word-line driver and the write driver) |
 | `char/` | crustchar (Python): the device table from ngspice, the post scripts of the benches, the butterfly plot, the leakage report, `studies/` (the write-margin and RBL margin studies and their reports), and their tests |
 | `checks/` | `guard_ring.py`, the guard ring check, and its tests |
 | `benches/` | ngspice decks, one per bench, run by signoff on the extracted cells |
