@@ -21,12 +21,12 @@ writers, the `crustcell` command), the primitives `DiffRow`, `TapStrap`, `DummyE
 the 8T cell `cc_bit8t`, the tiler with the 2 x 2 sample `cc_s_bit8t_2x2` and the arrays
 `cc_array8x8` and `cc_array16x16` (dummies and guard ring), the read periphery `cc_inv`,
 `cc_sense` and `cc_rbl_precharge` with the keeper rule, the 16-row column `cc_col16`, the logic
-row `LogicRow` (inverters and NAND2s on cc_bit8t's rails) with `cc_nand2`, the word-line driver
-`cc_wl_driver` and its stacked sample `cc_s_wl_driver_4`, the write driver `cc_write_driver`
-(three logic rows stacked at cc_bit8t's column pitch) and its side-by-side sample
-`cc_s_write_driver_2`, the hold, read, write, write-read, leak, drv, rbl and keeper benches
-(`benches/`) with their post scripts, the write-margin and RBL margin studies (`char/studies/`),
-the leakage report (`doc/leakage.md`), and the guard ring check (`checks/`).
+row `LogicRow` (inverters and NAND2s on cc_bit8t's rails) with its sample `cc_s_logicrow_nand2x3`,
+`cc_nand2`, the word-line driver `cc_wl_driver` and its stacked sample `cc_s_wl_driver_4`, the
+write driver `cc_write_driver` (three logic rows stacked at cc_bit8t's column pitch) and its
+side-by-side sample `cc_s_write_driver_2`, the hold, read, write, write-read, leak, drv, rbl and
+keeper benches (`benches/`) with their post scripts, the write-margin and RBL margin studies
+(`char/studies/`), the leakage report (`doc/leakage.md`), and the guard ring check (`checks/`).
 The cell is clean in DRC and LVS and meets cell_area, hold_snm, read_snm, mc_read_snm,
 write_trip and mc_write_read on its extracted netlist, and the stretch rows hold_leak and drv.
 The column meets rbl_fall and the project's rows rbl_estimate, keeper_hold and keeper_read on its
