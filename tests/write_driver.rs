@@ -4,6 +4,7 @@ use crustcell::bitcell::Bit8t;
 use crustcell::cells;
 use crustcell::component::{Component, View};
 use crustcell::geom::{Nm, Rect};
+use crustcell::layout::Shape;
 use crustcell::netlist::{Mos, MosKind};
 use crustcell::periph::write_driver::{PORTS, NAND, NAND_HEIGHT_NM};
 use crustcell::periph::{StageSize, WriteDriver, WriteDriverSizes};
@@ -230,16 +231,8 @@ fn wbl_and_wblb_pins_stand_on_met2_at_the_cells_straps_up_to_the_top_rail() {
     }
 }
 
-#[test]
-fn rails_run_to_the_outline_and_other_shapes_keep_half_their_spacing_from_it() {
-    let view = listed("cc_write_driver");
-    let width = view.layout.boundary().width();
-    let rails: Vec<Rect> = view.layout.pins.iter().filter(|p| p.net == "VDD" || p.net == "VSS").map(|p| p.rect).collect();
-    assert_eq!(rails.len(), 4);
-    for rail in &rails {
-        assert_eq!((rail.x0, rail.x1), (0, width), "{rail:?}");
-    }
-    let half = |layer: Layer| match layer {
+fn half_spacing(layer: Layer) -> Option<Nm> {
+    match layer {
         Layer::Diff | Layer::Tap => Some(tech::DIFFTAP_3.nm / 2),
         Layer::Poly => Some(tech::POLY_2.nm / 2),
         Layer::Licon => Some(tech::LICON_2.nm / 2),
@@ -249,14 +242,89 @@ fn rails_run_to_the_outline_and_other_shapes_keep_half_their_spacing_from_it() {
         Layer::Via => Some(tech::VIA_2.nm / 2),
         Layer::Met2 => Some(tech::M2_2.nm / 2),
         _ => None,
-    };
-    for shape in &view.layout.shapes {
-        let Some(half) = half(shape.layer) else { continue };
-        if shape.layer == Layer::Met1 && rails.contains(&shape.rect) {
-            continue;
-        }
-        assert!(shape.rect.x0 >= half && shape.rect.x1 <= width - half, "{shape:?}");
     }
+}
+
+/// Shapes of different nets on met1, via or met2 closer than the layer's spacing, a corner
+/// judged by its Euclidean distance as DRC judges it, and shapes other than the rails within
+/// half their spacing of the left or right outline.
+fn layout_faults(shapes: &[Shape], width: Nm, rails: &[Rect]) -> Vec<String> {
+    let mut faults = vec![];
+    for (i, a) in shapes.iter().enumerate() {
+        if let Some(half) = half_spacing(a.layer) {
+            let rail = a.layer == Layer::Met1 && rails.contains(&a.rect);
+            if !rail && (a.rect.x0 < half || a.rect.x1 > width - half) {
+                faults.push(format!("{a:?} stands within {half} nm of the outline"));
+            }
+        }
+        let Some(rule) = (match a.layer {
+            Layer::Met1 | Layer::Via | Layer::Met2 => half_spacing(a.layer).map(|half| 2 * half),
+            _ => None,
+        }) else {
+            continue;
+        };
+        for b in &shapes[i + 1..] {
+            if b.layer != a.layer || (a.net.is_some() && a.net == b.net) {
+                continue;
+            }
+            let dx = (a.rect.x0 - b.rect.x1).max(b.rect.x0 - a.rect.x1).max(0);
+            let dy = (a.rect.y0 - b.rect.y1).max(b.rect.y0 - a.rect.y1).max(0);
+            if dx * dx + dy * dy < rule * rule {
+                faults.push(format!("{a:?} and {b:?} stand under {rule} nm apart"));
+            }
+        }
+    }
+    faults
+}
+
+fn rails(view: &View) -> Vec<Rect> {
+    view.layout.pins.iter().filter(|p| p.net == "VDD" || p.net == "VSS").map(|p| p.rect).collect()
+}
+
+#[test]
+fn rails_run_to_the_outline() {
+    let view = listed("cc_write_driver");
+    let width = view.layout.boundary().width();
+    assert_eq!(rails(&view).len(), 4);
+    for rail in rails(&view) {
+        assert_eq!((rail.x0, rail.x1), (0, width), "{rail:?}");
+    }
+}
+
+#[test]
+fn every_driver_inside_the_pitch_keeps_its_spacings_and_half_of_them_from_the_outline() {
+    for inverter in 1..=6 {
+        for nand in 1..=3 {
+            let view = WriteDriver::new("d", with_fingers(inverter, nand)).unwrap().build().unwrap();
+            let faults = layout_faults(&view.layout.shapes, view.layout.boundary().width(), &rails(&view));
+            assert!(faults.is_empty(), "inverter {inverter}, NAND2 {nand} fingers:\n{}", faults.join("\n"));
+        }
+    }
+}
+
+#[test]
+fn layout_faults_finds_a_gap_5_nm_short_and_a_close_corner() {
+    let shape = |layer, x0: Nm, y0: Nm, net: &str| Shape { layer, rect: Rect::new(x0, y0, x0 + 140, y0 + 140), net: Some(net.to_string()) };
+    let faults = |shapes: &[Shape]| layout_faults(shapes, 10_000, &[]).len();
+    let base = shape(Layer::Met2, 1000, 1000, "A");
+    assert_eq!(faults(&[base.clone(), shape(Layer::Met2, 1280, 1000, "B")]), 0);
+    assert_eq!(faults(&[base.clone(), shape(Layer::Met2, 1275, 1000, "B")]), 1);
+    assert_eq!(faults(&[shape(Layer::Met2, 1275, 1000, "B"), base.clone()]), 1);
+    // corners 100 nm apart in x and in y stand 141 nm apart, 95 and 95 only 134
+    assert_eq!(faults(&[base.clone(), shape(Layer::Met2, 1240, 1240, "B")]), 0);
+    assert_eq!(faults(&[base.clone(), shape(Layer::Met2, 1235, 1235, "B")]), 1);
+    // one net may touch, another layer is not judged, a short is
+    assert_eq!(faults(&[base.clone(), shape(Layer::Met2, 1100, 1000, "A")]), 0);
+    assert_eq!(faults(&[base.clone(), shape(Layer::Met1, 1100, 1000, "B")]), 0);
+    assert_eq!(faults(&[base.clone(), shape(Layer::Met2, 1100, 1000, "B")]), 1);
+    // half of m2.2 from the outline, and a rail is let through
+    assert_eq!(layout_faults(&[shape(Layer::Met2, 70, 0, "A")], 10_000, &[]).len(), 0);
+    assert_eq!(layout_faults(&[shape(Layer::Met2, 65, 0, "A")], 10_000, &[]).len(), 1);
+    assert_eq!(layout_faults(&[shape(Layer::Met2, 10_000 - 210, 0, "A")], 10_000, &[]).len(), 0);
+    assert_eq!(layout_faults(&[shape(Layer::Met2, 10_000 - 205, 0, "A")], 10_000, &[]).len(), 1);
+    let rail = Shape { layer: Layer::Met1, rect: Rect::new(0, 0, 10_000, 290), net: Some("VDD".into()) };
+    assert_eq!(layout_faults(&[rail.clone()], 10_000, &[rail.rect]).len(), 0);
+    assert_eq!(layout_faults(&[rail.clone()], 10_000, &[]).len(), 1);
 }
 
 #[test]

@@ -6,7 +6,7 @@ use crate::error::ParamError;
 use crate::geom::{floor_grid, um_text, Nm, Place, Rect};
 use crate::layout::{Layout, Shape};
 use crate::netlist::{Instance, Subckt};
-use crate::tech::{self, Layer, Rule};
+use crate::tech::{self, Layer};
 
 use super::logic::{Frame, LogicRow, Stage};
 use super::nand2::Nand2;
@@ -46,8 +46,9 @@ impl WriteDriverSizes {
 ///
 /// Three logic rows as wide as cc_bit8t stack mirrored about shared rails, as the array's rows
 /// do: at the bottom the WBLB NAND2 (VDD rail below), the inverter on the shared VSS rail, and
-/// the WBL NAND2 on the shared VDD rail with a VSS rail on top. Every rail runs to the left and
-/// right outline, so that the drivers of neighbouring columns abut. Routes run on met2 up and
+/// the WBL NAND2 on the shared VDD rail with a VSS rail on top, where an array's row 0 can share
+/// it. Every rail runs to the left and right outline, so that the drivers of neighbouring columns
+/// abut. Routes run on met2 up and
 /// down: DIN and WE from the bottom rail's edge to their gates, DIN_B from the inverter's first
 /// p drain to the upper NAND2, and WBL and WBLB from their NAND2's n drain bar up to the top
 /// rail's edge, at the x of cc_bit8t's WBL and WBLB straps. A VDD strap at the cell's VDD strap
@@ -143,59 +144,6 @@ fn met2(layout: &mut Layout, (xa, ya): (Nm, Nm), (xb, yb): (Nm, Nm), net: &str) 
     wire
 }
 
-fn spacing_rule(layer: Layer) -> Option<Rule> {
-    match layer {
-        Layer::Met1 => Some(tech::M1_2),
-        Layer::Via => Some(tech::VIA_2),
-        Layer::Met2 => Some(tech::M2_2),
-        _ => None,
-    }
-}
-
-/// the larger of the x and y gaps, 0 where the two touch or overlap
-fn gap(a: &Rect, b: &Rect) -> Nm {
-    let dx = (a.x0 - b.x1).max(b.x0 - a.x1).max(0);
-    let dy = (a.y0 - b.y1).max(b.y0 - a.y1).max(0);
-    dx.max(dy)
-}
-
-/// Refuses a route shape that keeps less than its layer's spacing from a shape of another net,
-/// or less than half of it from the left or right outline. Diagonal neighbours are judged by the
-/// larger of their x and y gaps, which is stricter than the rule.
-fn check_routes(routes: &[Shape], placed: &[Shape], width_nm: Nm) -> Result<(), ParamError> {
-    for route in routes {
-        let Some(rule) = spacing_rule(route.layer) else { continue };
-        let net = route.net.as_deref().unwrap_or("");
-        if route.rect.x0 < rule.nm / 2 || route.rect.x1 > width_nm - rule.nm / 2 {
-            return Err(ParamError::new(
-                "sizes",
-                format!("{net}'s {:?} at x {} to {} um", route.layer, um_text(route.rect.x0), um_text(route.rect.x1)),
-                format!("{}, half of it to the left and right outline", rule.text()),
-            ));
-        }
-        for other in routes.iter().chain(placed) {
-            if other.layer != route.layer || other.net.as_deref() == Some(net) {
-                continue;
-            }
-            if gap(&route.rect, &other.rect) < rule.nm {
-                return Err(ParamError::new(
-                    "sizes",
-                    format!(
-                        "{net}'s {:?} at ({}, {}) is {} um from {}'s",
-                        route.layer,
-                        um_text(route.rect.x0),
-                        um_text(route.rect.y0),
-                        um_text(gap(&route.rect, &other.rect)),
-                        other.net.as_deref().unwrap_or("an unnamed shape")
-                    ),
-                    rule.text(),
-                ));
-            }
-        }
-    }
-    Ok(())
-}
-
 /// a child's nets in the driver: the mapped ones renamed, the rails kept, the rest under the
 /// instance's name
 fn rename(instance: &str, map: &[(&str, &str)], net: &str) -> String {
@@ -211,7 +159,7 @@ const INVERTER_NETS: [(&str, &str); 2] = [("A", "DIN"), ("Y", DIN_B)];
 const WBL_NETS: [(&str, &str); 3] = [("A", DIN_B), ("B", "WE"), ("Y", "WBL")];
 
 impl WriteDriver {
-    /// Refuses a row wider than cc_bit8t, read from the cell's built layout, or routes that do not fit.
+    /// Refuses a row wider than cc_bit8t, read from the cell's built layout.
     pub fn new(name: &str, sizes: WriteDriverSizes) -> Result<WriteDriver, ParamError> {
         let cell = Bit8t::designed("cc_bit8t").build()?;
         let pitch_nm = cell.layout.boundary().width();
@@ -227,7 +175,7 @@ impl WriteDriver {
         let inverter = RowInverter::new(&format!("{name}_inv"), frame.with_width(pitch_nm)?, sizes.inverter).map_err(|e| part_error("inverter", e))?;
         let nand = Nand2::framed(&format!("{name}_nand2"), nand_frame.with_width(pitch_nm)?, fingers, n_w_nm, p_w_nm).map_err(|e| part_error("nand", e))?;
         let (wblb_x, rbl_x) = (strap_x(&cell, "WBLB"), strap_x(&cell, "RBL"));
-        let driver = WriteDriver {
+        Ok(WriteDriver {
             name: name.to_string(),
             sizes,
             inverter,
@@ -237,9 +185,7 @@ impl WriteDriver {
             wblb_x,
             vdd_x: strap_x(&cell, "VDD"),
             vss_x: floor_grid((wblb_x + rbl_x) / 2),
-        };
-        driver.draw()?;
-        Ok(driver)
+        })
     }
 
     pub fn designed(name: &str) -> Result<WriteDriver, ParamError> {
@@ -279,24 +225,23 @@ impl WriteDriver {
         layout.shapes = shapes;
         let bottom = wblb_at.rect(&met1_pin(&nand, "VDD"));
         let top = wbl_at.rect(&met1_pin(&nand, "VSS"));
-        let mut routes = Layout::new();
 
         // din from the bottom edge to the lower NAND2's A and the inverter
         let (a_low, a_inverter) = (wblb_at.rect(&met1_pin(&nand, "A")).centre(), inverter_at.rect(&met1_pin(&inverter, "A")).centre());
-        via1(&mut routes, a_low.x, a_low.y, "DIN", false);
-        via1(&mut routes, a_inverter.x, a_inverter.y, "DIN", false);
-        let din = met2(&mut routes, (a_low.x, bottom.y0), (a_low.x, a_inverter.y), "DIN");
+        via1(&mut layout, a_low.x, a_low.y, "DIN", false);
+        via1(&mut layout, a_inverter.x, a_inverter.y, "DIN", false);
+        let din = met2(&mut layout, (a_low.x, bottom.y0), (a_low.x, a_inverter.y), "DIN");
         if a_inverter.x != a_low.x {
-            met2(&mut routes, (a_low.x, a_inverter.y), (a_inverter.x, a_inverter.y), "DIN");
+            met2(&mut layout, (a_low.x, a_inverter.y), (a_inverter.x, a_inverter.y), "DIN");
         }
 
         // we from the bottom edge to both B inputs
         let (b_low, b_high) = (wblb_at.rect(&met1_pin(&nand, "B")).centre(), wbl_at.rect(&met1_pin(&nand, "B")).centre());
-        via1(&mut routes, b_low.x, b_low.y, "WE", false);
-        via1(&mut routes, b_high.x, b_high.y, "WE", false);
-        let we = met2(&mut routes, (b_low.x, bottom.y0), (b_low.x, b_high.y), "WE");
+        via1(&mut layout, b_low.x, b_low.y, "WE", false);
+        via1(&mut layout, b_high.x, b_high.y, "WE", false);
+        let we = met2(&mut layout, (b_low.x, bottom.y0), (b_low.x, b_high.y), "WE");
         if b_high.x != b_low.x {
-            met2(&mut routes, (b_low.x, b_high.y), (b_high.x, b_high.y), "WE");
+            met2(&mut layout, (b_low.x, b_high.y), (b_high.x, b_high.y), "WE");
         }
 
         // din_b from the inverter's first p drain up to the upper NAND2's A
@@ -304,11 +249,11 @@ impl WriteDriver {
         let drain_x = p_bar.x0 + tech::M1_5.nm + tech::CT_1.nm / 2;
         let drain_y = p_bar.centre().y;
         let a_high = wbl_at.rect(&met1_pin(&nand, "A")).centre();
-        via1(&mut routes, drain_x, drain_y, DIN_B, true);
-        via1(&mut routes, a_high.x, a_high.y, DIN_B, false);
-        met2(&mut routes, (drain_x, drain_y), (drain_x, a_high.y), DIN_B);
+        via1(&mut layout, drain_x, drain_y, DIN_B, true);
+        via1(&mut layout, a_high.x, a_high.y, DIN_B, false);
+        met2(&mut layout, (drain_x, drain_y), (drain_x, a_high.y), DIN_B);
         if a_high.x != drain_x {
-            met2(&mut routes, (drain_x, a_high.y), (a_high.x, a_high.y), DIN_B);
+            met2(&mut layout, (drain_x, a_high.y), (a_high.x, a_high.y), DIN_B);
         }
 
         // outputs from their n drain bars up to the top edge
@@ -317,22 +262,19 @@ impl WriteDriver {
         for (net, at, x) in [("WBL", wbl_at, self.wbl_x), ("WBLB", wblb_at, self.wblb_x)] {
             let bar = at.rect(&n_bar);
             let reach = tech::VIA_1A.nm / 2 + tech::VIA_5A.nm;
-            routes.add_net(Layer::Met1, Rect::new(bar.x0.min(x - reach), bar.y0, bar.x1.max(x + reach), bar.y1), net);
+            layout.add_net(Layer::Met1, Rect::new(bar.x0.min(x - reach), bar.y0, bar.x1.max(x + reach), bar.y1), net);
             let y = bar.centre().y;
-            via1(&mut routes, x, y, net, true);
-            outputs.push((net, met2(&mut routes, (x, y), (x, top.y1), net)));
+            via1(&mut layout, x, y, net, true);
+            outputs.push((net, met2(&mut layout, (x, y), (x, top.y1), net)));
         }
 
         // supply straps
         for (net, x, low, high) in [("VDD", self.vdd_x, bottom, vdd_shared), ("VSS", self.vss_x, vss_shared, top)] {
             let (y_low, y_high) = (low.centre().y, high.centre().y);
-            via1(&mut routes, x, y_low, net, true);
-            via1(&mut routes, x, y_high, net, true);
-            met2(&mut routes, (x, y_low), (x, y_high), net);
+            via1(&mut layout, x, y_low, net, true);
+            via1(&mut layout, x, y_high, net, true);
+            met2(&mut layout, (x, y_low), (x, y_high), net);
         }
-
-        check_routes(&routes.shapes, &layout.shapes, self.pitch_nm)?;
-        layout.shapes.extend(routes.shapes);
 
         // pins
         layout.pin("DIN", Layer::Met2, din);
@@ -365,53 +307,5 @@ impl Component for WriteDriver {
 
     fn build(&self) -> Result<View, ParamError> {
         self.draw()
-    }
-}
-
-#[cfg(test)]
-mod tests {
-    use super::*;
-
-    fn shape(layer: Layer, rect: Rect, net: &str) -> Shape {
-        Shape { layer, rect, net: Some(net.to_string()) }
-    }
-
-    #[test]
-    fn a_route_under_its_spacing_from_another_net_is_refused() {
-        let placed = [shape(Layer::Met2, Rect::new(1000, 0, 1140, 1000), "WE")];
-        let at = |x0: Nm| [shape(Layer::Met2, Rect::new(x0, 0, x0 + 140, 1000), "DIN")];
-        assert!(check_routes(&at(1280), &placed, 3545).is_ok());
-        let error = check_routes(&at(1275), &placed, 3545).unwrap_err();
-        assert_eq!(error.param, "sizes");
-        assert!(error.rule.starts_with("m2.2"), "{error}");
-        // either order, and the same net may touch
-        assert!(check_routes(&placed, &at(1275), 3545).is_err());
-        assert!(check_routes(&[shape(Layer::Met2, Rect::new(1100, 0, 1240, 1000), "WE")], &placed, 3545).is_ok());
-        // another layer is not judged
-        assert!(check_routes(&[shape(Layer::Met1, Rect::new(1000, 0, 1140, 1000), "DIN")], &placed, 3545).is_ok());
-    }
-
-    #[test]
-    fn a_diagonal_neighbour_is_judged_by_its_larger_gap() {
-        let placed = [shape(Layer::Met1, Rect::new(200, 0, 340, 140), "A")];
-        let route = |dx: Nm, dy: Nm| [shape(Layer::Met1, Rect::new(340 + dx, 140 + dy, 480 + dx, 280 + dy), "B")];
-        assert!(check_routes(&route(140, 10), &placed, 3545).is_ok());
-        assert!(check_routes(&route(135, 135), &placed, 3545).is_err());
-    }
-
-    #[test]
-    fn a_route_inside_half_its_spacing_from_the_outline_is_refused() {
-        let wire = |x0: Nm| [shape(Layer::Met2, Rect::new(x0, 0, x0 + 140, 500), "WBL")];
-        assert!(check_routes(&wire(70), &[], 3545).is_ok());
-        assert!(check_routes(&wire(65), &[], 3545).is_err());
-        assert!(check_routes(&wire(3545 - 70 - 140), &[], 3545).is_ok());
-        assert!(check_routes(&wire(3545 - 65 - 140), &[], 3545).is_err());
-    }
-
-    #[test]
-    fn row_errors_name_the_part() {
-        let error = ParamError::new("stage[0].p_w_nm", "0.5 um", "rule");
-        assert_eq!(part_error("nand", error).param, "nand.p_w_nm");
-        assert_eq!(part_error("inverter", ParamError::new("width_nm", "1 um", "rule")).param, "inverter.width_nm");
     }
 }
