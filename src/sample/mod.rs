@@ -4,6 +4,7 @@ mod guard_ring_sample;
 mod logic_row_sample;
 mod tap_strap_sample;
 mod wl_driver_sample;
+mod write_driver_sample;
 
 pub use diff_row_sample::DiffRowSample;
 pub use dummy_edge_sample::DummyEdgeSample;
@@ -11,6 +12,7 @@ pub use guard_ring_sample::GuardRingSample;
 pub use logic_row_sample::LogicRowSample;
 pub use tap_strap_sample::TapStrapSample;
 pub use wl_driver_sample::WlDriverSample;
+pub use write_driver_sample::WriteDriverSample;
 
 use crate::geom::{Nm, Rect};
 use crate::layout::Layout;
