@@ -32,8 +32,9 @@ PULL_DOWN_A = {"wbl": 390e-6, "wblb": 380e-6}
 STEP_V = 1e-3
 # the wire and junctions the schematic lacks, about the extracted bitline's 15 fF
 WIRE_CAP_F = 15e-15
-# the wdrv_estimate row's bounds
-RATIO_LOW, RATIO_HIGH = 1.2, 2.0
+# the wdrv_estimate row's bounds, about the measured ratios (1.543 here, 1.817 extracted), so
+# that a capacitance or current off by a factor of 2 either way falls outside
+RATIO_LOW, RATIO_HIGH = 1.3, 2.5
 # a run takes about 40 s on one core, so this only stops a hung run
 NGSPICE_TIMEOUT_S = 900
 

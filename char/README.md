@@ -914,16 +914,32 @@ A stack that kept its current I down to 10 % would fall in C x 0.9 VDD / I, a ra
 stack leaves saturation as the bitline passes its Vdsat and its current falls with it, the time
 from WE at VDD/2 to the stack's full turn-on adds, and the NAND2's own drain junctions, outside
 C, take charge as well, so the ratio lies over 1. A capacitance or current off by a factor of 2
-moves a run's ratio r to r/2 or 2r. The bounds are 1.2 and 2.0.
+moves a run's ratio r to r/2 or 2r. A fall read at 90 % in place of 10 % gives well under 1.
 
-The first run, on a provisional schematic driver of the cell's planned sizes (DIN inverter 0.5
-and 0.75 um, series nfets of 1.5 um each with the WE device next to the output, parallel pfets
-of 1 um) driving the extracted array at ss, gave 1.598, with a fall of 0.1011 ns on WBLB (WBL
-0.0946 ns), C = 15.25 fF and I = 390.6 uA. A factor of 2 gives 0.80 or 3.20. The test on the
-schematic array with 15 fF added gave 1.548 in that setup.
+At ss the extracted cc_write_driver (each NAND2 two parallel stacks of 0.75 um nfets, WE's next
+to the output, and 0.5 um pfets) gave r = 1.817 on WBLB, with C = 15.25 fF and I = 349.7 uA. A
+factor of 2 gives 0.91 or 3.63. The test runs the schematic driver, whose devices carry no
+junctions, with 15 fF added, and gave 1.543 (0.77 or 3.09 for a factor of 2). The row and the
+test share the bounds 1.3 and 2.5, which keep both runs inside and every factor of 2 outside.
 
-### Time step and run time
+Before the cell was on main, the bench ran on a provisional schematic driver of the planned
+sizes (series nfets of 1.5 um, parallel pfets of 1 um, the DIN inverter 0.5 and 0.75 um), which
+gave 1.598 at ss.
 
-The steps are those of the wl bench. Against steps four times finer at ss, with the provisional
-driver, no figure moved by more than 0.02 % (fall 0.1011 ns, C 15.254 and 15.252 fF, I 390.535
-and 390.568 uA). A corner takes 36 to 50 s on one thread with KLU in these runs.
+### Figures, time step and run time
+
+`signoff sim signoff/sram8t.toml wdrv --corner C` on this branch after merging main at 051ac16
+(the extracted cc_write_driver into the extracted array) gave these figures, in 40 to 43 s a
+corner with two runs at a time on the machine. Every corner kept the truth table.
+
+| Corner | `fall_ns` | `fall_wbl_ns` | `fall_wblb_ns` | `ok` | `cap_ff` | `pull_down_ua` | `estimate_ratio` |
+|---|---|---|---|---|---|---|---|
+| tt | 0.1074 | 0.0962 | 0.1074 | 1 | 14.800 | 417.60 | 1.871 |
+| ss | 0.1284 | 0.1153 | 0.1284 | 1 | 15.253 | 349.70 | 1.817 |
+| ff | 0.0897 | 0.0800 | 0.0897 | 1 | 14.299 | 500.33 | 1.937 |
+| sf | 0.0935 | 0.0834 | 0.0935 | 1 | 14.004 | 467.23 | 1.926 |
+| fs | 0.1252 | 0.1113 | 0.1252 | 1 | 15.759 | 369.45 | 1.812 |
+
+The steps are those of the wl bench. The ss run's deck rerun with steps four times finer gave
+a fall of 0.1284 ns (WBL 0.1152 ns), C = 15.251 fF, I = 349.721 uA and a ratio of 1.817, within
+0.1 % of the figures above, in 104 s.
