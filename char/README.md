@@ -788,6 +788,7 @@ left out and stderr says so.
 |---|---|
 | 0 | figures printed |
 | 1 | no figure: no folder, supply or process, a missing file, other column names, a line that is not four finite numbers, a voltage more than 0.1 V past the rails, a time that does not rise, IN not one pulse from 0 to VDD and back, a line charge that is not positive, or a driver file without a clear pull-up |
+| 2 | bad arguments |
 | 3 | no figure: WWL0 not under 10 % as IN rises or over 90 % as IN falls, not reaching 90 % before IN falls or 10 % after it, or crossing VDD/2 on the rise or 90 % on the fall before IN crosses VDD/2 |
 
 An inverting driver leaves WWL0 high as IN rises and exits 3, so no swapped edge reads as a
@@ -902,6 +903,7 @@ each, WBL and WBLB must read the truth table, high over 90 % of VDD and low unde
 |---|---|
 | 0 | figures printed |
 | 1 | no figure: no folder or supply, a missing file, other column names, a line that is not nine finite numbers, a voltage more than 0.1 V past the rails, a time that does not rise, a WE/DIN combination with no settled point, WE not rising once with DIN settled at each value, a bitline charge that is not positive, or a held current outside 0 to 10 mA |
+| 2 | bad arguments |
 | 3 | no figure: the falling bitline not high before WE rises, not down to 10 % while WE is high, or down before WE crosses VDD/2 |
 
 The truth table is judged at the settled points alone. A bitline that should stay at VDD and
