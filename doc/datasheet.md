@@ -230,6 +230,85 @@ in `signoff/pending`, and the factor 2 row stands for it.
 The crossings ss_rc_high for the rbl bench and ff_rc_low for the keeper bench (`signoff sim
 signoff/sram8t_crossings.toml`, 2026-12-24) gave the figures of ss and ff within 0.002 %.
 
+## Word-line and write drivers
+
+### Logic rows
+
+The drivers are drawn as logic rows (`LogicRow`, `src/periph/logic.rs`), the way a standard cell
+is: an n DiffRow over a ptap strap under a met1 VSS rail, a p DiffRow in the n-well under an
+ntap strap and a met1 VDD rail, and vertical poly gates shared by both rows, each contacted once
+in the gap between them. The frame has cc_bit8t's height and rails, read from the cell's built
+layout, and the rails run to the left and right outline. So rows of drivers mirror about shared
+rails as the array's rows do, and stand beside them at the row pitch of 2.65 um, VSS rail to
+VDD rail. Every other shape keeps half its spacing rule inside the outline, so that copies also
+abut side by side. cc_bit8t's frame leaves 1.2 um for one n finger and one p finger together, or
+0.86 um where a NAND2 of two or more fingers needs two contact levels. The constructor refuses a
+finger that does not fit, naming the stage, the width and the frame. A frame may be taller for a
+cell that does not stand beside a row.
+
+### Cells
+
+| cell | ports | devices (W/L in um, one SPICE line a finger) | size (um) | area (um2) |
+|---|---|---|---|---|
+| cc_nand2 | A B Y VDD VSS | nfets on A (next to VSS) and B (next to Y) 0.54/0.15, pfets 0.66/0.15 | 1.51 x 3.245 | 4.90 |
+| cc_wl_driver | IN WL VDD VSS | stage 1, 2 fingers of n 0.45 and p 0.75; stage 2, 9 fingers of n 0.45 and p 0.75 | 5.94 x 3.245 | 19.28 |
+| cc_write_driver | WE DIN WBL WBLB VDD VSS | inverter n 0.42, p 0.78; two NAND2s of 2 fingers an input, n 0.75 and p 0.5 a finger | 3.545 x 9.325 | 33.06 |
+
+All lengths are 0.15 um. In cc_nand2, 0.54 um of nfet and 0.66 um of pfet give the two series
+nfets and one pfet about the same saturation current at tt. It is the brick for row-pitched
+logic.
+
+`cc_wl_driver` is two inverters, IN to WL_B to WL, so it does not invert. One type serves WWL and
+RWL. A word line of 16 cells carries about 32 fF (16.2 fF for 8 cells, measured on the extracted
+cc_array8x8). With the sf pfet's 137 uA/um, 2.2 R C stays under 0.2 ns with 6 um of pfet or more,
+and the second stage's nine fingers give 6.75 um of pfet and 4.05 um of nfet. The first stage is
+about a quarter of the second.
+
+`cc_write_driver` drives WBL = NAND(WE, DIN_B) and WBLB = NAND(WE, DIN), DIN_B from an inverter
+on DIN. While WE is low both write bitlines stand at VDD, driven, never floating. WE drives each
+NAND2's series nfet next to the output, since it switches last. A write bitline of 16 rows carries
+about 14 fF, and the two series 1.5 um nfets of a NAND2 pass about 259 uA at ss, which takes 16 fF
+with the drain through 0.9 VDD in 0.10 ns. Three rows, each as wide as cc_bit8t, stack mirrored
+about shared rails: the WBLB NAND2 at the bottom, the inverter, and the WBL NAND2 under a VSS rail
+that an array's row 0 can share. The NAND2 rows stand in frames 3.635 um tall. WBL and WBLB leave
+the top edge on met2 at the x of the cell's WBL and WBLB straps, DIN and WE enter at the bottom
+edge on met2, and the driver keeps RBL's x free of met2 so that a column's RBL can pass. The
+constructor reads the column pitch from cc_bit8t and refuses a driver one finger wider than it
+fits (a NAND2 of 3 fingers an input is 3.23 um wide, and one of 4 is refused).
+
+Three sample cells put copies together so that DRC sees them abut: `cc_s_wl_driver_4`, four word-line
+drivers stacked as array rows (6.80 x 11.14 um, 75.75 um2), `cc_s_write_driver_2`, two write
+drivers side by side at the column pitch (7.09 x 9.44 um, 66.93 um2), and `cc_s_logicrow_nand2x3`,
+an inverter into a NAND2 of three fingers an input on two contact levels (4.22 x 3.245 um,
+13.69 um2). No signed-off sample puts two word-line drivers side by side. Every cell and sample is
+clean in drc, lvs, pex and lef in the run below.
+
+### Timing
+
+The wl bench (`benches/wl.sp`, `crustchar.wl`) drives WWL0 of the extracted cc_array16x16 from
+the extracted cc_wl_driver, every other line held. The wdrv bench (`benches/wdrv.sp`,
+`crustchar.wdrv`) drives WBL0 and WBLB0 of the same array from cc_write_driver with DIN at each
+value and WE rising, and judges the truth table at settled points. Methods, time steps and the
+hand estimates are in `char/README.md`. From `signoff run signoff/sram8t.toml` on main at
+13e22a3, 2026-12-25, whose whole run took 466 s on 8 cores:
+
+| corner | wl.rise_ns (at most 0.2) | wl.fall_ns | wl.delay_ns | line (fF) | wdrv.fall_ns (at most 0.3) | wdrv.ok | bitline (fF) | pull-down (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.0832 | 0.0670 | 0.1146 | 32.279 | 0.1074 | 1 | 14.800 | 417.6 |
+| ss | 0.0986 | 0.0803 | 0.1404 | 32.125 | 0.1284 | 1 | 15.253 | 349.7 |
+| ff | 0.0723 | 0.0583 | 0.0960 | 32.500 | 0.0897 | 1 | 14.299 | 500.3 |
+| sf | 0.0918 | 0.0665 | 0.1130 | 32.272 | 0.0935 | 1 | 14.004 | 467.2 |
+| fs | 0.0777 | 0.0707 | 0.1194 | 32.351 | 0.1252 | 1 | 15.759 | 369.5 |
+
+The later bitline is WBLB at every corner, by 11 to 13 ps. The project's rows wl_estimate and
+wdrv_estimate hold each figure against its hand estimate at ss: the rise over 2.2 R C, R from the
+device table's pfet saturation current over the second stage's 6.75 um and C the line above, is
+0.745 (bounds 0.65 and 0.9), and the fall over C x 0.9 VDD / I, with the bitline and the held
+pull-down current above, is 1.817 (bounds 1.3 and 2.5). The wl bench reads WWL0 at its pin on
+the array extracted with capacitance alone. One run at ss on the array extracted with wire
+resistance put the line's far end 0.55 ps behind the pin and left the rise unchanged within
+0.1 ps (`char/README.md`).
+
 ## Operating rules
 
 - Supply 1.8 V, 27 C, process corners tt, ss, ff, sf and fs.
@@ -240,10 +319,9 @@ signoff/sram8t_crossings.toml`, 2026-12-24) gave the figures of ss and ff within
   (`todo:bench:read_during_write`).
 - WE must be high, with DIN settled, before a WWL rises and until it has fallen. With WE low the
   write drivers hold both write bitlines at VDD, so a raised WWL puts every cell of its row in
-  the 6T read condition. The design review's probe of the extracted cell in that state gave an
-  SNM of 222 mV at sf and 394 mV at fs without mismatch (design review, M5). That is a disturb
-  with a small margin, not an operation. The bench that judges it is not built yet
-  (`todo:bench:disturb`).
+  the 6T read condition. That is a disturb with a small margin, not an operation. The disturb
+  bench judges it ("Write-port disturb" below): 222.02 mV at sf, the least corner, and
+  127.23 mV in the least of 40 mismatch samples at tt.
 - Every column is written on every write. Each WBL/WBLB pair has its own write driver and there
   is no column select, so no cell is ever half selected.
 
@@ -343,6 +421,36 @@ core's by 3.9%.
 
 The hold butterfly at tt on the extracted cell, drawn by `python3 -m crustchar.butterfly_plot`
 from the tt run folder of a signoff run of the same views.
+
+### Write-port disturb
+
+The disturb bench (`benches/disturb.sp`) is the hold bench with WWL at VDD and both write
+bitlines at VDD, the state of every cell of a row whose WWL rises while WE is low. Each pass gate
+lifts the node that stores 0 toward VDD, 308 to 365 mV over the corners with the other node
+forced to VDD. The project's rows disturb_snm (every corner) and mc_disturb_snm (40 fixed-seed
+samples at tt) ask for at least 100 mV. From the run named in "Timing" above, in mV:
+
+| corner | disturb.snm_mv | lobe0_mv | lobe1_mv | stable states |
+|---|---|---|---|---|
+| tt | 313.87 | 315.99 | 313.87 | 2 |
+| ss | 347.43 | 349.49 | 347.43 | 2 |
+| ff | 270.83 | 272.64 | 270.83 | 2 |
+| sf | 222.02 | 223.10 | 222.02 | 3 |
+| fs | 393.85 | 396.21 | 393.85 | 2 |
+
+At sf the cell has a third stable state in this bias, at Q = 0.851 V and QB = 0.858 V, where each
+inverter's gain under its pass gate's load is about 0.9, and the curves cross five times. The
+figure there is the smaller stored state's lobe (Method, above). Its inner lobes are about 6 mV,
+so noise of 222 mV moves a stored state into the middle one, and the data is lost either way.
+The schematic core at sf gives 212.20 mV a stored state (ngspice, outside signoff).
+
+Mismatch at tt (mc_disturb_snm, same run): least 127.23 mV (sample 39), greatest 333.52 mV
+(sample 26), mean 270.79 mV, standard deviation 37.8 mV, every sample with two stable states.
+The same seeds at the other corners, run with `signoff sim signoff/sram8t.toml disturb --corner C`
+outside the sign-off, gave a least of 82.51 mV at ff and 41.12 mV at sf, both sample 39, under
+the 100 mV that the row asks at tt. At sf 9 of the 40 samples have a third stable state. The
+crossings ss_rc_high and ss_rc_low gave the ss figures to every digit, and ff_rc_high and
+ff_rc_low the ff figures, samples included.
 
 ## Write trip
 
@@ -513,6 +621,14 @@ The same run gives the hold leakage at every corner, in pA:
 
 At ss and fs the gap lies inside the resolution, so no state is the worse there. At fs the cell
 leaks 376 pA, above the 200 pA that hold_leak allows at tt, the one corner that row names.
+
+The wl and wdrv benches ran at the four crossings with `signoff sim signoff/sram8t_crossings.toml
+wl` and `... wdrv` (`--corner ss_rc_high,ss_rc_low,ff_rc_high,ff_rc_low`, main at 13e22a3,
+2026-12-25). Each figure equals its process corner's in "Timing" above to the last printed digit:
+the rise 0.0986 ns and the fall 0.1284 ns at both ss crossings, 0.0723 ns and 0.0897 ns at both
+ff crossings, and wdrv.ok 1 at all four. Both benches read the array extracted with capacitance
+alone, one netlist for every corner, and no device of the drivers uses the res or cap
+parameters. The disturb bench's crossings are in "Write-port disturb".
 
 ## Primitive sample cells
 
