@@ -186,7 +186,8 @@ could not be built, judged or run inside the budget, and *low* for an estimate o
        crossings give the figures of ss and ff (``char/README.md``, "The disturb bench"). At sf
        the extracted cell has a third stable state between the stored ones and its curves cross
        five times. ``crustchar.snm`` then takes the outer lobes, which close on the stored
-       states, and prints ``stable_states = 3``.
+       states, and prints ``stable_states = 3``. The whole ``signoff run`` on main at 13e22a3
+       (2026-12-25) met both rows with the same figures.
    * - M6
      - The tests failed on Python 3.13, which the README admits. ``char/tests/test_leak.py``
        compared a summed leakage with ``==`` and got 2.9999999999999993e-11 against 3e-11, since

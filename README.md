@@ -35,6 +35,8 @@ state in the disturb bias, and `crustchar.snm` judges the lobes of the stored st
 (`char/README.md`).
 The column meets rbl_fall and the project's rows rbl_estimate, keeper_hold and keeper_read on its
 extracted netlist.
+The word-line and write drivers meet the project's rows wl_rise, wl_estimate, wdrv_fall,
+wdrv_logic and wdrv_estimate on their extracted netlists, driving the extracted cc_array16x16.
 Everything of the specification not built or not met yet is a row of `signoff/pending`, which CI
 prints.
 
