@@ -37,6 +37,29 @@ Values:
 """
 
 
+# a bench takes a minute or two on one core, so this only stops a hung run
+BENCH_TIMEOUT_S = 900
+
+
+def bench_log(folder: Path, deck: Path, header: str) -> str:
+    """Runs a bench deck in folder with header after its title, as signoff does, and returns
+    the log; a failed run or an ngspice error fails the test."""
+    title, body = deck.read_text().split("\n", 1)
+    (folder / ".spiceinit").write_text(dt.SPICEINIT)
+    (folder / deck.name).write_text(f"{title}\n{header}{body}")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                          text=True, timeout=BENCH_TIMEOUT_S, stdin=subprocess.DEVNULL)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log[-2000:]
+    dt.check_log(log)
+    return log
+
+
+@pytest.fixture
+def run_bench():
+    return bench_log
+
+
 @pytest.fixture
 def raw_text():
     return RAW_TT_NFET

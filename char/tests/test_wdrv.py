@@ -1,5 +1,4 @@
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -35,8 +34,6 @@ WIRE_CAP_F = 15e-15
 # the wdrv_estimate row's bounds, about the measured ratios (1.543 here, 1.817 extracted), so
 # that a capacitance or current off by a factor of 2 either way falls outside
 RATIO_LOW, RATIO_HIGH = 1.3, 2.5
-# a run takes about 40 s on one core, so this only stops a hung run
-NGSPICE_TIMEOUT_S = 900
 
 
 @pytest.fixture(autouse=True)
@@ -290,19 +287,12 @@ def test_time_that_does_not_rise_fails(tmp_path, capsys):
     assert f"{wdrv.FILE_NAME}:602: time does not rise strictly" in err
 
 
-def test_bench_on_the_schematic_column_at_ss(tmp_path, models, capsys):
+def test_bench_on_the_schematic_column_at_ss(tmp_path, models, capsys, run_bench):
     # the schematic has no wire and no junctions (ad = pd = 0), so 15 fF is added on each side
-    title, body = DECK.read_text().split("\n", 1)
     header = (f".lib {models} ss\n.param mc_mm_switch=0\n.temp 27\n.param vdd={VDD_V}\n"
               f".option klu\n.include {ARRAY_NETLIST}\n.include {DRIVER_NETLIST}\n"
               f"cwire_wbl wbl0 0 {WIRE_CAP_F:g}\ncwire_wblb wblb0 0 {WIRE_CAP_F:g}\n")
-    (tmp_path / ".spiceinit").write_text(dt.SPICEINIT)
-    (tmp_path / "wdrv.sp").write_text(f"{title}\n{header}{body}")
-    done = subprocess.run(["ngspice", "-b", "wdrv.sp"], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=NGSPICE_TIMEOUT_S, stdin=subprocess.DEVNULL)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log[-2000:]
-    dt.check_log(log)
+    run_bench(tmp_path, DECK, header)
     status, out, err = run(tmp_path, capsys)
     assert status == 0, err
     found = figures(out)

@@ -1,6 +1,5 @@
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -40,8 +39,6 @@ WIRE_CAP_F = 20e-15
 # ratio measured here (0.663), so that a capacitance or current off by a factor of 2, the fall
 # taken for the rise (0.52) or R taken from the pull-down (0.97) falls outside
 RATIO_LOW, RATIO_HIGH = 0.55, 0.85
-# a run takes about 30 s on one core, so this only stops a hung run
-NGSPICE_TIMEOUT_S = 900
 
 
 @pytest.fixture(autouse=True)
@@ -339,19 +336,12 @@ def test_default_driver_is_the_committed_view():
     assert wl.DEFAULT_DRIVER == DRIVER_NETLIST
 
 
-def test_bench_on_the_schematic_row_at_ss(tmp_path, models, capsys):
+def test_bench_on_the_schematic_row_at_ss(tmp_path, models, capsys, run_bench):
     # the schematic has no wire and no junctions (ad = pd = 0), so the wire's 20 fF is added
-    title, body = DECK.read_text().split("\n", 1)
     header = (f".lib {models} ss\n.param mc_mm_switch=0\n.temp 27\n.param vdd={VDD_V}\n"
               f".option klu\n.include {ARRAY_NETLIST}\n.include {DRIVER_NETLIST}\n"
               f"cwire wwl0 0 {WIRE_CAP_F:g}\n")
-    (tmp_path / ".spiceinit").write_text(dt.SPICEINIT)
-    (tmp_path / "wl.sp").write_text(f"{title}\n{header}{body}")
-    done = subprocess.run(["ngspice", "-b", "wl.sp"], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=NGSPICE_TIMEOUT_S, stdin=subprocess.DEVNULL)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log[-2000:]
-    dt.check_log(log)
+    run_bench(tmp_path, DECK, header)
     status = wl.main([str(tmp_path), "--vdd", str(VDD_V), "--process", "ss"])
     captured = capsys.readouterr()
     assert status == 0, captured.err
