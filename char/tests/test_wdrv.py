@@ -4,7 +4,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from crustchar import device_table as dt
 from crustchar import wdrv
 
 ROOT = Path(__file__).resolve().parents[2]
