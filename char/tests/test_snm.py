@@ -8,7 +8,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from crustchar import device_table as dt
 from crustchar import snm
 
 VDD_V = 1.8
@@ -16,8 +15,6 @@ CHAR_FOLDER = Path(__file__).resolve().parents[1]
 SWEEP_STEP_V = 0.01
 DISTURB_DECK = CHAR_FOLDER.parent / "benches" / "disturb.sp"
 CASES = CHAR_FOLDER / "tests" / "cases"
-# a run takes about 5 s on one core, so this only stops a hung run
-NGSPICE_TIMEOUT_S = 900
 
 # three lines ngspice-45 wrote for dc vsrc 0 1.8 0.1, wrdata probe_a.txt v(a) v(b), b = a/2
 NGSPICE_WRDATA = (" 0.00000000e+00  0.00000000e+00  0.00000000e+00  0.00000000e+00 \n"
@@ -473,10 +470,11 @@ def third_state_stairs(low_step_v, high_step_v):
     return stairs((low_step_v, high_step_v), (VDD_V, VDD_V / 2, 0.0))
 
 
-@pytest.mark.parametrize("order", ["lobe1_smaller", "lobe0_smaller"])
-def test_five_crossings_give_the_outer_lobes(tmp_path, capsys, order):
-    # outer 200 and 500 mV, inner 300 mV each
-    low_a_v, low_b_v = (0.2, 0.5) if order == "lobe1_smaller" else (0.5, 0.2)
+# outer lobes in both orders, inner 300 mV each for the first pair; the second pair stands just
+# either side of disturb_snm's 100 mV
+@pytest.mark.parametrize("low_a_v, low_b_v, snm_mv", [(0.2, 0.5, 200.0), (0.5, 0.2, 200.0),
+                                                     (0.099, 0.101, 99.0), (0.101, 0.099, 99.0)])
+def test_five_crossings_give_the_outer_lobes(tmp_path, capsys, low_a_v, low_b_v, snm_mv):
     write_butterfly(tmp_path, third_state_stairs(low_a_v, 1.2),
                     third_state_stairs(low_b_v, 1.2), bench="disturb")
     status, stdout, stderr = run_main(capsys, "disturb", str(tmp_path))
@@ -484,24 +482,10 @@ def test_five_crossings_give_the_outer_lobes(tmp_path, capsys, order):
     got = figures(stdout)
     assert got["lobe1_mv"] == pytest.approx(low_a_v * 1e3, abs=0.5)
     assert got["lobe0_mv"] == pytest.approx(low_b_v * 1e3, abs=0.5)
-    assert got["snm_mv"] == pytest.approx(200.0, abs=0.5)
+    assert got["snm_mv"] == pytest.approx(snm_mv, abs=0.5)
     assert got["stable_states"] == 3
     third_state = snm.snm("disturb", tmp_path).third_state
     assert third_state == pytest.approx((VDD_V / 2, VDD_V / 2), abs=1e-6)
-
-
-@pytest.mark.parametrize("order", ["lobe1_99", "lobe0_99"])
-def test_five_crossings_just_either_side_of_100_mv(tmp_path, capsys, order):
-    low_a_v, low_b_v = (0.099, 0.101) if order == "lobe1_99" else (0.101, 0.099)
-    write_butterfly(tmp_path, third_state_stairs(low_a_v, 1.2),
-                    third_state_stairs(low_b_v, 1.2), bench="disturb")
-    status, stdout, stderr = run_main(capsys, "disturb", str(tmp_path))
-    assert status == 0, stderr
-    got = figures(stdout)
-    assert got["lobe1_mv"] == pytest.approx(low_a_v * 1e3, abs=0.5)
-    assert got["lobe0_mv"] == pytest.approx(low_b_v * 1e3, abs=0.5)
-    assert got["snm_mv"] == pytest.approx(99.0, abs=0.5)
-    assert got["stable_states"] == 3
 
 
 def test_seven_crossings_are_refused(tmp_path, capsys):
@@ -589,15 +573,9 @@ def pass_gate_low_node_v(corner: str) -> float:
     return (VDD_V - threshold_v) * (1 - 1 / math.sqrt(2.0))
 
 
-def test_disturb_bench_lifts_the_low_node_to_the_pass_gate_estimate(tmp_path, tt_header):
-    title, body = DISTURB_DECK.read_text().split("\n", 1)
-    (tmp_path / ".spiceinit").write_text(dt.SPICEINIT)
-    (tmp_path / "disturb.sp").write_text(f"{title}\n{tt_header(VDD_V)}{body}")
-    done = subprocess.run(["ngspice", "-b", "disturb.sp"], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=NGSPICE_TIMEOUT_S, stdin=subprocess.DEVNULL)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log[-2000:]
-    dt.check_log(log)
+def test_disturb_bench_lifts_the_low_node_to_the_pass_gate_estimate(tmp_path, tt_header,
+                                                                     run_bench):
+    run_bench(tmp_path, DISTURB_DECK, tt_header(VDD_V))
     curve_a = snm.read_wrdata(tmp_path / "disturb_a.txt", VDD_V)
     curve_b = snm.read_wrdata(tmp_path / "disturb_b.txt", VDD_V)
 
