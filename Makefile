@@ -6,8 +6,8 @@ CRUSTCELL := target/release/crustcell
 CONFIG    := signoff/sram8t.toml
 RUST_SRC  := Cargo.toml Cargo.lock char/device_table.toml $(shell find src -name '*.rs')
 
-# the GuardRing samples, the arrays and the column, and every block once built
-GUARD_RING_CELLS := cc_s_guardring_pmin cc_s_guardring_pn cc_array8x8 cc_array16x16 cc_col16
+# the GuardRing samples, the arrays, the column and the blocks
+GUARD_RING_CELLS := cc_s_guardring_pmin cc_s_guardring_pn cc_array8x8 cc_array16x16 cc_col16 cc_sram8x8
 
 .PHONY: all views update-views test check-layout signoff pending clean venv
 

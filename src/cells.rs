@@ -1,8 +1,9 @@
 use crate::array::{Array, ArrayOptions};
+use crate::block::Sram;
 use crate::bitcell::{Bit8t, DeviceTable};
 use crate::component::Component;
 use crate::netlist::MosKind;
-use crate::periph::{Column, Inverter, Nand2, Precharge, Stage, WlDriver, WriteDriver};
+use crate::periph::{foot, Column, ColumnFoot, Inverter, Nand2, Precharge, Stage, WlDriver, WriteDriver};
 use crate::prim::{RingKind, TapKind};
 use crate::sample::{DiffRowSample, DummyEdgeSample, GuardRingSample, LogicRowSample, TapStrapSample, WlDriverSample, WriteDriverSample};
 
@@ -24,6 +25,8 @@ pub fn all() -> Vec<Box<dyn Component>> {
         Box::new(WlDriverSample::new("cc_s_wl_driver_4", wl_driver(), 4).expect("four rows is a valid stack")),
         Box::new(write_driver()),
         Box::new(WriteDriverSample::new("cc_s_write_driver_2", write_driver(), 2).expect("two columns is a valid row")),
+        // block
+        Box::new(sram("cc_sram8x8", 8, 8)),
         // LogicRow sample: an inverter into a NAND2 of three fingers an input, on two contact levels
         Box::new(LogicRowSample::new(
             "cc_s_logicrow_nand2x3",
@@ -67,6 +70,12 @@ fn write_driver() -> WriteDriver {
 fn column(name: &str, rows: usize) -> Column {
     let table = DeviceTable::committed().expect("the committed table reads");
     Column::new(name, rows, Bit8t::designed("cc_bit8t"), sense(), &table).expect("the keeper rule holds for the column")
+}
+
+fn sram(name: &str, rows: usize, cols: usize) -> Sram {
+    let table = DeviceTable::committed().expect("the committed table reads");
+    let foot = ColumnFoot::new(&format!("{name}_foot"), rows, write_driver(), foot::SENSE, &table).expect("the designed foot fits the column pitch");
+    Sram::new(name, rows, cols, Bit8t::designed("cc_bit8t"), wl_driver(), foot).expect("the block's size is valid")
 }
 
 pub fn by_name(name: &str) -> Option<Box<dyn Component>> {

@@ -1,4 +1,5 @@
 pub mod array;
+pub mod block;
 pub mod bitcell;
 pub mod cells;
 pub mod component;

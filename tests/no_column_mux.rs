@@ -312,6 +312,7 @@ struct Driver {
     name: String,
     outputs: BTreeSet<String>,
     enables: Vec<(String, String)>,
+    data: Vec<(String, String)>,
     controls: Vec<(String, String)>,
 }
 
@@ -327,7 +328,8 @@ impl From<(String, Vec<(String, String)>)> for Driver {
         let enables = ports.iter().filter(|(p, _)| p.to_ascii_lowercase().starts_with("we")).cloned().collect();
         let data = |port: &str| ["din", "din_b", "dinb"].contains(&port.to_ascii_lowercase().as_str());
         let controls = ports.iter().filter(|(p, _)| !is_bitline_name(p) && !data(p)).cloned().collect();
-        Driver { name, outputs, enables, controls }
+        let data = ports.iter().filter(|(p, _)| data(p)).cloned().collect();
+        Driver { name, outputs, enables, data, controls }
     }
 }
 
@@ -471,6 +473,23 @@ fn check(netlist: &Netlist) -> Findings {
             ));
         }
     }
+    // each column's data reaches its own driver alone, so no select can gate it
+    for driver in drivers.iter().filter(|d| !d.name.is_empty()) {
+        for (_, net) in &driver.data {
+            for device in devices.iter().filter(|d| !driver.holds(d)) {
+                let terminals = [("drain", &device.drain), ("gate", &device.gate), ("source", &device.source), ("body", &device.body)];
+                for (terminal, _) in terminals.iter().filter(|(_, on)| *on == net) {
+                    found.violations.push(format!(
+                        "{} has its {terminal} on {net}, the data of write driver {}, which reaches that driver alone",
+                        device.name, driver.name
+                    ));
+                }
+            }
+            for other in drivers.iter().filter(|o| o.name > driver.name && o.data.iter().any(|(_, n)| n == net)) {
+                found.violations.push(format!("{net} is the data of write drivers {} and {}, a column's data reaches its own driver alone", driver.name, other.name));
+            }
+        }
+    }
     let mut controls: BTreeMap<&str, BTreeSet<&str>> = BTreeMap::new();
     for driver in &drivers {
         for (port, net) in &driver.controls {
@@ -534,6 +553,7 @@ fn every_array_and_block_has_no_device_in_the_write_path_and_no_column_select() 
     assert!(failures.is_empty(), "{}", failures.join("\n"));
     assert!(checked.iter().any(|(name, _)| name == CELL), "{CELL} was not checked: {checked:?}");
     assert!(checked.iter().any(|(_, cells)| *cells > 1), "no array of more than one cell was checked: {checked:?}");
+    assert!(checked.iter().any(|(name, cells)| name == "cc_sram8x8" && *cells == 64), "the block was not checked whole: {checked:?}");
 }
 
 #[test]
@@ -643,9 +663,54 @@ fn a_control_per_column_inside_the_write_drivers_fails() {
 }
 
 #[test]
-#[ignore = "listed miss: a select gating the write drivers' DIN and DIN_B ports low in the block lifts both bitlines of a column, and the test takes DIN and DIN_B for data"]
 fn a_select_gating_the_write_drivers_data_fails() {
-    assert!(!check_case("din_gated_per_column").violations.is_empty());
+    let violations = check_case("din_gated_per_column").violations;
+    for (device, net) in [("Xnd0NA", "DIN0"), ("Xnd0NB", "DIN0"), ("Xnb1PB", "DIN1_B")] {
+        let driver = &net[3..4];
+        let expected = format!("{device} has its drain on {net}, the data of write driver Xd{driver}, which reaches that driver alone");
+        assert!(violations.contains(&expected), "{expected} not in {violations:?}");
+    }
+}
+
+#[test]
+fn one_data_net_on_two_write_drivers_fails() {
+    let violations = check_case("shared_data").violations;
+    assert!(violations.contains(&"DIN is the data of write drivers Xd0 and Xd1, a column's data reaches its own driver alone".to_string()), "{violations:?}");
+}
+
+#[test]
+fn the_block_with_one_write_driver_left_out_fails() {
+    let found = check_case("block_missing_driver");
+    assert_eq!((found.cells, found.drivers), (64, 7));
+    for net in ["WBL3", "WBLB3"] {
+        for row in 0..8 {
+            let role = if net == "WBL3" { "PG1" } else { "PG2" };
+            let expected = format!(
+                "pass gate Xr{row}c3/X{role} has its bitline terminal on {net}, which is neither a WBL or WBLB port nor a write driver's output"
+            );
+            assert!(found.violations.contains(&expected), "{expected} not in {:?}", found.violations);
+        }
+    }
+    assert_eq!(found.violations.len(), 16, "{:?}", found.violations);
+}
+
+#[test]
+fn the_block_case_is_the_built_block_but_column_3s_write_driver() {
+    let built = cells::by_name("cc_sram8x8").unwrap().build().unwrap().spice("src/block/sram.rs");
+    let case = case("block_missing_driver");
+    let lines = |text: &str| text.lines().filter(|l| !l.starts_with('*')).map(String::from).collect::<BTreeSet<String>>();
+    let (built, case) = (lines(&built), lines(&case));
+    let dropped: Vec<&String> = built.difference(&case).collect();
+    assert_eq!(dropped, ["Xfoot3 WE DIN3 PRE_B DOUT3 WBL3 WBLB3 RBL3 VDD VSS cc_sram8x8_foot"]);
+    let added: Vec<&String> = case.difference(&built).collect();
+    assert_eq!(
+        added,
+        [
+            ".ends cc_sram8x8_foot_undriven",
+            ".subckt cc_sram8x8_foot_undriven WE DIN PRE_B DOUT WBL WBLB RBL VDD VSS",
+            "Xfoot3 WE DIN3 PRE_B DOUT3 WBL3 WBLB3 RBL3 VDD VSS cc_sram8x8_foot_undriven",
+        ]
+    );
 }
 
 #[test]

@@ -209,7 +209,7 @@ impl Array {
     }
 
     /// Draws the dummies. Returns them with the met1 VSS bands that the spines and the ring join.
-    fn edge(&self, cell: &View, grid: &Grid) -> Result<(Edge, Vec<(Nm, Nm)>), ParamError> {
+    fn edge(&self, cell: &View, grid: &Grid, spines: bool) -> Result<(Edge, Vec<(Nm, Nm)>), ParamError> {
         let strips = self.cell.strips()?;
         let (rows, cols) = (self.rows as i64, self.cols as i64);
         let (vss_li, vdd_li) = (tap_li(&cell.layout, "VSS"), tap_li(&cell.layout, "VDD"));
@@ -296,9 +296,11 @@ impl Array {
             edge.layout.add_net(Layer::Met1, Rect::new(extent.x0, band.0, extent.x1, band.1), "VSS");
             bands.push(band);
         }
-        let (y0, y1) = (bands.iter().map(|b| b.0).min().expect("a band"), bands.iter().map(|b| b.1).max().expect("a band"));
-        edge.layout.add_net(Layer::Met1, Rect::new(extent.x0, y0, extent.x0 + width, y1), "VSS");
-        edge.layout.add_net(Layer::Met1, Rect::new(extent.x1 - width, y0, extent.x1, y1), "VSS");
+        if spines {
+            let (y0, y1) = (bands.iter().map(|b| b.0).min().expect("a band"), bands.iter().map(|b| b.1).max().expect("a band"));
+            edge.layout.add_net(Layer::Met1, Rect::new(extent.x0, y0, extent.x0 + width, y1), "VSS");
+            edge.layout.add_net(Layer::Met1, Rect::new(extent.x1 - width, y0, extent.x1, y1), "VSS");
+        }
         Ok((edge, bands))
     }
 }
@@ -348,6 +350,16 @@ impl Drawn {
 impl Array {
     /// Everything but the guard ring, unfinished.
     pub(crate) fn draw(&self) -> Result<Drawn, ParamError> {
+        self.draw_with(true)
+    }
+
+    /// Without the met1 VSS spines at the sides, for a block whose row drivers stand there and
+    /// whose word lines cross the dummies on met1.
+    pub(crate) fn draw_open(&self) -> Result<Drawn, ParamError> {
+        self.draw_with(false)
+    }
+
+    fn draw_with(&self, spines: bool) -> Result<Drawn, ParamError> {
         let cell = self.cell.build()?;
         let grid = Grid::from_cell(&cell.layout);
         let child = Arc::new(cell.netlist.clone());
@@ -382,7 +394,7 @@ impl Array {
         let mut bands = vec![];
         let mut inside = (0, (self.cols as i64) * grid.pitch_x);
         if self.options.dummies {
-            let (edge, edge_bands) = self.edge(&cell, &grid)?;
+            let (edge, edge_bands) = self.edge(&cell, &grid, spines)?;
             let extent = edge.layout.bbox().expect("the dummies draw shapes");
             inside = (extent.x0, extent.x1);
             layout.shapes.extend(edge.layout.shapes);

@@ -1,4 +1,5 @@
 pub mod column;
+pub mod foot;
 pub mod inverter;
 pub mod keeper;
 pub mod logic;
@@ -10,6 +11,7 @@ pub mod wl_driver;
 pub mod write_driver;
 
 pub use column::Column;
+pub use foot::ColumnFoot;
 pub use inverter::Inverter;
 pub use keeper::{keeper_length, KeeperInputs, KeeperReport};
 pub use logic::{Frame, Logic, LogicRow, Stage, StagePins};

@@ -66,6 +66,7 @@ pub struct WriteDriver {
     wblb_x: Nm,
     vdd_x: Nm,
     vss_x: Nm,
+    rbl_x: Nm,
 }
 
 fn part_error(part: &str, error: ParamError) -> ParamError {
@@ -185,6 +186,7 @@ impl WriteDriver {
             wblb_x,
             vdd_x: strap_x(&cell, "VDD"),
             vss_x: floor_grid((wblb_x + rbl_x) / 2),
+            rbl_x,
         })
     }
 
@@ -199,6 +201,11 @@ impl WriteDriver {
     /// cc_bit8t's width, the driver's
     pub fn pitch_nm(&self) -> Nm {
         self.pitch_nm
+    }
+
+    /// the x of cc_bit8t's RBL strap, which the driver keeps free of met2
+    pub fn rbl_x(&self) -> Nm {
+        self.rbl_x
     }
 
     fn draw(&self) -> Result<View, ParamError> {

@@ -1,0 +1,3 @@
+pub mod sram;
+
+pub use sram::Sram;

@@ -24,7 +24,8 @@ the 8T cell `cc_bit8t`, the tiler with the 2 x 2 sample `cc_s_bit8t_2x2` and the
 row `LogicRow` (inverters and NAND2s on cc_bit8t's rails) with its sample `cc_s_logicrow_nand2x3`,
 `cc_nand2`, the word-line driver `cc_wl_driver` and its stacked sample `cc_s_wl_driver_4`, the
 write driver `cc_write_driver` (three logic rows stacked at cc_bit8t's column pitch) and its
-side-by-side sample `cc_s_write_driver_2`, the hold, read, disturb, write, write-read, leak, drv,
+side-by-side sample `cc_s_write_driver_2`, the 8 x 8 block `cc_sram8x8` (the cells with their
+row drivers and column feet in one guard ring), the hold, read, disturb, write, write-read, leak, drv,
 rbl and keeper benches (`benches/`) with their post scripts, the write-margin and RBL margin
 studies (`char/studies/`), the leakage report (`doc/leakage.md`), and the guard ring check
 (`checks/`).
@@ -37,6 +38,8 @@ The column meets rbl_fall and the project's rows rbl_estimate, keeper_hold and k
 extracted netlist.
 The word-line and write drivers meet the project's rows wl_rise, wl_estimate, wdrv_fall,
 wdrv_logic and wdrv_estimate on their extracted netlists, driving the extracted cc_array16x16.
+The block is clean in DRC, LVS, extraction and LEF and passes the guard ring check. Its pattern
+bench is not built yet.
 Everything of the specification not built or not met yet is a row of `signoff/pending`, which CI
 prints.
 
@@ -66,7 +69,7 @@ The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed
 
 | folder | contents |
 |---|---|
-| `src/` | the crate: geom, tech (layers and rules by the kit's names), netlist (SPICE), layout (GDS, LEF), component, `prim/` (DiffRow, TapStrap, DummyEdge, GuardRing), `sample/` (the `cc_s_*` cells), `bitcell/` (device table, sizing routine, cc_bit8t), `array/` (the tiler), `periph/` (inverters, precharge and keeper, the column, the logic row, the NAND2, the word-line driver and the write driver) |
+| `src/` | the crate: geom, tech (layers and rules by the kit's names), netlist (SPICE), layout (GDS, LEF), component, `prim/` (DiffRow, TapStrap, DummyEdge, GuardRing), `sample/` (the `cc_s_*` cells), `bitcell/` (device table, sizing routine, cc_bit8t), `array/` (the tiler), `periph/` (inverters, precharge and keeper, the column, the logic row, the NAND2, the word-line driver, the write driver and the column foot), `block/` (cc_sram8x8) |
 | `char/` | crustchar (Python): the device table from ngspice, the post scripts of the benches, the butterfly plot, the leakage report, `studies/` (the write-margin and RBL margin studies and their reports), and their tests |
 | `checks/` | `guard_ring.py`, the guard ring check, and its tests |
 | `benches/` | ngspice decks, one per bench, run by signoff on the extracted cells |
@@ -95,16 +98,18 @@ one-line reason and leaves no file behind.
 
 `tests/no_column_mux.rs` reads the SPICE of every array and block and fails when any device other
 than a cell's pass gate or a `cc_write_driver` output touches a write bitline, when a word line or
-write-driver control opens only some columns, or when a name reads as a column select. Its
-netlists that must fail are in `tests/cases/no_column_mux/`. A select that pulls one column's
-DIN and DIN_B low still passes, and stays as an ignored test listed in `signoff/pending`.
+write-driver control opens only some columns, when a write driver's data net reaches any device
+outside that driver or the data port of another driver, or when a name reads as a column select.
+It checks cc_sram8x8 whole, its 64 cells and 8 write drivers. Its netlists that must fail are in
+`tests/cases/no_column_mux/`, among them the block's SPICE with column 3's write driver left out,
+which a test holds equal to the built block's but for that driver.
 
 ## The guard ring check
 
 `make check-layout` runs `checks/guard_ring.py` on `build/gds/CELL.gds` of every cell in the
 Makefile's `GUARD_RING_CELLS`, after `make views`. The list holds the GuardRing samples
-`cc_s_guardring_pmin` and `cc_s_guardring_pn`, the arrays `cc_array8x8` and `cc_array16x16` and
-the column `cc_col16`, and each block joins it when it is built. A listed cell whose layout was
+`cc_s_guardring_pmin` and `cc_s_guardring_pn`, the arrays `cc_array8x8` and `cc_array16x16`, the
+column `cc_col16` and the block `cc_sram8x8`. A listed cell whose layout was
 not built fails. The planted fault `removed_tap_ring` builds `cc_array8x8` without its ring, and
 signoff's faults check expects this command to fail on it. `make` and `.ci/run` run the check
 between `make views` and the sign-off.
