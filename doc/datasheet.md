@@ -309,6 +309,82 @@ the array extracted with capacitance alone. One run at ss on the array extracted
 resistance put the line's far end 0.55 ps behind the pin and left the rise unchanged within
 0.1 ps (`char/README.md`).
 
+## The 8x8 block, cc_sram8x8
+
+`cc_sram8x8` (`src/block/sram.rs`) is the block the acceptance pattern runs on: the 64 cells of
+`cc_array8x8` in the array's pitch and mirroring with its edge dummies, a `cc_wl_driver` on each
+row's WWL at the left and on its RWL at the right, and a column foot under each column, all in
+one ptap guard ring. The drivers mirror about shared rails as the rows do, so each stands beside
+its row at the 2.65 um row pitch, and they keep nsdm.1 (0.38 um) clear of the dummies. Their
+rails and outputs cross the dummy columns on met1, and the array is drawn without the met1 VSS
+spines that cc_array8x8 has at its sides, which those lines would cross. The feet stand 0.38 um
+under the bottom dummies, and their WBL, WBLB, RBL and VDD routes run up on met2 into the straps
+of row 0. Every VSS rail joins the ring on met1 at both sides. The constructor refuses fewer than
+two rows, an odd count of rows (the top row's dummies would change kind), no column, and a cell
+whose width is not the feet's pitch.
+
+### Column foot
+
+The cc_col16 periphery stands side by side in 9.33 um and does not fit under a 3.545 um column,
+so each foot (`cc_sram8x8_foot`, `src/periph/foot.rs`) stacks the same devices in the column's
+width, from the top:
+
+| part | devices (W/L in um) | drawn as |
+|---|---|---|
+| cc_write_driver | as in "Cells" above | three logic rows, 9.325 um tall |
+| precharge and keeper | MPRE 1.0/0.15 on PRE_B, MKEEP 0.42/0.85 on DOUT, both from VDD to RBL | the pair of cc_rbl_precharge on the driver's bottom VDD rail and ntap |
+| PRE_B and WE buses | | met1, 0.26 um wide, across the foot |
+| sense inverter | n 0.42/0.15, p 2.0/0.15 | a logic row 4.465 um tall, turned so that its input lies under RBL |
+
+The keeper rule gives 0.42/0.85 um for 8 rows, as for 16, since the read limit sets the length.
+The sense inverter keeps cc_sense's sizes and the constructor's check that its pfet outdrives
+its nfet by 1.5 times at tt. RBL comes down on met2 to the precharge drain and on to the sense
+input, DOUT rises on met2 from the sense output to the keeper gate and leaves at the bottom edge
+beside DIN, WE drops from the driver to its bus, and the driver's VDD strap continues down to the
+sense row's VDD rail. One n-well runs from the driver down over the sense pfet. Every rail and
+bus runs to the foot's outline, so that feet abut into rails and buses across the block. The
+foot measures 3.545 x 16.18 um.
+
+### Ports
+
+| port | one per | pin |
+|---|---|---|
+| WSEL{i} | row | met2, left edge; write select into row i's WWL driver, active high |
+| RSEL{i} | row | met2, right edge; read select into row i's RWL driver, active high |
+| WE | block | met2, bottom edge; write enable of every write driver |
+| DIN{j} | column | met2, bottom edge; data written into column j |
+| PRE_B | block | met2, bottom edge; precharges every RBL while low |
+| DOUT{j} | column | met2, bottom edge; sense output, equal to the read cell's Q |
+| VDD | block | met2, top edge, on the top row's VDD straps |
+| VSS | block | met2, top edge, on the top row's VSS straps, and the ring's top side on met1 |
+
+The SPICE subcircuit takes the ports in that order. It instantiates `cc_bit8t` once a cell,
+`cc_wl_driver` once a row on each side and the foot once a column, the foot holding
+`cc_write_driver`, the precharge and the sense inverter, with no `m=`. Every signal pin crosses
+the ring on met2, which the ring does not use, so a router reaches it from outside. OpenROAD 26Q2
+reads the LEF after the kit's `sky130_fd_sc_hd__nom.tlef` without a warning and finds the macro
+46.785 x 42.48 um with 36 pins.
+
+### Area
+
+| part | area (um2) | share |
+|---|---|---|
+| block, 46.785 x 42.48 um | 1987.4 | 100 % |
+| cells at their pitch, 64 x 3.545 x 2.65 um | 601.2 | 30.3 % |
+| word-line drivers at the row pitch, 16 x 5.94 x 2.65 um | 251.8 | 12.7 % |
+| column feet, 8 x 3.545 x 16.18 um | 458.9 | 23.1 % |
+| dummies, clearances, ring and the empty corners | 675.5 | 34.0 % |
+
+That is 31.05 um2 a bit, of which the periphery (drivers and feet) takes 35.8 %. The kit's OpenRAM
+macro `sky130_sram_1kbyte_1rw1r_32x256_8` is 479.78 x 397.5 um in its LEF, 23.28 um2 a bit over
+8192 bits, so the 64-bit block spends a third more area a bit than a macro whose periphery is
+shared by 128 times as many bits.
+
+In `signoff run signoff/sram8t.toml` on main at f3988a9 (2026-12-25), the block is clean in drc,
+lvs, pex (wire resistance extracted) and lef, and it passes the guard ring check (`make
+check-layout`). That run's drc, lvs and pex took 12, 8 and 13 s over all 30 cells. The pattern
+bench that runs on the extracted block is not built yet (`todo:bench:pattern`).
+
 ## Operating rules
 
 - Supply 1.8 V, 27 C, process corners tt, ss, ff, sf and fs.
