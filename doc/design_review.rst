@@ -123,8 +123,9 @@ could not be built, judged or run inside the budget, and *low* for an estimate o
      - ``make check-layout`` passes on ``cc_s_guardring_pmin`` and ``cc_s_guardring_pn`` in
        ``.ci/run``, and ``checks/tests/test_guard_ring.py`` fails a ring with a 5 nm gap, a
        diffusion outside, a side bare past 0.77 um, another label or a broken contact chain.  It also
-       passes on ``cc_array8x8`` and ``cc_array16x16``, and the ``removed_tap_ring`` fault (the
-       8x8 without its ring) is caught in ``signoff run signoff/sram8t.toml``.
+       passes on ``cc_array8x8``, ``cc_array16x16``, ``cc_col16`` and the block ``cc_sram8x8``
+       (main at f3988a9, 2026-12-25), and the ``removed_tap_ring`` fault (the 8x8 without its
+       ring) is caught in ``signoff run signoff/sram8t.toml``.
    * - S2
      - Reading and writing the same row in one cycle returns the old or the new value bit by bit.
      - high
