@@ -13,7 +13,7 @@ use super::keeper::KeeperInputs;
 use super::logic::{Frame, LogicRow, Stage};
 use super::precharge::Precharge;
 use super::wl_driver::StageSize;
-use super::write_driver::WriteDriver;
+use super::write_driver::{via1, WriteDriver};
 
 pub const PORTS: [&str; 9] = ["WE", "DIN", "PRE_B", "DOUT", "WBL", "WBLB", "RBL", "VDD", "VSS"];
 
@@ -88,15 +88,6 @@ fn met2_wire(view: &View, net: &str) -> Rect {
         .map(|s| s.rect)
         .max_by_key(|r| r.height())
         .unwrap_or_else(|| panic!("a {net} wire on met2"))
-}
-
-/// a via1 at (x, y) with its met2 pad long in y and its met1 pad long in x or in y
-pub(crate) fn via1(layout: &mut Layout, x: Nm, y: Nm, net: &str, met1_along_x: bool) {
-    let via = Rect::centred(x, y, tech::VIA_1A.nm, tech::VIA_1A.nm);
-    layout.add_net(Layer::Via, via, net);
-    let met1 = if met1_along_x { via.grow_xy(tech::VIA_5A.nm, tech::VIA_4A.nm) } else { via.grow_xy(tech::VIA_4A.nm, tech::VIA_5A.nm) };
-    layout.add_net(Layer::Met1, met1, net);
-    layout.add_net(Layer::Met2, via.grow_xy(tech::M2_4.nm, tech::M2_5.nm), net);
 }
 
 /// a met2 wire of the minimum width along y

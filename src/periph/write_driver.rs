@@ -124,7 +124,7 @@ fn strap_x(cell: &View, net: &str) -> Nm {
 
 /// a via1 at (x, y) with its met2 pad long in y, and its met1 pad long in x over a bar or rail or
 /// long in y over a gate's pad
-fn via1(layout: &mut Layout, x: Nm, y: Nm, net: &str, met1_along_x: bool) {
+pub(crate) fn via1(layout: &mut Layout, x: Nm, y: Nm, net: &str, met1_along_x: bool) {
     let via = Rect::centred(x, y, tech::VIA_1A.nm, tech::VIA_1A.nm);
     layout.add_net(Layer::Via, via, net);
     let met1 = if met1_along_x { via.grow_xy(tech::VIA_5A.nm, tech::VIA_4A.nm) } else { via.grow_xy(tech::VIA_4A.nm, tech::VIA_5A.nm) };
