@@ -21,8 +21,8 @@ pub const PORTS: [&str; 9] = ["WE", "DIN", "PRE_B", "DOUT", "WBL", "WBLB", "RBL"
 pub const SENSE: StageSize = StageSize { fingers: 1, n_w_nm: 420, p_w_nm: 2000 };
 /// the shortest frame that holds the sense inverter's rows and their gap
 pub const SENSE_HEIGHT_NM: Nm = 4465;
-/// The precharge cell stands at the right of the pitch, so that its keeper gate lies under the
-/// sense output and its RBL pad a short met1 bar from the RBL route.
+/// The precharge cell stands at the right of the pitch, so that its keeper gate lies 0.135 um
+/// from the sense output's x and its RBL pad a short met1 bar from the RBL route.
 const PRECHARGE_X_NM: Nm = 775;
 /// a met1 bus wide enough for a via1 with via.5a along it and via.4a across
 const BUS_NM: Nm = tech::VIA_1A.nm + 2 * tech::VIA_4A.nm;
@@ -130,7 +130,7 @@ impl Component for ColumnFoot {
         let driver_vdd = driver.layout.pins.iter().filter(|p| p.net == "VDD" && p.layer == Layer::Met1).map(|p| p.rect).min_by_key(|r| r.y0).expect("a VDD rail");
         let driver_at = Place::at(0, top_rail.y0 - driver_vdd.y0);
         // The precharge's ntap lies on the driver's, whose contacts stand at another pitch, so
-        // the precharge keeps only its li1 there.
+        // the precharge's tap and contacts there are left out and its li1 meets the driver's.
         let mut precharge_body = precharge.layout.clone();
         let strap = met1_pin(&precharge, "VDD");
         precharge_body.shapes.retain(|s| !(matches!(s.layer, Layer::Tap | Layer::Licon | Layer::Mcon) && s.rect.y0 >= strap.y0 && s.rect.y1 <= strap.y1));
