@@ -7,7 +7,7 @@ use crate::error::ParamError;
 use crate::geom::{Nm, Place, Rect};
 use crate::layout::Layout;
 use crate::netlist::{Instance, Subckt};
-use crate::periph::foot::met2_y;
+use crate::periph::foot::{met2_wire, met2_y};
 use crate::periph::write_driver::via1;
 use crate::periph::{ColumnFoot, WlDriver};
 use crate::prim::guard_ring::MIN_WIDTH_NM;
@@ -74,17 +74,6 @@ impl Sram {
 
 fn pin_rect(view: &View, net: &str, layer: Layer) -> Rect {
     view.layout.pins.iter().find(|p| p.net == net && p.layer == layer).unwrap_or_else(|| panic!("a {net} pin on {layer:?}")).rect
-}
-
-/// the cell's met2 strap of a net, from rail to rail
-fn strap(cell: &View, net: &str) -> Rect {
-    cell.layout
-        .shapes
-        .iter()
-        .filter(|s| s.layer == Layer::Met2 && s.net.as_deref() == Some(net))
-        .map(|s| s.rect)
-        .max_by_key(|r| r.height())
-        .unwrap_or_else(|| panic!("a {net} strap on met2"))
 }
 
 /// a met2 wire of the minimum width along x
@@ -176,7 +165,7 @@ impl Component for Sram {
             // straps up to row 0's
             for net in ["WBL", "WBLB", "RBL", "VDD"] {
                 let stub = at.rect(&pin_rect(&foot, net, Layer::Met2));
-                let strap = grid.place(0, c as i64).rect(&strap(&cell, net));
+                let strap = grid.place(0, c as i64).rect(&met2_wire(&cell, net));
                 assert_eq!(stub.centre().x, strap.centre().x, "the foot's {net} stands under the cell's strap");
                 met2_y(&mut layout, strap.centre().x, stub.y0, strap.y0 + tech::M2_1.nm, &rename(net));
             }
@@ -238,7 +227,7 @@ impl Component for Sram {
                 pin_across(&mut layout, &name, wire);
             }
             for net in ["VDD", "VSS"] {
-                let strap = grid.place(self.rows as i64 - 1, c as i64).rect(&strap(&cell, net));
+                let strap = grid.place(self.rows as i64 - 1, c as i64).rect(&met2_wire(&cell, net));
                 let wire = met2_y(&mut layout, strap.centre().x, strap.y1 - tech::M2_1.nm, outer.y1, net);
                 pin_across(&mut layout, net, wire);
             }

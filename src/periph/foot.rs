@@ -79,8 +79,8 @@ fn met1_pin(view: &View, net: &str) -> Rect {
     view.layout.pins.iter().find(|p| p.net == net && p.layer == Layer::Met1).unwrap_or_else(|| panic!("a {net} pin on met1")).rect
 }
 
-/// the tallest met2 wire of a net, the one a route continues
-fn met2_wire(view: &View, net: &str) -> Rect {
+/// the tallest met2 wire of a net, the one a route continues, or a cell's strap
+pub(crate) fn met2_wire(view: &View, net: &str) -> Rect {
     view.layout
         .shapes
         .iter()
