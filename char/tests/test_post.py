@@ -1,11 +1,11 @@
 import pytest
 
-from crustchar import drv, keeper, leak, post, rbl, rw, wdrv, wl, write_trip
+from crustchar import drv, keeper, leak, pattern, post, rbl, rw, wdrv, wl, write_trip
 
 # each script and the file it reads from the run folder
 SCRIPTS = [(write_trip, write_trip.FILE_NAME), (rw, rw.STROBE_FILE), (leak, leak.LEAK_FILE),
            (drv, drv.STEP_FILE), (rbl, rbl.FILE_NAME), (keeper, keeper.FILE_NAME),
-           (wl, wl.FILE_NAME), (wdrv, wdrv.FILE_NAME)]
+           (wl, wl.FILE_NAME), (wdrv, wdrv.FILE_NAME), (pattern, pattern.FILE_NAME)]
 NAMES = ("a_v", "b_a")
 
 
