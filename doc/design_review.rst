@@ -2,8 +2,9 @@ Design review
 =============
 
 The findings of the architecture's design review (R1 to R10), of the second look at the plan
-(S1, S2), of the measurements of what landed (M1 to M6) and of the third review, of the block
-and the next release (B1 to B4). Each row gives the case that fails
+(S1, S2), of the measurements of what landed (M1 to M6), of the third review, of the block
+and the next release (B1 to B4), and of the fourth, of the acceptance pattern's budget and the
+macro's timing (P1 to P9). Each row gives the case that fails
 without the fix, its severity, the fix, and the test or run that covers it now. A part that is
 not built yet is named by its row in ``signoff/pending``.
 
@@ -215,8 +216,8 @@ could not be built, judged or run inside the budget, and *low* for an estimate o
        under 1 fA against a resolution of 3.7 fA, and the worse state stays Q = 1. The rbl runs
        took 1356 core-seconds with Sparse and 180 with KLU. The keeper deck already selected
        KLU itself and still sets the spec stage's time, 546 s before and 475 s after, with other
-       jobs sharing the cores in both runs. The pattern bench's timing is not built yet
-       (``todo:bench:pattern``).
+       jobs sharing the cores in both runs. The pattern bench on the "rc" block stayed too slow
+       even with KLU, which P1 takes up.
    * - B2
      - The next release's budget was a guess. Without KLU the cost of a timepoint grows as the
        circuit's size to the power 1.55, so the macro's pattern bench would take hours a corner
@@ -244,3 +245,90 @@ could not be built, judged or run inside the budget, and *low* for an estimate o
        lowers the RWL and restarts the precharge.
      - Not built yet (``todo:next:replica_bitline``, ``todo:next:macro_16x16``). The macro's
        bench holds CLK high for ten read times, DOUT must stay and the RWL rise once.
+   * - P1
+     - The pattern's budget was about five times too small. signoff's "rc" netlist of
+       cc_sram8x8 holds 25,840 resistors, 21,273 of them on VSS and VDD, and 64 cycles at ss took
+       about 15 min a run (76 ms a Newton iteration), so 10 runs do not fit CI on 2 cores.
+     - medium
+     - The block's benches run on the project's own Magic extraction (``pex/``, ``make
+       views``), set as the block's ``extracted``. Every signal net keeps its resistor network
+       and VDD and VSS are one node each with their capacitance. Magic's resistance pass counts
+       coupling twice on some nets and drops it on others, so the netlist takes every capacitor
+       from the capacitance pass. ``make check-extraction`` holds it against the schematic and
+       against signoff's "rc" netlist of the same block, and the planted fault
+       ``resistance_pass_capacitors`` shows the check failing when the resistance pass's
+       capacitors are used.
+     - The netlist holds 4,022 resistors, none on VDD or VSS, and 10,455 capacitors, and every
+       signal net's capacitance lies within 3e-6 of signoff's. Each pattern run took 3.5 to 4.2
+       min in ``signoff run`` on main (2026-12-25, 8 cores, 10 runs at once), against 3.2 min
+       alone. The comparison with signoff's full netlist in CI is not built yet
+       (``todo:bench:supply_rc``).
+   * - P2
+     - A deck without a maximum step runs at its print step. At a 10 ps step 19 ns of the block
+       cost 524 s, about 2.5 hours a corner for the pattern.
+     - medium
+     - ``benches/pattern.sp`` caps the step at a 40th of its cycle, 50 ps at 1.8 V, and is held
+       once at a 160th.
+     - Probes at ss on the project's netlist: ``read_ns`` moved from 0.4550 to 0.4552 ns at 1.8 V
+       and from 1.4106 to 1.4171 ns at 1.2 V, and ``margin_mv`` by under 0.2 mV, at the finer
+       step (``char/README.md``, "The pattern bench").
+   * - P3
+     - The pattern's margin cannot show a corner or a slow column. At 1.8 V the least distance of
+       a strobed DOUT from VDD/2 is 849 to 900 mV at every corner, since DOUT sits at the rail
+       long before the strobe.
+     - low
+     - The post script also prints ``read_ns``, the latest DOUT after RSEL over the reads of 1,
+       and the read delay is held against a hand figure.
+     - ``char/tests/test_pattern.py`` and ``char/studies/read_delay.md``: at ss the measured
+       0.4550 ns over a hand figure of 0.3440 ns is 1.323, inside the bounds 0.8 to 2.4 that a
+       factor of 2 in the measured delay leaves.
+   * - P4
+     - The before-stop hook flagged every listed miss: nine lines naming strict xfails that
+       stand for listed misses were pointed at.
+     - low
+     - The hook points only at an xfail mark without ``strict=True``.
+     - The hook is not the project's. Every listed miss in ``char/tests`` is a strict xfail.
+   * - P5
+     - The read-done latch was reset by CLK while the word lines follow EN. CLK falls, the latch
+       clears, EN is still high for up to the decoder's delay, and the RWL rises again while the
+       DOUT latches reopen onto a precharged bitline.
+     - high
+     - The latch is reset while EN is low. The DOUT latches open only while EN and REN are high
+       and the latch is clear.
+     - Not built yet (``todo:next:replica_bitline``, ``todo:next:macro_16x16``).
+   * - P6
+     - The write decoder was enabled on every cycle. A read-only cycle raises WWL[WADDR] with WE
+       low, and with RADDR equal to the last WADDR one row sees WWL and RWL together.
+     - high
+     - Write decoders are enabled by EN and WEN, read decoders by EN, REN and the clear
+       read-done latch.
+     - Not built yet (``todo:next:decoder_3to8``, ``todo:next:macro_16x16``). The clocking bench
+       runs a read-only cycle with RADDR equal to WADDR and allows no WWL over VDD/4.
+   * - P7
+     - The replica skipped the stages that set the margin. Its RWL was driven from one edge with
+       k gates of load while the data RWL comes through the decoder (up to 0.5 ns at ss) into a
+       16-cell row, and the margin of 0.1 to 0.2 ns is smaller than what the replica skips.
+     - high
+     - The replica path copies the decoder's output gate and a data row's RWL load. Its bench
+       starts both paths at the read enable and measures to the DOUT latch closing less its
+       setup.
+     - Not built yet (``todo:next:replica_bitline``).
+   * - P8
+     - The pattern issue held three flow runs and a comparison with no place in CI, and a
+       netlist named as ``extracted`` cannot be taken out by an including configuration.
+     - medium
+     - Two issues. The pattern on the project's extraction landed first. The comparison follows
+       as a ``command`` bench on the netlist that a small configuration without ``extracted``
+       gives. That configuration, ``signoff/sram8t_rc.toml``, already serves ``make
+       check-extraction``.
+     - ``signoff run signoff/sram8t.toml`` on main (2026-12-25) meets pattern_8x8 at every
+       corner on the project's netlist. The comparison is ``todo:bench:supply_rc``.
+   * - P9
+     - Two planted faults and one row could not be judged. A replica with k doubled is refused
+       by its own constructor, a sound flip-flop's hold is negative, which fails a lone max, a
+       swapped slave clock removes clock-to-Q's crossing, and one fault cannot name two rows.
+     - medium
+     - The replica's constructor refuses only what cannot be drawn and a test holds the ratio.
+       ``dff.hold_ns`` goes in ``as_printed`` and clock-to-Q in ``may_fail``, the dff bench
+       toggles D away from the edges, and the fault names dff_logic alone.
+     - Not built yet (``todo:next:replica_bitline``, ``todo:next:macro_16x16``).

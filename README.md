@@ -38,19 +38,21 @@ The column meets rbl_fall and the project's rows rbl_estimate, keeper_hold and k
 extracted netlist.
 The word-line and write drivers meet the project's rows wl_rise, wl_estimate, wdrv_fall,
 wdrv_logic and wdrv_estimate on their extracted netlists, driving the extracted cc_array16x16.
-The block is clean in DRC, LVS, extraction and LEF and passes the guard ring check. Its pattern
-bench is not built yet.
+The block is clean in DRC, LVS, extraction and LEF and passes the guard ring check. Its benches
+run on the project's own extraction (`pex/`), and it meets pattern_8x8 at every corner and the
+stretch row array_1v2 at 1.2 V.
 Everything of the specification not built or not met yet is a row of `signoff/pending`, which CI
 prints.
 
 ## Two commands on a fresh machine
 
-    make          # builds every view (build/spice, build/gds, build/lef), runs the guard ring
-                  # check, then the whole sign-off
+    make          # builds every view (build/spice, build/gds, build/lef, build/pex), runs the
+                  # guard ring and extraction checks, then the whole sign-off
     make test     # runs the tests
 
-`bash .ci/run` does what CI does. It installs what is missing, runs `make test`, `make views` and
-`make check-layout`, then the whole `signoff run signoff/sram8t.toml`, and prints `signoff/pending`.
+`bash .ci/run` does what CI does. It installs what is missing, runs `make test`, `make views`,
+`make check-layout` and `make check-extraction`, then the whole `signoff run
+signoff/sram8t.toml`, and prints `signoff/pending`.
 
 ## Tools it needs
 
@@ -58,7 +60,7 @@ prints.
 |---|---|
 | `signoff` (on PATH) | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction, the LEF check, the committed-views check, and the specification's rows on the extracted netlists |
 | the SKY130 kit under `PDK_ROOT` | models and rule decks at run time only; no kit cell is read or copied |
-| Magic, netgen, KLayout, ngspice | as `signoff` calls them; ngspice also for `char/` and the model tests. The configuration selects ngspice's KLU solver for every signoff simulation, so ngspice must be built with KLU (ngspice-45 here is) |
+| Magic, netgen, KLayout, ngspice | as `signoff` calls them; Magic also for the project's extraction of the block (`make views`), ngspice also for `char/` and the model tests. The configuration selects ngspice's KLU solver for every signoff simulation, so ngspice must be built with KLU (ngspice-45 here is) |
 | Rust (cargo) | crates gds21, lef21 and rust_decimal from crates.io |
 | Python 3.11 or later with venv (`make test` run with 3.11.7 and 3.13.5) | `make venv` makes `build/venv` from `char/requirements.txt` (numpy, spicelib, pytest, matplotlib) and `checks/requirements.txt` (klayout), each pinned, from PyPI |
 
@@ -73,8 +75,9 @@ The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed
 | `char/` | crustchar (Python): the device table from ngspice, the post scripts of the benches, the butterfly plot, the leakage report, `studies/` (the write-margin and RBL margin studies and their reports), and their tests |
 | `checks/` | `guard_ring.py`, the guard ring check, and its tests |
 | `benches/` | ngspice decks, one per bench, run by signoff on the extracted cells |
+| `pex/` | the project's extraction of the block: `extract.tcl` (Magic), `assemble.py`, `check.py` and their tests |
 | `views/` | committed SPICE and LEF of every cell, written by `crustcell build` and copied by `make update-views` |
-| `signoff/` | `sram8t.toml` (cells, views, benches, faults, the project's own rows), `sram8t.limits.toml` (an unchanged copy of the locked specification), `sram8t_crossings.toml` (the crossing run, by hand only), `pending` (the one list of what is open) |
+| `signoff/` | `sram8t.toml` (cells, views, benches, faults, the project's own rows), `sram8t.limits.toml` (an unchanged copy of the locked specification), `sram8t_crossings.toml` (the crossing run, by hand only), `sram8t_rc.toml` (the block without its own extraction, for `signoff extract`), `pending` (the one list of what is open) |
 | `tests/` | cargo integration tests, `cases/` with the netlists they read, and `faults/` with the planted faults, each a deliberate test bug |
 | `doc/` | `datasheet.md`, `design_review.rst` and `leakage.md` (generated) |
 
@@ -103,6 +106,37 @@ outside that driver or the data port of another driver, or when a name reads as 
 It checks cc_sram8x8 whole, its 64 cells and 8 write drivers. Its netlists that must fail are in
 `tests/cases/no_column_mux/`, among them the block's SPICE with column 3's write driver left out,
 which a test holds equal to the built block's but for that driver.
+
+## The project's extraction
+
+The block's benches run on the project's own extraction, `build/pex/cc_sram8x8.spice`, which
+`make views` writes and `signoff/sram8t.toml` sets as the block's `extracted`. signoff matches it
+against the schematic and its own capacitance before any bench uses it. Every signal net keeps
+its wire resistance and VDD and VSS are one node each, since the supplies' resistor networks
+made signoff's "rc" netlist about four times slower to simulate for a few per cent of read
+delay (probes at 877ef79, `doc/design_review.rst` P1).
+
+`pex/extract.tcl` runs Magic twice over the block's GDS, once for capacitance and once with
+`extresist` on every net but VDD and VSS (one `extresist ignore` a net). `pex/assemble.py` keeps
+the devices and resistors of the second pass and takes every capacitor from the first, since
+Magic's resistance pass counts coupling capacitance twice on some nets and drops it on others. A
+capacitor to a supply or another single node is spread over a net's nodes in proportion to the
+capacitance that `extresist` gave each node, and a capacitor between two networks joins each
+net's node nearest the other's centre. Node `NET.tN` is written `NET__tN`, and the ports come in
+the schematic's order.
+
+`make check-extraction` has `signoff extract signoff/sram8t_rc.toml` write Magic's full "rc"
+netlist of the block into `build/extracted/` and runs `pex/check.py`. It fails when a port is
+missing or extra, when the device count differs from the schematic's, when a resistor lies on VDD
+or VSS, when the signal nets hold 1000 resistors or fewer, when a net's nodes do not all join
+through its resistors, and when a signal net's capacitance lies more than 5 % from signoff's. The
+two netlists are paired net by net through the devices, which Magic writes in the same order
+from the same layout, and each pair is held against Magic's node name inside signoff's. The
+planted fault `resistance_pass_capacitors` builds the netlist with the resistance pass's own
+capacitors, and signoff's faults check expects this command to fail on it.
+
+    make check-extraction
+    cd pex && ../build/venv/bin/python -m pytest -q tests
 
 ## The guard ring check
 

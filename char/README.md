@@ -491,6 +491,8 @@ ratio 7.8352 of ff.
 | `python3 -m crustchar.keeper [FOLDER]` | post script of the keeper bench, prints both ratios and the currents beside them |
 | `python3 -m crustchar.wl [FOLDER] --process P` | post script of the wl bench, prints the word line's rise, fall and delay and the rise's estimate |
 | `python3 -m crustchar.wdrv [FOLDER]` | post script of the wdrv bench, prints the later bitline fall, `ok` for the truth table and the fall's estimate |
+| `python3 -m crustchar.pattern [FOLDER]` | post script of the pattern bench, prints `bits_ok`, `bits_checked`, `read_ns` and `margin_mv` |
+| `python3 -m crustchar.pattern_deck [--out FILE]` | writes `benches/pattern.sp`; `--max-steps-per-cycle N` gives the finer deck that holds its step |
 | `python3 -m crustchar.leakage [RUN] [--out FILE]` | the leakage report from a signoff run, `doc/leakage.md` |
 | `python3 -m crustchar.butterfly_plot FOLDER BENCH OUT.png` | the butterfly of a run with each lobe's largest square, for the datasheet |
 
@@ -945,3 +947,138 @@ corner with two runs at a time on the machine. Every corner kept the truth table
 The steps are those of the wl bench. The ss run's deck rerun with steps four times finer gave
 a fall of 0.1284 ns (WBL 0.1152 ns), C = 15.251 fF, I = 349.721 uA and a ratio of 1.817, within
 0.1 % of the figures above, in 104 s.
+
+## The pattern bench
+
+`benches/pattern.sp` is the acceptance test of `cc_sram8x8`, run by signoff on the block's own
+extraction (`build/pex/cc_sram8x8.spice`, set as the block's `extracted`). It drives the block
+with PWL sources on its inputs alone, so every word-line driver, write driver, precharge, keeper
+and sense inverter in the test is the block's own, and it forces no cell state. Four patterns
+run in turn (checkerboard, ones, zeros and diagonal), each as 8 row writes and then 8 row reads
+of rows 0 to 7, 64 cycles and 256 bits. The checkerboard stores 1 where row plus column is even,
+and the diagonal stores 1 where the row equals the column. Each DOUT carries 2 fF, the input of
+a minimum inverter.
+
+`crustchar/pattern_deck.py` writes the deck from the same table of patterns that the post script
+checks against, and `tests/test_pattern_deck.py` holds the committed deck equal to its output.
+
+    cd char && python3 -m crustchar.pattern_deck
+
+Events start at the given fraction of the cycle, and every edge takes 0.025 of a cycle.
+
+| Event | Start (cycle) |
+|---|---|
+| DIN takes the row's word (write) | 0 |
+| PRE_B rises, releasing the precharge (read) | 0.2 |
+| the row's WSEL or RSEL rises | 0.25 |
+| `strobe` rises (read) | 0.7 |
+| WSEL or RSEL falls | 0.75 |
+| PRE_B falls, precharging RBL and taking DOUT low (read) | 0.8 |
+
+WE rises with the first write cycle of a pattern and falls as its first read cycle starts, so it
+is high before every WWL of the write phase rises and until the last has fallen. No row sees its
+WWL and RWL together.
+
+The cycle is 2 ns x (1.8 V / VDD)^2, 2 ns at 1.8 V and 4.5 ns at 1.2 V. At ss, the slowest
+corner, the latest DOUT comes 0.4550 ns after RSEL at 1.8 V, 0.445 ns before the strobe, and
+1.4106 ns after it at 1.2 V, 0.61 ns before the strobe. The read delay grows 3.1 times from
+1.8 V to 1.2 V and the cycle 2.25 times, so the strobe's slack falls from half the time between
+RSEL and the strobe to 30 % of it. These figures come from the whole `signoff run` on 82cf9df,
+and the datasheet gives every corner's.
+
+The solver's step is capped at a 40th of the cycle, 50 ps at 1.8 V, and the curves are written
+every 200th. Held once at a 160th (`--max-steps-per-cycle 160`) at ss, `read_ns` moved from
+0.4550 to 0.4552 ns at 1.8 V and from 1.4106 to 1.4171 ns at 1.2 V, `margin_mv` by under
+0.2 mV, and `bits_ok` stayed 256. A cap of a 10th of the cycle gave 0.4656 ns at 1.8 V, 2.3 %
+late, for about the same run time, since the edges set the step more often than the cap does.
+A run at ss took 3.2 min alone at either supply on one core (ngspice-45, KLU), and 3.5 to
+4.2 min in `signoff run`, ten at once on 8 cores; the bench's `minutes` is 12. The finer step
+took 8 min.
+
+## The pattern post script
+
+`python3 -m crustchar.pattern [FOLDER] [--vdd V]` is the post script of the pattern bench.
+The source `strobe` drives nothing and only marks the strobe instant. The deck writes
+`pattern.txt` with `wrdata` under `set wr_vecnames` and `set wr_singlescale`, the columns
+`time v(strobe) v(rsel0) .. v(rsel7) v(dout0) .. v(dout7)`. FOLDER defaults to `$SIGNOFF_DIR`
+and the supply to `$SIGNOFF_VDD`, else 1.8 V.
+
+    env PYTHONPATH=char build/venv/bin/python -m crustchar.pattern [FOLDER] [--vdd V]
+
+Each rise of `v(strobe)` through VDD/2 is a strobe. Strobe k, counted from 0, reads row k mod 8
+of the pattern k div 8, and the RSEL of that row must be the only one above VDD/2 at it. At each
+strobe the script reads the eight DOUTs, interpolated between samples, against the bit that
+`pattern_deck.bit` gives. A bit is right when DOUT lies on the written side of VDD/2 and was
+below VDD/2 as the read's RSEL rose through VDD/2. A DOUT left high by the read before was not
+precharged, and the second condition keeps it from passing for a 1.
+
+| Figure | Meaning |
+|---|---|
+| `bits_ok` | the bits read right, the figure of the rows pattern_8x8 and array_1v2 |
+| `bits_checked` | the bits strobed |
+| `read_ns` | the longest, over the right reads of 1, of the read's RSEL rising through VDD/2 to DOUT's first rise through VDD/2 after it |
+| `margin_mv` | the least distance of a strobed DOUT from VDD/2 on the written side, negative for a wrong bit |
+
+A wrong bit is no error. It lowers `bits_ok`, and the script names it on stderr beside the
+figures. The margin is taken over every strobed bit, so a DOUT that was not precharged and reads
+1 at the strobe where 1 was written counts as wrong but adds a positive margin. Since any count
+of strobes but 32 is refused, `bits_checked` is 256 whenever figures are printed.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | figures printed |
+| 1 | no figure: no folder or supply, a missing file, other column names, a line that is not eighteen finite numbers (`nan`, `inf` and `1_8` are refused), a voltage more than 0.1 V past the rails, a time that does not rise, other than 32 strobes, or a strobe at which its own RSEL is not the only one high |
+| 2 | bad arguments |
+| 3 | no figure: no read of 1 is right, so `read_ns` is undefined |
+
+A block that reads no 1 right therefore prints no `bits_ok`, and signoff sees a failed run where
+it would otherwise see a low count.
+
+`tests/test_pattern.py` holds `pattern_deck.bit` against the checkerboard and the diagonal
+written out by hand, and feeds the script synthetic curves: a clean run, one flipped bit in each
+pattern, a strobe missing and one extra, garbled lines, a DOUT 1 mV either side of VDD/2 for a 1
+and for a 0, unequal read times and margins in both orders, a DOUT left high from the read
+before, and the wrong RSEL, two RSELs or none high at a strobe.
+
+## Read delay against a hand figure
+
+`studies/read_delay.py` holds the pattern bench's `read_ns` at ss and 1.8 V against a figure
+worked by hand: the word-line driver's delay, the time the read stack takes to bring RBL from VDD
+to the sense threshold V_M, and the time the sense pfet takes to bring DOUT to VDD/2.
+
+    read_hand = t_driver + t_rbl + t_sense
+    t_rbl = C_rbl (VDD - V_M) / I_read
+    t_sense = C_dout (VDD/2) / (I_p x 2.0 um)
+
+The script reads the block's extracted netlist, `build/pex/cc_sram8x8.spice` from `make views`.
+The RBL of column j is the gate net of the sense inverter whose devices have a diffusion on
+DOUTj, and a net's wire capacitance is the sum of its capacitors to other nets. C_rbl adds the
+devices on RBL, taken from the 16-row column as its `rbl.cap_ff` less its wire, and C_dout adds
+the deck's 2 fF and the keeper's gate, with the oxide of the kit's pfet_01v8 cards. t_driver,
+V_M and I_read are the datasheet's figures at ss and I_p comes from `device_table.toml`. The
+figure is taken for the column where it is largest.
+
+    cd char && ../build/venv/bin/python -m studies.read_delay --measured-ns NS --run "RUN"
+
+It writes `studies/read_delay.md` with each input and its source, every column's terms, the
+ratio read_ns / read_hand, and that ratio with each term or the measured delay off by a factor of
+2. `--run` names the run that measured `read_ns`, and the report keeps the command.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | the ratio lies from 0.8 to 2.4, the bounds of the rbl_estimate row |
+| 1 | no report: the netlist is missing, a DOUT has no sense inverter, or an input is not a positive number |
+| 2 | bad arguments |
+| 3 | the ratio lies outside the bounds; the report is written |
+
+The pattern bench at ss in the whole `signoff run` on 82cf9df measured 0.4550 ns, against a hand
+figure of 0.3440 ns for column 0, a ratio of 1.323. The ratio sits over 1 for the reason it
+does in the rbl_estimate row: the read current is the stack's peak, with RBL at VDD, and the edges
+add time of their own. The bounds catch the measured delay off by a factor of 2, but not one
+term alone, since none is more than about half the sum. C_rbl doubled, for one, gives 0.866.
+
+`tests/test_read_delay.py` works the terms by hand for round inputs and for the project's own,
+finds RBL through the sense inverter's gate with DOUT on either diffusion, picks the worst column
+from unequal columns in both orders, puts the measured figure just either side of each bound,
+and refuses a missing netlist, a DOUT without its sense inverter and inputs that are not positive.
+Its netlists are written by hand.

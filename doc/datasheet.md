@@ -382,8 +382,60 @@ shared by 128 times as many bits.
 
 In `signoff run signoff/sram8t.toml` on main at f3988a9 (2026-12-25), the block is clean in drc,
 lvs, pex (wire resistance extracted) and lef, and it passes the guard ring check (`make
-check-layout`). That run's drc, lvs and pex took 12, 8 and 13 s over all 30 cells. The pattern
-bench that runs on the extracted block is not built yet (`todo:bench:pattern`).
+check-layout`). That run's drc, lvs and pex took 12, 8 and 13 s over all 30 cells.
+
+### Extraction
+
+The block's benches run on the project's own extraction (`pex/`, README "The project's
+extraction"): every signal net with its wire resistance and all capacitance, VDD and VSS one
+node each. signoff's full "rc" extraction puts 21,273 of its 25,840 resistors on the supplies
+and simulated the pattern about four times slower (design review P1). On 82cf9df, `make
+check-extraction` finds 1160 devices, 4022 resistors and 10,455 capacitors in the project's
+netlist, and every signal net's capacitance within 3e-6 of signoff's "rc" netlist of the same
+layout. The supplies' resistance is left out of these benches, and its comparison
+with signoff's full netlist is not built yet (`todo:bench:supply_rc`).
+
+### Pattern test
+
+The pattern bench (`benches/pattern.sp`, `char/README.md` "The pattern bench") writes and reads
+back four patterns, checkerboard, all ones, all zeros and the diagonal, each as 8 row writes and
+then 8 row reads, 256 bits. Only PWL sources on the block's inputs drive it, and each DOUT
+carries 2 fF. A write cycle sets DIN with WE high and pulses one WSEL. A read cycle releases
+PRE_B, pulses one RSEL, strobes every DOUT before RSEL falls and lowers PRE_B.
+
+| event | write cycle | read cycle |
+|---|---|---|
+| DIN settles | 0 | |
+| PRE_B rises | | 0.20 |
+| WSEL or RSEL rises | 0.25 | 0.25 |
+| DOUT strobed | | 0.70 |
+| WSEL or RSEL falls | 0.75 | 0.75 |
+| PRE_B falls | | 0.80 |
+
+Times are fractions of the cycle, which is 2 ns at 1.8 V and 4.5 ns at 1.2 V (2 ns x (1.8 V /
+VDD)^2). WE is high through the 8 write cycles of a pattern and low through its reads. From
+the whole `signoff run signoff/sram8t.toml` on 82cf9df (2026-12-25, 8 cores), where each run
+took 3.5 to 4.2 min:
+
+| corner | bits at 1.8 V (at least 256) | read (ns) | margin (mV) | bits at 1.2 V (stretch, 256) | read (ns) | margin (mV) |
+|---|---|---|---|---|---|---|
+| tt | 256 | 0.3532 | 900.0 | 256 | 0.9095 | 600.0 |
+| ss | 256 | 0.4550 | 899.6 | 256 | 1.4106 | 599.4 |
+| ff | 256 | 0.2796 | 900.0 | 256 | 0.6462 | 600.0 |
+| sf | 256 | 0.3251 | 900.0 | 256 | 0.7695 | 600.0 |
+| fs | 256 | 0.3936 | 899.8 | 256 | 1.2957 | 599.4 |
+
+The read is the latest DOUT rising through VDD/2 after its RSEL over the reads of a 1, and the
+margin is the least distance of a strobed DOUT from VDD/2 on the written side. At ss the latest
+read leaves 0.445 ns to the strobe at 1.8 V and 0.61 ns at 1.2 V. The margin sits at the rail,
+since DOUT settles long before the strobe, so the read delay is the figure that shows a slow
+corner. At ss and 1.8 V it stands 1.323 times over the hand figure of 0.3440 ns, the word-line
+driver's delay plus C x (VDD - V_M) / I for RBL and the sense pfet's charge of DOUT
+(`char/studies/read_delay.md`).
+
+The planted fault `reversed_write_selects` wires WSEL{i} to row 7 - i in the block's netlist
+and layout alike, which drc and lvs pass. The bench reads 176 bits at every corner in the
+same run (the checkerboard inverted and 16 bits of the diagonal), so pattern_8x8 fails.
 
 ## Operating rules
 

@@ -50,7 +50,7 @@ C_rbl is the wire capacitance of the column's RBL in the block's netlist plus th
 | t_rbl (ns) | 0.1815 | C_rbl (VDD - V_M) / I_read, C_rbl = 16.981 fF |
 | t_sense (ns) | 0.0222 | C_dout (VDD/2) / (I_p W_p), C_dout = 7.004 fF |
 | read_hand (ns) | 0.3440 | the sum, column 0, the largest of the block |
-| read_ns (ns) | 0.455 | measured, signoff run signoff/sram8t.toml, pattern bench at ss, 2026-12-25 |
+| read_ns (ns) | 0.455 | measured, pattern bench at ss, 1.8 V, whole signoff run on 82cf9df, 2026-12-25 |
 | read_ns / read_hand | 1.323 | inside 0.8 to 2.4 |
 
 The bounds are those of the rbl_estimate row. The ratio sits over 1, since I_read is the read stack's peak current, with RBL at VDD, and falls as RBL falls, I_p is the pfet's current at full gate drive while the sense inverter's gate passes its threshold slowly, C_dout leaves out the sense inverter's own drains, and the edges of RSEL, RWL, RBL and DOUT add time of their own. Two inputs lean the other way. t_driver comes from a write word line of 16 cells, two pass gates a cell, where the block's RWL carries 8 cells and one gate a cell, so it is an upper figure. The devices on RBL come from the 16-row column, which has 8 more RA drains than the block's column, so C_rbl is overstated by those junctions.
@@ -70,4 +70,4 @@ The bounds catch a factor of 2 either way in the measured read_ns. They miss one
 
 ## Regenerating
 
-    cd char && ../build/venv/bin/python -m studies.read_delay --measured-ns 0.4550 --run 'signoff run signoff/sram8t.toml, pattern bench at ss, 2026-12-25'
+    cd char && ../build/venv/bin/python -m studies.read_delay --measured-ns 0.4550 --run 'pattern bench at ss, 1.8 V, whole signoff run on 82cf9df, 2026-12-25'
