@@ -351,7 +351,7 @@ foot measures 3.545 x 16.18 um.
 |---|---|---|
 | WSEL{i} | row | met2, left edge; write select into row i's WWL driver, active high |
 | RSEL{i} | row | met2, right edge; read select into row i's RWL driver, active high |
-| WE | block | met2, bottom edge; write enable of every write driver |
+| WE | block | met2, bottom edge; write enable of every write driver, into the B input of both its NAND2s. Its load is 24 um of nfet and 16 um of pfet gate, all 0.15 um long, and 34.17 fF of wire and coupling capacitance in the project's extraction (`make views` on a53fe8c) |
 | DIN{j} | column | met2, bottom edge; data written into column j |
 | PRE_B | block | met2, bottom edge; precharges every RBL while low |
 | DOUT{j} | column | met2, bottom edge; sense output, equal to the read cell's Q |
@@ -445,11 +445,13 @@ same run (the checkerboard inverted and 16 bits of the diagonal), so pattern_8x8
   to 1 shows the new one, so the word read would be neither the old nor the new word. A read of
   one row while another row is written is allowed. The bench that shows it is not built yet
   (`todo:bench:read_during_write`).
-- WE must be high, with DIN settled, before a WWL rises and until it has fallen. With WE low the
-  write drivers hold both write bitlines at VDD, so a raised WWL puts every cell of its row in
-  the 6T read condition. That is a disturb with a small margin, not an operation. The disturb
-  bench judges it ("Write-port disturb" below): 222.02 mV at sf, the least corner, and
-  127.23 mV in the least of 40 mismatch samples at tt.
+- WE must be high, with DIN settled, before a WWL rises and until it has fallen. Its driver must
+  bring WE over VDD/2 before WSEL rises, at 1.2 V as at 1.8 V, against the load given in "Ports"
+  of "The 8x8 block". The pattern test's results were taken with ideal sources on every input,
+  each edge a 40th of the cycle long. With WE low the write drivers hold both write bitlines at
+  VDD, so a raised WWL puts every cell of its row in the 6T read condition. That is a disturb with
+  a small margin, not an operation. The disturb bench judges it ("Write-port disturb" below):
+  222.02 mV at sf, the least corner, and 127.23 mV in the least of 40 mismatch samples at tt.
 - Every column is written on every write. Each WBL/WBLB pair has its own write driver and there
   is no column select, so no cell is ever half selected.
 
