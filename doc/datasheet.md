@@ -351,7 +351,7 @@ foot measures 3.545 x 16.18 um.
 |---|---|---|
 | WSEL{i} | row | met2, left edge; write select into row i's WWL driver, active high |
 | RSEL{i} | row | met2, right edge; read select into row i's RWL driver, active high |
-| WE | block | met2, bottom edge; write enable of every write driver, into the B input of both its NAND2s. Its load is 24 um of nfet and 16 um of pfet gate, all 0.15 um long, and 34.17 fF of wire and coupling capacitance in the project's extraction (`make views` on a53fe8c) |
+| WE | block | met2, bottom edge; write enable of every write driver, into the B input of both its NAND2s. Its load is 24 um of nfet and 16 um of pfet gate and 34.17 fF of wire and coupling capacitance in the project's extraction (`make views` on a53fe8c) |
 | DIN{j} | column | met2, bottom edge; data written into column j |
 | PRE_B | block | met2, bottom edge; precharges every RBL while low |
 | DOUT{j} | column | met2, bottom edge; sense output, equal to the read cell's Q |
